@@ -1,0 +1,74 @@
+"""Command line: characterise, report, pending check and benchmark."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+
+def characterise(arguments):
+    from .characterise.library import build
+
+    start = time.monotonic()
+    path, summary = build(arguments.build, workers=arguments.workers)
+    for stage, seconds in summary["stages_s"].items():
+        print(f"stage {stage}: {seconds:.1f} s")
+    print(f"wrote {path} in {time.monotonic() - start:.1f} s")
+    return 0
+
+
+def report(arguments):
+    from .report import write_report
+
+    text = write_report(Path(arguments.build), Path(arguments.signoff_report), arguments.command)
+    Path(arguments.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.output).write_text(text)
+    print(text)
+    return 0
+
+
+def pending(arguments):
+    from .pending import PendingError, check_file
+
+    try:
+        rows = check_file(Path(arguments.file))
+    except PendingError as error:
+        print(f"pending: {error}", file=sys.stderr)
+        return 1
+    print(f"pending: {len(rows)} rows, none names an accuracy check")
+    return 0
+
+
+def benchmark(arguments):
+    from .benchmark import arc_deck_benchmark
+
+    arc_deck_benchmark(Path(arguments.build))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="keffaudit")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("characterise", help="run ngspice and write our Liberty")
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.set_defaults(handler=characterise)
+
+    command = commands.add_parser("report", help="short report from signoff's report.json")
+    command.add_argument("--build", default="build")
+    command.add_argument("--signoff-report", default="build/signoff/keffaudit/report.json")
+    command.add_argument("--command", default="signoff run signoff/keffaudit.toml")
+    command.add_argument("--output", default="build/reports/plain_tt.md")
+    command.set_defaults(handler=report)
+
+    command = commands.add_parser("pending", help="fail when a pending row names an accuracy check")
+    command.add_argument("file", nargs="?", default="signoff/pending")
+    command.set_defaults(handler=pending)
+
+    command = commands.add_parser("benchmark", help="CPU seconds of one arc deck")
+    command.add_argument("--build", default="build/benchmark")
+    command.set_defaults(handler=benchmark)
+
+    arguments = parser.parse_args(argv)
+    return arguments.handler(arguments)

@@ -1,0 +1,183 @@
+"""Deck rendering, ngspice runs, the result cache and measurement parsing."""
+
+import functools
+import hashlib
+import json
+import os
+import re
+import resource
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .kit import model_files
+
+DECKS = Path(__file__).parent / "decks"
+PLACEHOLDER = re.compile(r"@@([a-z_0-9]+)@@")
+BLOCK = re.compile(r"^\*@@begin point\n(.*?)^\*@@end point\n", re.MULTILINE | re.DOTALL)
+RESULT = re.compile(r"^([a-z][a-z_0-9]*) = (\S+)$")
+FAILURE = re.compile(r"error|failed|fatal|abort|singular|timestep too small|no convergence",
+                     re.IGNORECASE)
+RESULTS_FILE = "results.txt"
+CACHE_VERSION = 1
+
+
+class SpiceError(Exception):
+    pass
+
+
+def render(template, values, points=()):
+    """Fill @@name@@ placeholders; the *@@begin point block repeats once per point."""
+    blocks = BLOCK.findall(template)
+    if len(blocks) > 1:
+        raise SpiceError("a template holds at most one point block")
+    used = set()
+
+    def fill(text, table):
+        def replace(match):
+            name = match.group(1)
+            if name not in table:
+                raise SpiceError(f"placeholder @@{name}@@ has no value")
+            used.add(name)
+            return str(table[name])
+        return PLACEHOLDER.sub(replace, text)
+
+    if blocks:
+        if not points:
+            raise SpiceError("a template with a point block needs points")
+        body = "".join(fill(blocks[0], {**values, **point}) for point in points)
+        template = BLOCK.sub(lambda match: body.replace("\\", "\\\\"), template)
+    elif points:
+        raise SpiceError("points given to a template without a point block")
+    deck = fill(template, values)
+    unused = set(values) - used
+    if unused:
+        raise SpiceError(f"values not used by the template: {sorted(unused)}")
+    return deck
+
+
+def template(name):
+    path = DECKS / name
+    if not path.is_file():
+        raise SpiceError(f"deck template {name} is missing")
+    return path.read_text()
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version(executable="ngspice"):
+    try:
+        done = subprocess.run([executable, "--version"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError:
+        raise SpiceError(f"{executable} is not installed") from None
+    lines = [line.strip("* ") for line in done.stdout.splitlines() if "ngspice" in line]
+    if done.returncode != 0 or not lines:
+        raise SpiceError(f"{executable} --version failed: {done.stdout}{done.stderr}")
+    return lines[0]
+
+
+@functools.lru_cache(maxsize=None)
+def model_text(models, section):
+    body, files = model_files(Path(models), section)
+    return body + "".join(path.read_text(errors="replace") for path in files)
+
+
+@dataclass
+class Deck:
+    """A rendered deck, the files it includes by name, and the names it must print."""
+
+    name: str
+    text: str
+    includes: dict
+    expected: list
+    models: str = ""
+    section: str = ""
+    extra: dict = field(default_factory=dict)
+
+    def key(self):
+        digest = hashlib.sha256()
+        parts = [str(CACHE_VERSION), self.text, ngspice_version()]
+        parts += [f"{name}\n{text}" for name, text in sorted(self.includes.items())]
+        if self.models:
+            parts += [self.models, self.section, model_text(self.models, self.section)]
+        for part in parts:
+            digest.update(part.encode())
+            digest.update(b"\0")
+        return digest.hexdigest()
+
+
+def parse_results(text, expected):
+    """name = value lines; every line must parse and every expected name appear once."""
+    results = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line:
+            continue
+        match = RESULT.match(line)
+        if not match:
+            raise SpiceError(f"line {number} is not 'name = value': {line!r}")
+        name, value = match.groups()
+        if name in results:
+            raise SpiceError(f"line {number}: {name} printed twice")
+        try:
+            results[name] = float(value)
+        except ValueError:
+            raise SpiceError(f"line {number}: {name} has no number: {line!r}") from None
+    missing = [name for name in expected if name not in results]
+    if missing:
+        raise SpiceError(f"missing measurements: {missing[:5]}{' ...' if len(missing) > 5 else ''}")
+    extra = sorted(set(results) - set(expected))
+    if extra:
+        raise SpiceError(f"unexpected measurements: {extra[:5]}")
+    return results
+
+
+def check_log(log):
+    for number, line in enumerate(log.splitlines(), 1):
+        if FAILURE.search(line):
+            raise SpiceError(f"ngspice log line {number}: {line.strip()}")
+
+
+def run(deck, run_dir, cache_dir=None, timeout=3600, executable="ngspice"):
+    """Run one deck in its own folder with one thread; parsed results are cached."""
+    key = deck.key()
+    cache = Path(cache_dir) / key[:2] / f"{key}.json" if cache_dir else None
+    if cache and cache.is_file():
+        return json.loads(cache.read_text())["results"]
+
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for name, text in deck.includes.items():
+        (run_dir / name).write_text(text)
+    (run_dir / "deck.sp").write_text(deck.text)
+    results_path = run_dir / RESULTS_FILE
+    results_path.unlink(missing_ok=True)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run([executable, "-b", "deck.sp"], cwd=run_dir, env=environment,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SpiceError(f"{executable} is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck.name}: ngspice still running after {timeout} s") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    log = done.stdout + done.stderr
+    (run_dir / "ngspice.log").write_text(log)
+    if done.returncode != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited {done.returncode} ({run_dir / 'ngspice.log'})")
+    try:
+        check_log(log)
+        if not results_path.is_file():
+            raise SpiceError("no results file")
+        results = parse_results(results_path.read_text(), deck.expected)
+    except SpiceError as error:
+        raise SpiceError(f"{deck.name}: {error} ({run_dir / 'ngspice.log'})") from None
+
+    if cache:
+        cache.parent.mkdir(parents=True, exist_ok=True)
+        partial = cache.with_suffix(".partial")
+        partial.write_text(json.dumps({"deck": deck.name, "results": results,
+                                       "cpu_s": cpu_seconds}))
+        partial.replace(cache)
+    return results
