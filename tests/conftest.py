@@ -1,0 +1,30 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from keffaudit.kit import open_kit
+from keffaudit.liberty.read import read_liberty
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+OUR_LIBERTY = ROOT / "liberty" / "keffaudit_plain_tt.lib"
+CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dlxtp_1"]
+
+
+@pytest.fixture(scope="session")
+def kit():
+    return open_kit()
+
+
+@pytest.fixture(scope="session")
+def kit_library(kit, tmp_path_factory):
+    """Header and the two first cells of the kit's typical Liberty."""
+    return read_liberty(kit.liberty, CELLS, tmp_path_factory.mktemp("liberty_cache"))
+
+
+@pytest.fixture(scope="session")
+def ngspice():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    return "ngspice"
