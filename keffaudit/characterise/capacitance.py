@@ -42,8 +42,8 @@ def pin_schedule(slew, header):
     return source, edges, START_NS + 4 * hold
 
 
-def capacitance_deck(cell, header, kit, slew, seed=1):
-    netlist = kit.cell_netlist(cell.name)
+def capacitance_deck(cell, header, kit, slew, seed=1, netlist=None):
+    netlist = netlist or kit.cell_netlist(cell.name)
     ports = subcircuit_ports(netlist)
     pins = input_pins(cell)
     if not pins:

@@ -197,9 +197,9 @@ def point_values(arc, header, slew, load, tag):
     }
 
 
-def arc_decks(arc, cell, header, kit, slews, loads, seed=1):
+def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None):
     """Decks for every (slew, load) point, at most POINTS_PER_DECK each."""
-    netlist = kit.cell_netlist(cell.name)
+    netlist = netlist or kit.cell_netlist(cell.name)
     ports = subcircuit_ports(netlist)
     points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     chunks = math.ceil(len(points) / POINTS_PER_DECK)

@@ -1,0 +1,47 @@
+# keffaudit: characterise, write the models, sign off and report
+PYTHON ?= python3.11
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD := build
+LIBRARY := $(BUILD)/lib/keffaudit_plain_tt.lib
+STAGE = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s wall"; exit $$status
+
+.PHONY: all characterise signoff map report test ci sample benchmark clean
+
+all: report
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --no-cache-dir -e .
+	touch $@
+
+characterise: $(VENV)/installed
+	$(call STAGE,$(PY) -m keffaudit characterise --build $(BUILD),characterise)
+
+map: characterise
+	$(call STAGE,$(PY) -m keffaudit.sta.mapping $(LIBRARY),yosys mapping)
+
+signoff: characterise
+	$(call STAGE,signoff run signoff/keffaudit.toml,signoff)
+
+report: signoff map
+	$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md
+
+test: $(VENV)/installed
+	$(PY) -m pytest -q
+
+# cold cache, so every table comes from a fresh ngspice run
+ci: $(VENV)/installed
+	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/lib
+	$(MAKE) --no-print-directory report
+
+# commit the built Liberty and report as the samples that signoff's rebuilt check compares
+sample: report
+	cp $(LIBRARY) liberty/
+	cp $(BUILD)/reports/plain_tt.md doc/reports/plain_tt.md
+
+benchmark: $(VENV)/installed
+	$(PY) -m keffaudit benchmark --build $(BUILD)/benchmark
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,58 @@
+"""CPU seconds of one arc deck and the share spent loading the device models."""
+
+import resource
+import shutil
+from pathlib import Path
+
+from . import spice
+from .characterise import delay
+from .characterise.jobs import Runner
+from .kit import open_kit, subcircuit_ports
+from .liberty.read import read_liberty
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+def child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def timed(runner, decks):
+    before = child_cpu()
+    runner.run_all(decks)
+    return child_cpu() - before
+
+
+def arc_deck_benchmark(build):
+    """Runs uncached and one deck at a time, so the child CPU time belongs to that deck."""
+    build = Path(build)
+    shutil.rmtree(build, ignore_errors=True)
+    kit = open_kit()
+    header, cells = read_liberty(kit.liberty, [CELL], build / "cache" / "liberty")
+    cell = cells[CELL]
+    runner = Runner(build, workers=1)
+    runner_cache = runner.cache_dir
+
+    netlist = kit.cell_netlist(CELL)
+    values = {"cell": CELL, "models": str(kit.models), "section": kit.model_section,
+              "temperature": f"{header.temperature:g}", "supplies": delay.supplies(cell, header),
+              "ports": " ".join(subcircuit_ports(netlist)),
+              "input_ties": "\n".join(f"vtie_{name.lower()} {name} 0 0" for name, pin in cell.pins.items()
+                                      if pin.direction == "input")}
+    load_deck = spice.Deck(f"{CELL}.model_load", spice.render(spice.template("model_load.sp"), values),
+                           {"cell.sp": netlist}, ["loaded"], str(kit.models), kit.model_section)
+    load_seconds = timed(runner, [load_deck])
+
+    arc = delay.find_arcs(cell)[0]
+    decks = delay.arc_decks(arc, cell, header, kit, arc.slews, arc.loads)
+    shutil.rmtree(runner_cache, ignore_errors=True)
+    arc_seconds = sum(timed(runner, [deck]) for deck in decks)
+    points = len(arc.slews) * len(arc.loads)
+    print(f"arc = {arc.name}")
+    print(f"decks = {len(decks)}")
+    print(f"points = {points}")
+    print(f"arc_deck_cpu_s = {arc_seconds:.2f}")
+    print(f"model_load_cpu_s = {load_seconds:.2f}")
+    print(f"model_load_share = {len(decks) * load_seconds / arc_seconds:.3f}")
+    print(f"cpu_s_per_point = {(arc_seconds - len(decks) * load_seconds) / points:.3f}")

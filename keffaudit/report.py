@@ -1,0 +1,113 @@
+"""Short report of a plain-view build from signoff's report.json and our run summary."""
+
+import json
+import re
+from pathlib import Path
+
+
+class ReportError(Exception):
+    pass
+
+
+ITEM = re.compile(r"^(?P<cell>[^/]+)/(?P<corner>[^/]+)/(?P<kind>delay|slew)/(?P<arc>[^/]+)/"
+                  r"(?P<edge>rise|fall)(?:/(?P<where>.+))?$")
+
+
+def load(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{what} {path} is missing")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{what} {path}: {error}") from None
+
+
+def check(report, name):
+    checks = report.get("checks", {})
+    if name not in checks:
+        raise ReportError(f"signoff report has no {name} check")
+    return checks[name]
+
+
+def arc_errors(arcs):
+    """Worst signed error in percent per (cell, arc, kind), from signoff's table_ps and ngspice_ps."""
+    worst = {}
+    for item in arcs.get("items", []):
+        match = ITEM.match(item.get("name", ""))
+        if not match:
+            continue
+        if "table_ps" not in item or "ngspice_ps" not in item:
+            raise ReportError(f"arcs item {item['name']} has no table_ps or ngspice_ps")
+        table = item["table_ps"]
+        for ngspice in item["ngspice_ps"]:
+            error = 100.0 * (table - ngspice) / ngspice
+            key = (match["cell"], match["arc"], match["kind"])
+            where = f"{match['edge']} {match['where'] or 'grid'}"
+            if key not in worst or abs(error) > abs(worst[key][0]):
+                worst[key] = (error, table - ngspice, where, item["status"])
+    if not worst:
+        raise ReportError("signoff report has no delay or slew items")
+    return worst
+
+
+def write_report(build, signoff_report, command):
+    report = load(signoff_report, "signoff report")
+    summary = load(Path(build) / "reports" / "characterise.json", "characterisation summary")
+    reference = check(report, "reference")
+    figures = {name: figure["value"] for name, figure in reference.get("figures", {}).items()}
+    medians = {name: value for name, value in figures.items() if name.startswith("kit_median")}
+    if not medians:
+        raise ReportError("signoff report has no kit median figure")
+    worst = arc_errors(check(report, "arcs"))
+
+    lines = [
+        "# Plain view, typical corner",
+        "",
+        f"Made by `python -m keffaudit characterise` and `{command}` "
+        f"(signoff {report.get('version', '?')}), verdict {report.get('verdict', '?')}. "
+        f"Written by `python -m keffaudit report` from signoff's report.json.",
+        "",
+        "## Kit median",
+        "",
+        "| figure | value | bound |",
+        "|---|---|---|",
+    ]
+    for name, value in sorted(medians.items()):
+        lines.append(f"| {name} | {value:.1f}% | 25% (the specification's, plain view) |")
+    for item in reference.get("items", []):
+        lines += ["", f"signoff: {item['name']} {item['status']}: {item['text']}"]
+
+    lines += [
+        "",
+        "## Our tables against ngspice",
+        "",
+        "Worst error of signoff's re-simulation over its grid, between-point and bend items "
+        "(bound 5% or 2 ps, whichever is larger).",
+        "",
+        "| cell | arc | kind | worst error | in ps | where | status |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for (cell, arc, kind), (error, picoseconds, where, status) in sorted(worst.items()):
+        lines.append(f"| {cell} | {arc} | {kind} | {error:+.2f}% | {picoseconds:+.2f} | {where} | "
+                     f"{status} |")
+
+    lines += [
+        "",
+        "## Grid refinement",
+        "",
+        "Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and the "
+        "worst miss of the written table at the simulated points it leaves out.",
+        "",
+        "| arc | added slews (ns) | added loads (pF) | worst left-out miss |",
+        "|---|---|---|---|",
+    ]
+    for arc in summary["arcs"]:
+        left_out = arc["worst_left_out_point"]
+        lines.append(f"| {arc['arc']} | {', '.join(f'{s:g}' for s in arc['added_slews']) or 'none'} | "
+                     f"{', '.join(f'{c:g}' for c in arc['added_loads']) or 'none'} | "
+                     f"{100 * left_out['relative']:.2f}% |")
+    lines += ["", "## Stage times", "", "| stage | wall s |", "|---|---|"]
+    for stage, seconds in summary["stages_s"].items():
+        lines.append(f"| {stage} | {seconds} |")
+    return "\n".join(lines) + "\n"
