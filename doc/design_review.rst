@@ -1,0 +1,94 @@
+Design review
+=============
+
+R1 to R12 are the findings of the Design review of the architecture, and S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 7 28 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The playback gate was judged against transistor receivers. For dfxtp_1 into 1 fF of wire with no resistance and four dfxtp_1 D pins the pi model is exact, yet transistor receivers give 218.1 ps rise delay and 65.6 ps rise slew while the kit's 1.674 fF per pin gives 240.2 ps and 87.9 ps (10% and 34% off). Even a charge-over-swing 1.09 fF leaves fall slew 2.2 ps off.
+     - high
+     - The playback deck is compared with the linear tree, which carries the same per-edge pin capacitances as the reduction. The transistor-receiver run stays the ground truth, and the receiver-model error is its own findings column.
+     - Not built yet (``unbuilt:playback``, ``unbuilt:findings:receiver_model``).
+   * - R2
+     - An ideal clock gives report_dcalc an input transition of zero. dfrtp_4 launching into a dfxtp_1 D pin through 20 fF arrives at 0.4849 ns, against 0.5780 ns with a clock transition of 0.2823 ns. The two are 16% apart, past the 10% path bound.
+     - high
+     - Clock and launching-port transitions are set, rise and fall, to the slew of the ngspice run, and a test reads them back from report_dcalc. The path gate names dmp_ceff_elmore.
+     - Not built yet (``unbuilt:opensta``, ``unbuilt:paths``).
+   * - R3
+     - One capacitance per pin does not match OpenSTA's per-edge reduction. 300 µm of met1 to two dlxtp_1 D pins gives C1 of 24.164 fF with ``capacitance``, 24.293 fF with rise_capacitance and 24.035 fF with fall_capacitance. A fan-out-4 dfrtp_4 net gives find_elmore 20.546 ps rise and 20.112 ps fall against 20.325 ps with one value. Both miss 1e-6 by orders of magnitude.
+     - medium
+     - Moments, pi model, Elmore delays and pi subcircuits are computed per output edge with the pin capacitances of the Liberty used in the comparison. The OpenSTA proof runs per edge after a delay calculation.
+     - Not built yet (``unbuilt:reduction``, ``unbuilt:pi_subcircuits``).
+   * - R4
+     - Every node carries its segment capacitance, so no node has exactly two terminals. The pinned joint of two 100 µm met1 segments holds R1, R2 and 8.5 fF, and the merge fault changes no item from pass to fail.
+     - medium
+     - Vias are resistors of the tech LEF's per-cut resistance with no capacitance, so two-terminal nodes occur. A committed case places a receiving pin on a via node, and the fault entry names it.
+     - Not built yet (``unbuilt:nets``, ``unbuilt:fault:pinned_merge``).
+   * - R5
+     - For dfxtp_1 CLK to Q at 9 fF and 10 ps the kit table gives 328.0 ps and the plain netlist 234.5 ps. A shielding rule defined by the total-C lookup's miss therefore sits at Rpi = 0 for every net, and with our own tables a 3% table error moves the boundary by a factor of 4.
+     - medium
+     - The shielding effect is measured from transistor runs only (ground truth against the same driver into a lumped total capacitance). Lookup errors are reported beside it.
+     - Not built yet (``unbuilt:shielding``).
+   * - R6
+     - The audit sample was undercounted. 12 nets, 6 drivers and 2 slews make 144 cases (168 with the latch D arc), not 72. A fan-out-4 ground-truth point costs 7.7 s, and a deck per net adds a library load of 8.15 s, so the audit alone took 20.6 min on 2 cores.
+     - high
+     - Independent nets share one deck per arc, the counts are restated, and the CI sample is 8 nets per arc.
+     - Not built yet (``unbuilt:ground_truth``, ``unbuilt:ci``).
+   * - R7
+     - CI took 69 to 72 min on 2 cores: tables 14.8 min with one library load per row, constraints 5.7 min, audit 20.6 min, other stages 10 min, and fault runs 17.5 to 20.5 min because the C1 and C2 swap replayed all 168 playback points.
+     - high
+     - One library load serves many points of an arc, audit decks are batched, each fault build remakes only what its patch touches, the budget is kept in CPU seconds from measured constants (about 41 min on 2 cores), and CI prints each stage's time.
+     - The built tables of dfxtp_1 and dlxtp_1 run in arc decks of at most 60 points, each loading the library once, and ``python -m keffaudit characterise`` prints each stage's time. The CI run and the fault builds are not built yet (``unbuilt:ci``, ``unbuilt:fault:*`` rows).
+   * - R8
+     - dfrtp_4 RESET_B to Q fall_transition at 16.6 fF is flat at 86 to 87 ps up to 0.651 ns and reaches 115.4 ps at 1.5 ns. With the knee at 1.0 ns, bilinear lookup at 1.075 ns is off by 10.8%, and 13 of the kit's 1080 intervals bend this much.
+     - medium
+     - The characteriser simulates the midpoint of every interval of both indices and keeps a midpoint where linear interpolation misses it by more than 2.5% or 1 ps.
+     - Midpoint refinement in ``python -m keffaudit characterise`` for dfxtp_1 and dlxtp_1, judged by the between-point items of the arcs check in ``signoff run signoff/keffaudit.toml`` and by its bend items where a table bends sharply. The dfrtp_4 arc of the failing case is not built yet (``unbuilt:arcs:sky130_fd_sc_hd__dfrtp_4/RESET_B-Q``).
+   * - R9
+     - Eight halvings of a 1.46 ns window leave 5.7 ps, but signoff's test 30% short of a constraint needs 0.3 times the value above the resolution. A dfrtp_4 recovery of 2.0 ps needs 0.6 ps.
+     - medium
+     - Bisection stops at 1 ps or a share of the value, whichever is larger, bounded by a count of 14 steps, with a test just past that limit. S2 tightens the share from 10% to 1%.
+     - Not built yet (``unbuilt:constraints``).
+   * - R10
+     - dfrtp_4 removal with RESET_B held past the edge leaves Q at 0, so a clock-to-Q measurement finds no crossing and the run errors. dlxtp_1 setup_falling sees Q move 0.7 ns before GATE falls, and hold_falling sees no move at all. Five of nine kit recovery values and most latch holds are negative, outside a one-sided bracket.
+     - high
+     - Each timing_type has its own criterion (capture and push-out for setup and recovery, survival judged by the minimum or maximum of Q for hold and removal, D-to-Q push-out for the latch). The bracket spans both sides of the edge, its ends must disagree, and tests cover the removal and latch cases.
+     - Not built yet (``unbuilt:constraints``).
+   * - R11
+     - dfrtp_4 into 4.0 mm of met1 (3.57 kΩ, 339 fF) misses fall slew by 9.0% in playback, 5.9 mm by 11.8%, and a 200 µm li1 run (15.1 kΩ) misses rise slew by 5.5%. All lay inside the plan's range of 10 Ω to 10 kΩ, and the C1 and C2 swap could not turn a pass into a fail on a net that already fails.
+     - high
+     - Nets stay within what a placed design leaves unbuffered (metal up to 1000 µm, li1 stubs up to 20 µm, total capacitance within the driver's max_capacitance). The shielding sweep beyond that is findings only. The swap fault sits on a committed net inside the range where shielding moves delay past 5% and the unpatched playback passes.
+     - Not built yet (``unbuilt:nets``, ``unbuilt:playback``, ``unbuilt:fault:c1_c2_swap``).
+   * - R12
+     - With dfrtp_4 left out of the plain library the Yosys shift register loses its reset flop, and OpenSTA prints "Warning 198: module sky130_fd_sc_hd__dfrtp_4 not found" on every path that uses it, so the path gate cannot run. Paths timed with the kit's Liberty would miss 10% by construction.
+     - medium
+     - The path gate uses our Liberty of the same view, and kit-Liberty paths are findings. Path designs, receivers, SDF and the Yosys design use only cells present in the written library, and a dropped cell is carried by its present row. S4 keeps the kit-Liberty audit whole.
+     - The present rows of dfrtp_4, sdfxtp_2, edfxtp_1 and dlclkp_4 stand open in ``signoff run signoff/keffaudit.toml``. Paths, SDF and mapping are not built yet (``unbuilt:paths``, ``unbuilt:sdf``, ``unbuilt:yosys``).
+   * - S1
+     - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
+     - high
+     - A disable passes only when the maximum of GCLK over the whole CLK-high phase stays below the lower slew threshold. The same whole-window test is used wherever the correct output does not switch.
+     - Not built yet (``unbuilt:constraints:sky130_fd_sc_hd__dlclkp_4`` carries the rule).
+   * - S2
+     - Bisection that stops at 10% of the value resolves a constraint only to 10% (a 200 ps setup to 20 ps), and no row holds constraint values to 5% or 2 ps.
+     - medium
+     - Bisection stops at 1 ps or 1% of the value, whichever is larger. A bench with a spec row re-simulates constraints on and off the grid and holds them to 5% or 2 ps.
+     - Not built yet (``unbuilt:constraints`` carries the rule).
+   * - S3
+     - A shielding table in Rpi and total capacitance cannot tell a far-heavy net from a near-heavy one. At Rpi = 500 Ω and 100 fF in total, C1 = 83 fF with C2 = 17 fF gives a Ceff of about 52 fF, while C1 = 20 fF with C2 = 80 fF gives about 96 fF.
+     - medium
+     - The rule is stated in Rpi, C1 and C2 (or C1 as a share of the total), tested on nets outside the fit, and reported with its missed and false alarms.
+     - Not built yet (``unbuilt:shielding`` carries the rule).
+   * - S4
+     - A miss in our own table removes the cell from our library, and with R12 as written the same cell then drops out of the OpenSTA audit of the shipped library, whose tables are not affected by our miss.
+     - medium
+     - Every net and receiver is kept fixed, the kit-Liberty audit runs for all six cells whatever our library holds, and only the own-Liberty runs that a missing cell prevents are listed, each by name.
+     - Not built yet (``unbuilt:findings:kit_liberty`` carries the rule).

@@ -1,0 +1,102 @@
+"""Guard on the pending list: no accuracy check may stand on it."""
+
+import re
+from pathlib import Path
+
+PROJECT = "keffaudit"
+WILDCARDS = "*?["
+ROW = re.compile(r"(\S+)\s+(\S.*)")
+
+# accuracy checks of signoff: CHECK -> (how ITEM is tested, fragments)
+#   any       every row of the check, with or without an item
+#   except    every item that contains none of the fragments
+#   starts    items that start with a fragment
+#   contains  items that contain a fragment
+ACCURACY = {
+    "reference": ("any", ()),
+    "arcs": ("except", ("/capacitance/", "/leakage", "/energy", "/setup", "/hold",
+                        "/recovery", "/removal", "/pulse")),
+    "spec": ("starts", ("reduction", "playback", "paths", "kit_median")),
+    "goals": ("contains", ("kit_median",)),
+}
+
+
+class PendingError(Exception):
+    pass
+
+
+def literal_prefix(pattern):
+    cut = min((pattern.index(c) for c in WILDCARDS if c in pattern), default=len(pattern))
+    return pattern[:cut]
+
+
+def is_glob(pattern):
+    return any(c in pattern for c in WILDCARDS)
+
+
+def names_project(name):
+    if not is_glob(name):
+        return name == PROJECT or name.startswith(PROJECT + "-")
+    prefix = literal_prefix(name)
+    return prefix.startswith(PROJECT) or PROJECT.startswith(prefix)
+
+
+def names_accuracy(name, check, item):
+    """True when the row could cover an accuracy item of signoff."""
+    if not names_project(name) or check not in ACCURACY:
+        return False
+    test, fragments = ACCURACY[check]
+    if test == "any" or item is None:
+        return True
+
+    # An ITEM may be a glob, so it is taken as accuracy whenever it could match one.
+    if test == "except":
+        return not any(fragment in item for fragment in fragments)
+    if test == "starts":
+        prefix = literal_prefix(item)
+        return any(prefix.startswith(f) or (is_glob(item) and f.startswith(prefix))
+                   for f in fragments)
+    return is_glob(item) or any(fragment in item for fragment in fragments)
+
+
+def split_key(key, number):
+    parts = key.split(":", 2)
+    if len(parts) < 2 or not parts[0] or not parts[1]:
+        raise PendingError(f"line {number}: key {key!r} is not NAME:CHECK or NAME:CHECK:ITEM")
+    if is_glob(parts[1]):
+        raise PendingError(f"line {number}: key {key!r} has a wildcard in its CHECK")
+    if len(parts) == 3 and not parts[2]:
+        raise PendingError(f"line {number}: key {key!r} has an empty ITEM")
+    return parts[0], parts[1], parts[2] if len(parts) == 3 else None
+
+
+def check_rows(text):
+    rows = []
+    seen = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        line = line.strip()
+        if not line or line.startswith("#"):
+            continue
+
+        match = ROW.fullmatch(line)
+        if not match:
+            raise PendingError(f"line {number}: {line!r} is not a key and a reason")
+        key, reason = match.group(1), match.group(2).strip()
+        name, check, item = split_key(key, number)
+        if key in seen:
+            raise PendingError(f"line {number}: key {key} is already on line {seen[key]}")
+        seen[key] = number
+
+        if names_accuracy(name, check, item) and not reason.startswith("tool:"):
+            raise PendingError(f"line {number}: {key} names an accuracy check, which must "
+                               "pass and can never stand on the pending list")
+        rows.append((key, reason))
+    return rows
+
+
+def check_file(path):
+    try:
+        text = Path(path).read_text(encoding="utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise PendingError(f"cannot read {path}: {error}") from error
+    return check_rows(text)

@@ -1,0 +1,91 @@
+from pathlib import Path
+
+import pytest
+
+from keffaudit.pending import PendingError, check_file, check_rows
+
+ROOT = Path(__file__).resolve().parent.parent
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+@pytest.mark.parametrize("key", [
+    "keffaudit:reference",
+    "keffaudit:reference:tt/plain",
+    f"keffaudit:arcs:{CELL}/tt/delay/CLK-Q/rise",
+    f"keffaudit:arcs:{CELL}/tt/slew/CLK-Q/fall/between",
+    "keffaudit:arcs",
+    "keffaudit:spec:playback_slew",
+    "keffaudit:spec:paths_fanout4",
+    "keffaudit:spec:reduction_pi",
+    "keffaudit:spec",
+    "keffaudit:goals:kit_median_error_tt_constraints_pct",
+    "keffaudit-extracted:reference",
+    "keff*:reference",
+    "keffaudit:arcs:*",
+    "keffaudit:spec:play*",
+])
+def test_accuracy_row_fails(key):
+    with pytest.raises(PendingError, match="accuracy"):
+        check_rows(f"{key}  not built yet: the table misses\n")
+
+
+@pytest.mark.parametrize("key", [
+    f"keffaudit:liberty:{CELL}/tt/present",
+    "unbuilt:reduction",
+    "unbuilt:fault:c1_c2_swap",
+    f"keffaudit:arcs:{CELL}/tt/capacitance/D",
+    f"keffaudit:arcs:{CELL}/tt/setup/D",
+    "keffaudit:spec:constraints_grid",
+    "keffaudit:goals:runtime_s",
+    "keffauditx:reference",
+    "other*:reference",
+])
+def test_allowed_row_passes(key):
+    assert check_rows(f"{key}  not built yet: nothing to judge\n") == [
+        (key, "not built yet: nothing to judge")]
+
+
+def test_tool_reason_passes():
+    rows = check_rows("keffaudit:reference  tool: the kit table was read wrong\n")
+    assert rows[0][1].startswith("tool:")
+
+
+def test_comments_and_blank_lines():
+    text = "# cells\n\n   \nunbuilt:nets\tnot built yet: no trees\n"
+    assert check_rows(text) == [("unbuilt:nets", "not built yet: no trees")]
+
+
+@pytest.mark.parametrize("line", [
+    "unbuilt:nets",
+    "unbuilt:nets    ",
+    "unbuilt  no check named",
+    "keffaudit::item  empty check",
+    ":liberty  empty name",
+    "unbuilt:nets:  empty item",
+    "keffaudit:arc*  wildcard check",
+])
+def test_garbled_line_fails(line):
+    with pytest.raises(PendingError, match="line 1"):
+        check_rows(line + "\n")
+
+
+def test_duplicate_key_fails():
+    with pytest.raises(PendingError, match="already on line 1"):
+        check_rows("unbuilt:nets  first\nunbuilt:nets  second\n")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(PendingError, match="cannot read"):
+        check_file(tmp_path / "pending")
+
+
+def test_unreadable_file_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_bytes(b"unbuilt:nets  \xff\xfe\n")
+    with pytest.raises(PendingError, match="cannot read"):
+        check_file(path)
+
+
+def test_committed_list_passes():
+    rows = check_file(ROOT / "signoff" / "pending")
+    assert any(key.endswith("/tt/present") for key, _ in rows)
