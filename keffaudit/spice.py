@@ -3,6 +3,7 @@
 import functools
 import hashlib
 import json
+import math
 import os
 import re
 import resource
@@ -46,7 +47,7 @@ def render(template, values, points=()):
         if not points:
             raise SpiceError("a template with a point block needs points")
         body = "".join(fill(blocks[0], {**values, **point}) for point in points)
-        template = BLOCK.sub(lambda match: body.replace("\\", "\\\\"), template)
+        template = BLOCK.sub(lambda match: body, template)
     elif points:
         raise SpiceError("points given to a template without a point block")
     deck = fill(template, values)
@@ -122,6 +123,8 @@ def parse_results(text, expected):
             results[name] = float(value)
         except ValueError:
             raise SpiceError(f"line {number}: {name} has no number: {line!r}") from None
+        if not math.isfinite(results[name]):
+            raise SpiceError(f"line {number}: {name} is not finite: {line!r}")
     missing = [name for name in expected if name not in results]
     if missing:
         raise SpiceError(f"missing measurements: {missing[:5]}{' ...' if len(missing) > 5 else ''}")

@@ -29,12 +29,15 @@ class Table:
     extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
-        self.indices = tuple(np.asarray(index, dtype=float) for index in self.indices)
-        self.values = np.asarray(self.values, dtype=float).reshape(
-            tuple(len(index) for index in self.indices))
         if len(self.variables) != len(self.indices):
             raise TableError(f"table {self.template}: {len(self.variables)} variables, "
                              f"{len(self.indices)} indices")
+        self.indices = tuple(np.asarray(index, dtype=float) for index in self.indices)
+        shape = tuple(len(index) for index in self.indices)
+        values = np.asarray(self.values, dtype=float)
+        if values.size != int(np.prod(shape)):
+            raise TableError(f"table {self.template}: {values.size} values for indices {shape}")
+        self.values = values.reshape(shape)
         for variable, index in zip(self.variables, self.indices):
             if len(index) < 2 or np.any(np.diff(index) <= 0):
                 raise TableError(f"table {self.template}: index of {variable} is not increasing")
