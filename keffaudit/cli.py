@@ -8,9 +8,11 @@ from pathlib import Path
 
 def characterise(arguments):
     from .characterise.library import build
+    from .pending import check_file, left_out_cells
 
     start = time.monotonic()
-    path, summary = build(arguments.build, workers=arguments.workers)
+    leave_out = left_out_cells(check_file(arguments.pending))
+    path, summary = build(arguments.build, workers=arguments.workers, leave_out=leave_out)
     for stage, seconds in summary["stages_s"].items():
         print(f"stage {stage}: {seconds:.1f} s")
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
@@ -53,6 +55,8 @@ def main(argv=None):
     command = commands.add_parser("characterise", help="run ngspice and write our Liberty")
     command.add_argument("--build", default="build")
     command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.add_argument("--pending", default="signoff/pending",
+                         help="cells with a present row there are measured but not written")
     command.set_defaults(handler=characterise)
 
     command = commands.add_parser("report", help="short report from signoff's report.json")

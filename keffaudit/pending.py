@@ -87,7 +87,7 @@ def check_rows(text):
             raise PendingError(f"line {number}: key {key} is already on line {seen[key]}")
         seen[key] = number
 
-        if names_accuracy(name, check, item) and not reason.startswith("tool:"):
+        if names_accuracy(name, check, item):
             raise PendingError(f"line {number}: {key} names an accuracy check, which must "
                                "pass and can never stand on the pending list")
         rows.append((key, reason))
@@ -100,3 +100,15 @@ def check_file(path):
     except (OSError, UnicodeDecodeError) as error:
         raise PendingError(f"cannot read {path}: {error}") from error
     return check_rows(text)
+
+
+def left_out_cells(rows, corner="tt"):
+    """Cells that stand as NAME:liberty:CELL/CORNER/present rows."""
+    cells = []
+    for key, _ in rows:
+        name, check, item = split_key(key, 0)
+        parts = (item or "").split("/")
+        if names_project(name) and check == "liberty" and len(parts) == 3 \
+                and parts[1:] == [corner, "present"]:
+            cells.append(parts[0])
+    return cells

@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from keffaudit.pending import PendingError, check_file, check_rows
+from keffaudit.pending import PendingError, check_file, check_rows, left_out_cells
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -45,9 +45,14 @@ def test_allowed_row_passes(key):
         (key, "not built yet: nothing to judge")]
 
 
-def test_tool_reason_passes():
-    rows = check_rows("keffaudit:reference  tool: the kit table was read wrong\n")
+def test_tool_reason_passes_on_a_presence_row():
+    rows = check_rows("keffaudit:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present  tool: reason\n")
     assert rows[0][1].startswith("tool:")
+
+
+def test_tool_reason_does_not_excuse_an_accuracy_row():
+    with pytest.raises(PendingError, match="accuracy"):
+        check_rows("keffaudit:reference  tool: the kit table was read wrong\n")
 
 
 def test_comments_and_blank_lines():
@@ -89,3 +94,11 @@ def test_unreadable_file_fails(tmp_path):
 def test_committed_list_passes():
     rows = check_file(ROOT / "signoff" / "pending")
     assert any(key.endswith("/tt/present") for key, _ in rows)
+
+
+def test_present_rows_name_the_cells_left_out():
+    rows = check_rows(
+        "keffaudit:liberty:sky130_fd_sc_hd__dfrtp_4/tt/present  not built yet\n"
+        "keffaudit:liberty:sky130_fd_sc_hd__dlxtp_1/ss/present  another corner\n"
+        "unbuilt:nets  not built yet\n")
+    assert left_out_cells(rows) == ["sky130_fd_sc_hd__dfrtp_4"]

@@ -52,6 +52,7 @@ def cell_model(kit, cell, arcs, capacitances):
 
 
 def build(build_dir, cells=CELLS, workers=0, leave_out=()):
+    """Characterise every cell; those in leave_out are measured but not written."""
     build_dir = Path(build_dir)
     stages = {}
     start = time.monotonic()
