@@ -41,12 +41,12 @@ R1 to R12 are the findings of the Design review of the architecture, and S1 to S
      - The audit sample was undercounted. 12 nets, 6 drivers and 2 slews make 144 cases (168 with the latch D arc), not 72. A fan-out-4 ground-truth point costs 7.7 s, and a deck per net adds a library load of 8.15 s, so the audit alone took 20.6 min on 2 cores.
      - high
      - Independent nets share one deck per arc, the counts are restated, and the CI sample is 8 nets per arc.
-     - Not built yet (``unbuilt:ground_truth``, ``unbuilt:ci``).
+     - Not built yet (``unbuilt:ground_truth``, ``unbuilt:findings``).
    * - R7
      - CI took 69 to 72 min on 2 cores: tables 14.8 min with one library load per row, constraints 5.7 min, audit 20.6 min, other stages 10 min, and fault runs 17.5 to 20.5 min because the C1 and C2 swap replayed all 168 playback points.
      - high
      - One library load serves many points of an arc, audit decks are batched, each fault build remakes only what its patch touches, the budget is kept in CPU seconds from measured constants (about 41 min on 2 cores), and CI prints each stage's time.
-     - The built tables of dfxtp_1 and dlxtp_1 run in arc decks of at most 60 points, each loading the library once, and ``python -m keffaudit characterise`` prints each stage's time. The CI run and the fault builds are not built yet (``unbuilt:ci``, ``unbuilt:fault:*`` rows).
+     - The built tables of dfxtp_1 and dlxtp_1 run in arc decks of at most 60 points, each loading the library once, and ``make ci`` prints each stage's wall time. The audit and the fault builds are not built yet (``unbuilt:ground_truth``, ``unbuilt:fault:*`` rows).
    * - R8
      - dfrtp_4 RESET_B to Q fall_transition at 16.6 fF is flat at 86 to 87 ps up to 0.651 ns and reaches 115.4 ps at 1.5 ns. With the knee at 1.0 ns, bilinear lookup at 1.075 ns is off by 10.8%, and 13 of the kit's 1080 intervals bend this much.
      - medium
@@ -71,7 +71,7 @@ R1 to R12 are the findings of the Design review of the architecture, and S1 to S
      - With dfrtp_4 left out of the plain library the Yosys shift register loses its reset flop, and OpenSTA prints "Warning 198: module sky130_fd_sc_hd__dfrtp_4 not found" on every path that uses it, so the path gate cannot run. Paths timed with the kit's Liberty would miss 10% by construction.
      - medium
      - The path gate uses our Liberty of the same view, and kit-Liberty paths are findings. Path designs, receivers, SDF and the Yosys design use only cells present in the written library, and a dropped cell is carried by its present row. S4 keeps the kit-Liberty audit whole.
-     - The present rows of dfrtp_4, sdfxtp_2, edfxtp_1 and dlclkp_4 stand open in ``signoff run signoff/keffaudit.toml``. Paths, SDF and mapping are not built yet (``unbuilt:paths``, ``unbuilt:sdf``, ``unbuilt:yosys``).
+     - The present rows of dfrtp_4, sdfxtp_2, edfxtp_1 and dlclkp_4 stand open in ``signoff run signoff/keffaudit.toml``, and ``tests/test_mapping.py`` maps a shift register and a latch onto the two cells present only. Paths, SDF and the full Yosys design are not built yet (``unbuilt:paths``, ``unbuilt:sdf``, ``unbuilt:yosys``).
    * - S1
      - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
      - high
