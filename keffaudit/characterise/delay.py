@@ -127,15 +127,15 @@ def schedule(arc, header, slew, load):
     if arc.kind in ("clock_to_q", "gate_to_q"):
         if arc.timing_type != "rising_edge":
             raise ArcError(f"{arc.name}: {arc.timing_type} is not built yet")
-        related = Source(0).add(a, True, fast)
+        related = Source(0).add(a, True, fast_slew)
         fall_1 = a + fast + settle(load)
         data_rise = fall_1 + fast + MARGIN_NS
         rise_from = data_rise + fast + MARGIN_NS
         fall_2 = rise_from + window
         data_fall = fall_2 + fast + MARGIN_NS
         fall_from = data_fall + fast + MARGIN_NS
-        related.add(fall_1, False, fast).add(rise_from, True, slew)
-        related.add(fall_2, False, fast).add(fall_from, True, slew)
+        related.add(fall_1, False, fast_slew).add(rise_from, True, slew)
+        related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
         data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "rise"),
                         fall_from + window, window)

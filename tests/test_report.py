@@ -1,0 +1,81 @@
+import json
+
+import pytest
+
+from keffaudit.report import ReportError, arc_errors, write_report
+
+
+def item(name, table, ngspice, status="pass"):
+    return {"name": name, "status": status, "text": "", "table_ps": table, "ngspice_ps": [ngspice]}
+
+
+def arcs(*items):
+    return {"status": "pass", "items": list(items)}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_error_is_picked_in_either_order(order):
+    items = [item("c/tt/delay/CLK-Q/rise", 101.0, 100.0),
+             item("c/tt/delay/CLK-Q/fall/between", 95.0, 100.0)][::order]
+    worst = arc_errors(arcs(*items))
+    error, picoseconds, where, status = worst[("c", "CLK-Q", "delay")]
+    assert error == pytest.approx(-5.0)
+    assert picoseconds == pytest.approx(-5.0)
+    assert where == "fall between"
+
+
+def test_delay_and_slew_are_kept_apart():
+    worst = arc_errors(arcs(item("c/tt/delay/D-Q/rise", 210.0, 200.0),
+                            item("c/tt/slew/D-Q/rise", 49.0, 50.0)))
+    assert worst[("c", "D-Q", "delay")][0] == pytest.approx(5.0)
+    assert worst[("c", "D-Q", "slew")][0] == pytest.approx(-2.0)
+
+
+def test_capacitance_items_are_not_timing_errors():
+    with pytest.raises(ReportError, match="no delay or slew"):
+        arc_errors(arcs({"name": "c/tt/capacitance/D", "status": "pass", "text": ""}))
+
+
+def test_timing_item_without_figures_raises():
+    with pytest.raises(ReportError, match="table_ps"):
+        arc_errors(arcs({"name": "c/tt/delay/CLK-Q/rise", "status": "pass", "text": ""}))
+
+
+def write_inputs(tmp_path, report):
+    (tmp_path / "reports").mkdir()
+    (tmp_path / "reports" / "characterise.json").write_text(json.dumps(
+        {"arcs": [{"arc": "c/CLK_to_Q", "added_slews": [], "added_loads": [0.1],
+                   "worst_left_out_point": {"relative": 0.01, "where": None}}],
+         "stages_s": {"delay and slew tables": 1.0}}))
+    path = tmp_path / "report.json"
+    path.write_text(report if isinstance(report, str) else json.dumps(report))
+    return path
+
+
+GOOD = {"version": "x", "verdict": "PASS", "checks": {
+    "reference": {"figures": {"kit_median_error_tt_plain_pct": {"value": 21.5}},
+                  "items": [{"name": "tt/plain", "status": "pass", "text": "21.5 %"}]},
+    "arcs": arcs(item("c/tt/delay/CLK-Q/rise", 101.0, 100.0))}}
+
+
+def test_report_names_the_median_and_the_command(tmp_path):
+    text = write_report(tmp_path, write_inputs(tmp_path, GOOD), "signoff run x.toml")
+    assert "| kit_median_error_tt_plain_pct | 21.5% |" in text
+    assert "signoff run x.toml" in text
+    assert "| c | CLK-Q | delay | +1.00% | +1.00 | rise grid | pass |" in text
+
+
+@pytest.mark.parametrize("report, message", [
+    ("{not json", "Expecting"),
+    ({"checks": {"arcs": GOOD["checks"]["arcs"]}}, "no reference"),
+    ({"checks": {"reference": {"figures": {}}, "arcs": GOOD["checks"]["arcs"]}}, "kit median"),
+    ({"checks": {"reference": GOOD["checks"]["reference"]}}, "no arcs"),
+])
+def test_garbled_or_incomplete_report_raises(tmp_path, report, message):
+    with pytest.raises(ReportError, match=message):
+        write_report(tmp_path, write_inputs(tmp_path, report), "signoff run x.toml")
+
+
+def test_missing_report_raises(tmp_path):
+    with pytest.raises(ReportError, match="missing"):
+        write_report(tmp_path, tmp_path / "absent.json", "signoff run x.toml")
