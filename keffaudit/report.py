@@ -64,7 +64,7 @@ def write_report(build, signoff_report, command):
     lines = [
         "# Plain view, typical corner",
         "",
-        f"Made by `python -m keffaudit characterise` and `{command}` "
+        f"Made by `make sample`, which runs `python -m keffaudit characterise` and `{command}` "
         f"(signoff {report.get('version', '?')}), verdict {report.get('verdict', '?')}. "
         f"Written by `python -m keffaudit report` from signoff's report.json.",
         "",
@@ -107,7 +107,9 @@ def write_report(build, signoff_report, command):
         lines.append(f"| {arc['arc']} | {', '.join(f'{s:g}' for s in arc['added_slews']) or 'none'} | "
                      f"{', '.join(f'{c:g}' for c in arc['added_loads']) or 'none'} | "
                      f"{100 * left_out['relative']:.2f}% |")
-    lines += ["", "## Stage times", "", "| stage | wall s |", "|---|---|"]
+    lines += ["", "## Stage times", "",
+              f"Wall time with {summary['workers']} ngspice workers; a cached deck takes no time.",
+              "", "| stage | wall s |", "|---|---|"]
     for stage, seconds in summary["stages_s"].items():
         lines.append(f"| {stage} | {seconds} |")
     return "\n".join(lines) + "\n"

@@ -46,7 +46,7 @@ def write_inputs(tmp_path, report):
     (tmp_path / "reports" / "characterise.json").write_text(json.dumps(
         {"arcs": [{"arc": "c/CLK_to_Q", "added_slews": [], "added_loads": [0.1],
                    "worst_left_out_point": {"relative": 0.01, "where": None}}],
-         "stages_s": {"delay and slew tables": 1.0}}))
+         "workers": 2, "stages_s": {"delay and slew tables": 1.0}}))
     path = tmp_path / "report.json"
     path.write_text(report if isinstance(report, str) else json.dumps(report))
     return path

@@ -8,7 +8,7 @@ from ..kit import open_kit
 from ..liberty.read import read_liberty
 from ..liberty.write import CellModel, InputPin, OutputPin, TimingArc, write_library
 from . import capacitance, delay
-from .jobs import Runner
+from .jobs import Runner, worker_count
 
 VIEW = "plain"
 LIBRARY = "keffaudit_plain_tt"
@@ -88,6 +88,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=()):
         "library": str(library_path),
         "cells": list(cells),
         "left_out": list(leave_out),
+        "workers": runner.workers or worker_count(),
         "stages_s": {k: round(v, 1) for k, v in stages.items()},
         "arcs": [{
             "arc": r.arc.name, "timing_type": r.arc.timing_type,
