@@ -36,7 +36,7 @@ ci: $(VENV)/installed
 	$(MAKE) --no-print-directory report
 
 # commit the built Liberty and report as the samples that signoff's rebuilt check compares
-sample: report
+sample: ci
 	cp $(LIBRARY) liberty/
 	cp $(BUILD)/reports/plain_tt.md doc/reports/plain_tt.md
 

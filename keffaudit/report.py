@@ -97,7 +97,8 @@ def write_report(build, signoff_report, command):
         "## Grid refinement",
         "",
         "Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and the "
-        "worst miss of the written table at the simulated points it leaves out.",
+        "worst miss of the written table at the simulated points it leaves out, relative to the "
+        "value or 40 ps, whichever is larger (5% is the arc bound).",
         "",
         "| arc | added slews (ns) | added loads (pF) | worst left-out miss |",
         "|---|---|---|---|",

@@ -1,7 +1,7 @@
 """Delay and slew tables of clock-to-Q and latch arcs, with midpoint refinement."""
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -11,7 +11,6 @@ from ..liberty.table import LOAD_VARIABLES, SLEW_VARIABLES, Table
 from .stimulus import Source, full_swing
 
 DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
 
@@ -48,7 +47,6 @@ class Arc:
     data_pin: str
     slews: list
     loads: list
-    side_levels: dict = field(default_factory=dict)
 
     @property
     def name(self):
@@ -210,7 +208,7 @@ def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None):
             "cell": cell.name, "arc": f"{arc.related_pin} to {arc.pin} {arc.timing_type}",
             "models": str(kit.models), "section": kit.model_section,
             "temperature": f"{header.temperature:g}", "seed": seed,
-            "supplies": supplies(cell, header), "side_sources": "",
+            "supplies": supplies(cell, header),
             "related_pin": arc.related_pin, "data_pin": arc.data_pin,
             "output_pin": arc.pin, "ports": " ".join(ports),
         }
@@ -292,7 +290,8 @@ def refine(grids, fine_slews, fine_loads, time_scale):
 
 
 def residual(grids, fine_slews, fine_loads, rows, columns, time_scale):
-    """Worst miss of the kept tables at every simulated point left out of them."""
+    """Worst miss of the kept tables at the simulated points left out of them, relative to
+    the value or 40 ps, whichever is larger, so that 5% stands for the arc bound."""
     worst = (0.0, None)
     for name, grid in grids.items():
         table = Table(("input_net_transition", "total_output_net_capacitance"),
@@ -304,7 +303,7 @@ def residual(grids, fine_slews, fine_loads, rows, columns, time_scale):
                     continue
                 value = table.lookup_slew_load(slew, load).value
                 error = abs(value - grid[i, j])
-                relative = error / max(abs(grid[i, j]), REFINE_FLOOR_S / time_scale / 0.05)
+                relative = error / max(abs(grid[i, j]), REFINE_FLOOR_S / time_scale / REFINE_FRACTION)
                 if relative > worst[0]:
                     worst = (relative, (name, slew, load, grid[i, j], value))
     return worst

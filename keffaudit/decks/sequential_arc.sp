@@ -10,7 +10,6 @@
 * related and data inputs, edges set per point
 vrelated @@related_pin@@ 0 pwl(0 0 1 0)
 vdata @@data_pin@@ 0 pwl(0 0 1 0)
-@@side_sources@@
 
 xdut @@ports@@ @@cell@@
 cload @@output_pin@@ 0 1f

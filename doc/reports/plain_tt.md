@@ -25,7 +25,7 @@ Worst error of signoff's re-simulation over its grid, between-point and bend ite
 
 ## Grid refinement
 
-Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and the worst miss of the written table at the simulated points it leaves out.
+Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and the worst miss of the written table at the simulated points it leaves out, relative to the value or 40 ps, whichever is larger (5% is the arc bound).
 
 | arc | added slews (ns) | added loads (pF) | worst left-out miss |
 |---|---|---|---|
@@ -40,5 +40,5 @@ Wall time with 8 ngspice workers; a cached deck takes no time.
 | stage | wall s |
 |---|---|
 | kit reading | 0.2 |
-| delay and slew tables | 60.2 |
-| pin capacitance | 6.5 |
+| delay and slew tables | 69.2 |
+| pin capacitance | 8.3 |
