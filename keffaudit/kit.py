@@ -10,9 +10,7 @@ KITS = {
         "library": "sky130_fd_sc_hd",
         "liberty": "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
         "spice": "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-        "cdl": "libs.ref/sky130_fd_sc_hd/cdl/sky130_fd_sc_hd.cdl",
         "models": "libs.tech/combined/sky130.lib.spice",
-        "techlef": "libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef",
         "lef": "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
     },
 }

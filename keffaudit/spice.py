@@ -8,7 +8,7 @@ import os
 import re
 import resource
 import subprocess
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .kit import model_files
@@ -92,7 +92,6 @@ class Deck:
     expected: list
     models: str = ""
     section: str = ""
-    extra: dict = field(default_factory=dict)
 
     def key(self):
         digest = hashlib.sha256()

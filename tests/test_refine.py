@@ -39,36 +39,22 @@ def test_misses_at_the_fraction(above, factor, missed):
     assert misses(np.array([simulated]), np.array([1.0]), NS)[0] == missed
 
 
+@pytest.mark.parametrize("axis, point, index", [("slew", (3, 2), 3), ("load", (4, 1), 1)])
 @pytest.mark.parametrize("name", ["cell_rise", "rise_transition"])
 @pytest.mark.parametrize("above", [True, False], ids=["above", "below"])
 @pytest.mark.parametrize("factor, kept", [(1.01, True), (0.99, False)],
                          ids=["just_over", "just_under"])
-def test_slew_midpoint(name, above, factor, kept):
-    point = (3, 2)
+def test_midpoint_kept_past_the_fraction(axis, point, index, name, above, factor, kept):
     grids = clean()
     grids[name][point] = off_by(grids[name][point], factor * REFINE_FRACTION, above)
 
     rows, columns, added_rows, added_columns = refine(grids, SLEWS, LOADS, NS)
 
-    assert added_rows == ([3] if kept else [])
+    added, untouched = (added_rows, added_columns) if axis == "slew" else (added_columns, added_rows)
+    assert added == ([index] if kept else [])
+    assert untouched == []
     assert rows == sorted(EVEN_ROWS + added_rows)
-    assert added_columns == [] and columns == EVEN_COLUMNS
-
-
-@pytest.mark.parametrize("name", ["cell_rise", "rise_transition"])
-@pytest.mark.parametrize("above", [True, False], ids=["above", "below"])
-@pytest.mark.parametrize("factor, kept", [(1.01, True), (0.99, False)],
-                         ids=["just_over", "just_under"])
-def test_load_midpoint(name, above, factor, kept):
-    point = (4, 1)
-    grids = clean()
-    grids[name][point] = off_by(grids[name][point], factor * REFINE_FRACTION, above)
-
-    rows, columns, added_rows, added_columns = refine(grids, SLEWS, LOADS, NS)
-
-    assert added_columns == ([1] if kept else [])
     assert columns == sorted(EVEN_COLUMNS + added_columns)
-    assert added_rows == [] and rows == EVEN_ROWS
 
 
 @pytest.mark.parametrize("time_scale", [1e-9, 1e-12], ids=["ns", "ps"])

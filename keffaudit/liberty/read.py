@@ -102,10 +102,6 @@ class Timing:
     when: str
     tables: dict
 
-    @property
-    def key(self):
-        return (self.pin, self.related_pin, self.timing_type, self.when)
-
 
 @dataclass
 class Sequential:

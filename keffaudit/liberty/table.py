@@ -1,6 +1,6 @@
 """NLDM tables and their lookup."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -26,7 +26,6 @@ class Table:
     indices: tuple
     values: np.ndarray
     template: str = ""
-    extra: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if len(self.variables) != len(self.indices):
