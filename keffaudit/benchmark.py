@@ -7,7 +7,7 @@ from pathlib import Path
 from . import spice
 from .characterise import delay
 from .characterise.jobs import Runner
-from .kit import open_kit, subcircuit_ports
+from .kit import device_models, open_kit, subcircuit_ports
 from .liberty.read import read_liberty
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -27,7 +27,7 @@ def timed(runner, decks):
 def model_load_seconds(runner, kit, header, cell):
     """CPU seconds of a deck that only loads the models and finds an operating point."""
     netlist = kit.cell_netlist(cell.name)
-    values = {"cell": cell.name, "models": str(kit.models), "section": kit.model_section,
+    values = {"cell": cell.name, "models": device_models(kit.models, kit.model_section, [netlist]),
               "temperature": f"{header.temperature:g}", "supplies": delay.supplies(cell, header),
               "ports": " ".join(subcircuit_ports(netlist)),
               "input_ties": "\n".join(f"vtie_{name.lower()} {name} 0 0" for name, pin in cell.pins.items()

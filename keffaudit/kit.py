@@ -1,5 +1,6 @@
 """Process kit paths and the cell netlists read from it."""
 
+import functools
 import os
 import re
 from dataclasses import dataclass
@@ -139,3 +140,59 @@ def model_files(models, section):
             files.append(path)
             pending.append((path.parent, path.read_text(errors="replace")))
     return body, files
+
+
+DEFINITION = re.compile(r"^\s*\.(subckt|model)\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+INCLUDE = re.compile(r"^\s*\.include\s+(\S+)", re.IGNORECASE | re.MULTILINE)
+DEVICE = re.compile(r"\b(sky130_fd_pr__\w+)")
+
+
+def devices_in(netlists):
+    """Device names that the netlists instantiate."""
+    return sorted({name for text in netlists for name in DEVICE.findall(text)})
+
+
+def defines(names, devices):
+    return any(name.lower() == device.lower() or name.lower().startswith(device.lower() + "__")
+               for name in names for device in devices)
+
+
+@functools.lru_cache(maxsize=None)
+def device_model_files(models, section, devices):
+    """The files of a model-library section that a deck of these devices needs: every file
+    that defines one of them and every file of parameters or options alone, in the order
+    the section includes them. A file that includes others and defines nothing is opened
+    instead of included."""
+    body, _ = model_files(models, section)
+    kept = []
+
+    def walk(base, text):
+        for include in INCLUDE.findall(text):
+            path = (base / include.strip("'\"")).resolve()
+            content = path.read_text(errors="replace")
+            names = [name for _, name in DEFINITION.findall(content)]
+            if names:
+                if defines(names, devices):
+                    kept.append(path)
+            elif INCLUDE.search(content):
+                statements = [line for line in content.splitlines()
+                              if line.strip() and not line.lstrip().startswith(("*", ".include"))]
+                if statements:
+                    kept.append(path)
+                else:
+                    walk(path.parent, content)
+            else:
+                kept.append(path)
+    walk(models.parent, body)
+    missing = [device for device in devices
+               if not any(defines([n for _, n in DEFINITION.findall(path.read_text(errors="replace"))],
+                                  [device]) for path in kept)]
+    if missing:
+        raise KitError(f"{models}: section {section} defines none of {missing}")
+    return [line for line in body.splitlines() if line.strip().lower().startswith(".param")], kept
+
+
+def device_models(models, section, netlists):
+    """Lines that load the section's models of the devices in NETLISTS, in place of .lib."""
+    params, files = device_model_files(Path(models), section, tuple(devices_in(netlists)))
+    return "\n".join(params + [f'.include "{path}"' for path in files])

@@ -114,6 +114,22 @@ def test_clear_arc_simulates_one_point(six, kit, ngspice, tmp_path):
     assert 0.05 < grids["cell_fall"][0, 0] < 2.0
 
 
+@pytest.mark.ngspice
+@pytest.mark.slow
+def test_device_models_give_the_delay_of_the_whole_section(six, kit, ngspice, tmp_path):
+    from keffaudit.kit import device_models
+
+    header, cells = six
+    arc = next(a for a in delay.find_arcs(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
+    deck = delay.arc_decks(arc, cells[arc.cell], header, kit, [0.05], [0.02])[0]
+    block = device_models(kit.models, kit.model_section, [kit.cell_netlist(arc.cell)])
+    assert block in deck.text
+    whole = spice.Deck("whole_section", deck.text.replace(block, f'.lib "{kit.models}" tt'),
+                       deck.includes, deck.expected, deck.models, deck.section)
+
+    assert spice.run(deck, tmp_path / "subset") == spice.run(whole, tmp_path / "whole")
+
+
 # clock gate
 
 def clock_gate_extremes(header, kit, cells, gate_high, tmp_path):

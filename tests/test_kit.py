@@ -86,3 +86,27 @@ def test_kit_area_of_dfxtp(kit):
     width, height = re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)", macro).groups()
 
     assert kit.cell_area(DFXTP) == pytest.approx(float(width) * float(height))
+
+
+def test_device_models_load_only_what_the_cells_use(kit):
+    from keffaudit.kit import CELLS, device_model_files, device_models, devices_in
+
+    netlists = [kit.cell_netlist(cell) for cell in CELLS]
+    devices = tuple(devices_in(netlists))
+    params, files = device_model_files(kit.models, kit.model_section, devices)
+    names = [path.name for path in files]
+    block = device_models(kit.models, kit.model_section, netlists)
+
+    assert devices == ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt",
+                       "sky130_fd_pr__special_nfet_01v8")
+    assert "models_fet.spice" in names and "models_global.spice" in names
+    assert "models_bjt.spice" not in names and "models_diodes.spice" not in names
+    assert any(line.startswith(".param MC_MM_SWITCH") for line in params)
+    assert block.count(".include") == len(files)
+
+
+def test_device_that_the_section_lacks_is_an_error(kit):
+    from keffaudit.kit import KitError, device_models
+
+    with pytest.raises(KitError, match="sky130_fd_pr__nothing_01v8"):
+        device_models(kit.models, kit.model_section, ["X1 a b c d sky130_fd_pr__nothing_01v8"])

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 from .. import spice
 from ..characterise.delay import ArcError, driven_pins, inactive_levels, schedule, supplies
-from ..kit import subcircuit_ports
+from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
 from ..reduce.subcircuit import pi_subcircuit, subcircuit_name
 
@@ -227,7 +227,7 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
                                     for reduction in load.reductions.values())
     values = {
         "variant": variant.replace("_", " "), "arc": arc.name,
-        "models": str(kit.models), "section": kit.model_section,
+        "models": device_models(kit.models, kit.model_section, list(netlists.values())),
         "temperature": f"{header.temperature:g}", "seed": seed,
         "supplies": supplies(cell, header),
         "pi_include": '.include "pi.sp"' if variant == "playback" else "* no pi models",

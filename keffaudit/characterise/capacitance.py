@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from .. import spice
-from ..kit import subcircuit_ports
+from ..kit import device_models, subcircuit_ports
 from .delay import supplies
 from .stimulus import Source, full_swing
 
@@ -64,7 +64,7 @@ def capacitance_deck(cell, header, kit, slew, seed=1, netlist=None):
             "fall_from": f"{edges['fall'][0] * scale:.6e}", "fall_to": f"{edges['fall'][1] * scale:.6e}",
         })
     values = {
-        "cell": cell.name, "models": str(kit.models), "section": kit.model_section,
+        "cell": cell.name, "models": device_models(kit.models, kit.model_section, [netlist]),
         "temperature": f"{header.temperature:g}", "seed": seed, "supplies": supplies(cell, header),
         "input_sources": "\n".join(f"vin_{pin.lower()} {pin} 0 pwl({source.pwl(header, header.vdd)})"
                                    for pin in pins),

@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from .. import spice
-from ..kit import subcircuit_ports
+from ..kit import device_models, subcircuit_ports
 from ..liberty.function import Function
 from ..liberty.table import LOAD_VARIABLES, SLEW_VARIABLES, Table
 from .stimulus import Source, full_swing
@@ -334,7 +334,7 @@ def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None):
         values = {
             "cell": cell.name, "arc": f"{arc.related_pin} to {arc.pin} {arc.timing_type}"
                                       + (f", {arc.state}" if arc.state else ""),
-            "models": str(kit.models), "section": kit.model_section,
+            "models": device_models(kit.models, kit.model_section, [netlist]),
             "temperature": f"{header.temperature:g}", "seed": seed,
             "supplies": supplies(cell, header),
             "sources": "\n".join(f"vsrc_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in driven_pins(arc)),

@@ -1,5 +1,5 @@
 * @@arc@@ @@variant@@ into many nets
-.lib "@@models@@" @@section@@
+@@models@@
 .include "cells.sp"
 @@pi_include@@
 .temp @@temperature@@

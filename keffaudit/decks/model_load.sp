@@ -1,5 +1,5 @@
 * @@cell@@ model library load only
-.lib "@@models@@" @@section@@
+@@models@@
 .include "cell.sp"
 .temp @@temperature@@
 

@@ -1,5 +1,5 @@
 * @@cell@@ input pin capacitance, charge over swing
-.lib "@@models@@" @@section@@
+@@models@@
 .include "cell.sp"
 .temp @@temperature@@
 .option seed=@@seed@@ klu

@@ -1,5 +1,5 @@
 * @@cell@@ @@arc@@ delay and slew
-.lib "@@models@@" @@section@@
+@@models@@
 .include "cell.sp"
 .temp @@temperature@@
 .option seed=@@seed@@ klu
