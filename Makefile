@@ -4,11 +4,14 @@ VENV := .venv
 PY := $(VENV)/bin/python
 BUILD := build
 LIBRARY := $(BUILD)/lib/keffaudit_plain_tt.lib
+# every constraint of the six cells, judged outside CI
+FULL := $(BUILD)/full/keffaudit_plain_tt.lib
+FULL_SIGNOFF = signoff run signoff/keffaudit.toml -D library=$(FULL) -D committed=liberty/full/keffaudit_plain_tt.lib -D scope=all
 # what the models wait for; make sample sets it to the venv after its own characterisation
 BUILT ?= characterise
 STAGE = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s wall"; exit $$status
 
-.PHONY: all characterise audit ceff signoff map report test ci sample benchmark clean
+.PHONY: all characterise audit ceff signoff map report test ci sample full full-sample benchmark clean
 
 all: report
 
@@ -35,6 +38,17 @@ signoff: $(BUILT) audit
 
 report: signoff map ceff
 	$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md
+
+# the whole library: every constraint group, its own bound and signoff
+full: audit
+	$(call STAGE,$(PY) -m keffaudit characterise --build $(BUILD) --constraints all --output $(FULL),characterise all)
+	$(call STAGE,$(FULL_SIGNOFF),signoff all)
+
+full-sample: audit
+	$(call STAGE,$(PY) -m keffaudit characterise --build $(BUILD) --constraints all --output $(FULL),characterise all)
+	mkdir -p liberty/full
+	cp $(FULL) liberty/full/
+	$(call STAGE,$(FULL_SIGNOFF),signoff all)
 
 test: $(VENV)/installed
 	$(PY) -m pytest -q

@@ -8,11 +8,13 @@ from pathlib import Path
 
 def characterise(arguments):
     from .characterise.library import build
-    from .pending import check_file, left_out_cells
+    from .pending import check_file, left_out_cells, left_out_constraints
 
     start = time.monotonic()
-    leave_out = left_out_cells(check_file(arguments.pending))
-    path, summary = build(arguments.build, workers=arguments.workers, leave_out=leave_out)
+    rows = check_file(arguments.pending)
+    path, summary = build(arguments.build, workers=arguments.workers,
+                          leave_out=left_out_cells(rows), constraints=arguments.constraints,
+                          output=arguments.output, left_out_tables=left_out_constraints(rows))
     for stage, seconds in summary["stages_s"].items():
         print(f"stage {stage}: {seconds:.1f} s")
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
@@ -137,6 +139,17 @@ def audit(arguments):
     return run_audit(arguments)
 
 
+def constraint_bound(arguments):
+    from .characterise.bound import print_figures, run_bound, write_rows
+
+    rows = run_bound(arguments.library, arguments.build, scope=arguments.scope,
+                     workers=arguments.workers)
+    path = write_rows(rows, arguments.output)
+    print_figures(rows)
+    print(f"# wrote {path}")
+    return 0
+
+
 def benchmark(arguments):
     from .benchmark import (arc_deck_benchmark, audit_benchmark, ceff_benchmark, net_benchmark,
                             reduction_benchmark)
@@ -162,8 +175,22 @@ def main(argv=None):
     command.add_argument("--build", default="build")
     command.add_argument("--workers", type=int, default=0, help="default: usable cores")
     command.add_argument("--pending", default="signoff/pending",
-                         help="cells with a present row there are measured but not written")
+                         help="cells with a present row there are measured but not written, "
+                              "and constraint tables with a left_out row are not built")
+    command.add_argument("--constraints", choices=("sample", "all", "none"), default="sample",
+                         help="constrained pins: the CI sample (default), every pin, or none")
+    command.add_argument("--output", help="the Liberty; default BUILD/lib/keffaudit_plain_tt.lib")
     command.set_defaults(handler=characterise)
+
+    command = commands.add_parser("constraint-bound",
+                                  help="simulate the written constraints again, on and off the grid")
+    command.add_argument("--library", default="build/lib/keffaudit_plain_tt.lib")
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.add_argument("--scope", choices=("sample", "all"), default="sample",
+                         help="the CI sample's constrained pins (default) or every written one")
+    command.add_argument("--output", default="build/reports/constraint_bound.csv")
+    command.set_defaults(handler=constraint_bound)
 
     command = commands.add_parser("report", help="short report from signoff's report.json")
     command.add_argument("--build", default="build")

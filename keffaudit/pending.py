@@ -105,3 +105,17 @@ def left_out_cells(rows, corner="tt"):
                 and parts[1:] == [corner, "present"]:
             cells.append(parts[0])
     return cells
+
+
+def left_out_constraints(rows):
+    """Constraint tables that stand as left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE rows."""
+    tables = []
+    for key, _ in rows:
+        name, check, item = split_key(key, 0)
+        if name != "left_out" or check != "constraint":
+            continue
+        parts = (item or "").split("/")
+        if len(parts) != 4 or not all(parts) or is_glob(item):
+            raise PendingError(f"{key}: a left-out constraint is CELL/PIN/TIMING_TYPE/TABLE")
+        tables.append(tuple(parts))
+    return tables

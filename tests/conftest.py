@@ -28,3 +28,11 @@ def ngspice():
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     return "ngspice"
+
+
+@pytest.fixture(scope="session")
+def six_cells(kit, tmp_path_factory):
+    """Header and the six cells of the kit's typical Liberty."""
+    from keffaudit.kit import CELLS as SIX
+
+    return read_liberty(kit.liberty, list(SIX), tmp_path_factory.mktemp("six_cells"))

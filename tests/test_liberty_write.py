@@ -3,7 +3,8 @@ import pytest
 
 from keffaudit.liberty.read import Sequential, read_liberty
 from keffaudit.liberty.table import Table
-from keffaudit.liberty.write import CellModel, InputPin, OutputPin, TimingArc, write_library
+from keffaudit.liberty.write import (CellModel, ConstraintGroup, InputPin, OutputPin, TimingArc,
+                                     write_library)
 
 SLEWS = [0.01, 0.5]
 LOADS = [0.0005, 0.1]
@@ -13,6 +14,9 @@ VALUES = {
     "rise_transition": [[0.031, 0.032], [0.033, 0.034]],
     "fall_transition": [[0.041, 0.042], [0.043, 0.044]],
 }
+# related pin down the rows, constrained pin across, every corner different
+SETUP = [[0.051, 0.062, 0.074], [-0.013, 0.035, 0.047]]
+PULSE = [0.21, 0.27, 0.43]
 
 
 @pytest.fixture(scope="module")
@@ -27,8 +31,14 @@ def written(kit_library, tmp_path_factory):
         pg_pins={"VPWR": {"pg_type": "primary_power", "voltage_name": "VPWR"},
                  "VGND": {"pg_type": "primary_ground", "voltage_name": "VGND"}},
         sequential=Sequential("ff", ("IQ", "IQ_N"), {"clocked_on": "CLK", "next_state": "D"}),
-        inputs=[InputPin("CLK", True, 0.0017, 0.0019, 1.5),
-                InputPin("D", False, 0.0011, 0.0013, 1.5)],
+        inputs=[InputPin("CLK", True, 0.0017, 0.0019, 1.5, constraints=[
+                    ConstraintGroup("CLK", "min_pulse_width", {"rise_constraint": Table(
+                        ("related_pin_transition",), ([0.01, 0.5, 1.5],), PULSE,
+                        "constraint_3_0_1")})]),
+                InputPin("D", False, 0.0011, 0.0013, 1.5, constraints=[
+                    ConstraintGroup("CLK", "setup_rising", {"fall_constraint": Table(
+                        ("related_pin_transition", "constrained_pin_transition"),
+                        ([0.01, 0.5], [0.01, 0.5, 1.5]), SETUP, "vio_3_3_1")})])],
         outputs=[OutputPin("Q", "IQ", 0.3,
                            [TimingArc("CLK", "rising_edge", "non_unate", tables)])],
         power_pin="VPWR",
@@ -67,3 +77,21 @@ def test_header_reads_back(written):
     assert header.operating_conditions == kit_header.operating_conditions
     assert header.voltage_map == kit_header.voltage_map
     np.testing.assert_array_equal(header.driver_waveform.values, kit_header.driver_waveform.values)
+
+
+def test_constraint_tables_read_back_in_template_order(written):
+    _, (header, cells) = written
+    table = cells["round_trip_dff"].timing("D", "CLK", "setup_rising").tables["fall_constraint"]
+
+    assert table.variables == ("related_pin_transition", "constrained_pin_transition")
+    assert [list(index) for index in table.indices] == [[0.01, 0.5], [0.01, 0.5, 1.5]]
+    np.testing.assert_array_equal(table.values, SETUP)
+    assert header.templates["vio_3_3_1"]["variables"] == list(table.variables)
+
+
+def test_pulse_width_table_reads_back(written):
+    _, (_, cells) = written
+    table = cells["round_trip_dff"].timing("CLK", "CLK", "min_pulse_width").tables["rise_constraint"]
+
+    assert table.variables == ("related_pin_transition",)
+    np.testing.assert_array_equal(table.values, PULSE)

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from keffaudit.pending import PendingError, check_file, check_rows, left_out_cells
+from keffaudit.pending import (PendingError, check_file, check_rows, left_out_cells,
+                               left_out_constraints)
 
 ROOT = Path(__file__).resolve().parent.parent
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -99,7 +100,8 @@ def test_unreadable_file_fails(tmp_path):
 
 def test_committed_list_passes():
     rows = check_file(ROOT / "signoff" / "pending")
-    assert rows and all(key.startswith(("unbuilt:", "keffaudit:liberty:")) for key, _ in rows)
+    assert rows and all(key.startswith(("unbuilt:", "keffaudit:liberty:", "left_out:constraint:"))
+                        for key, _ in rows)
 
 
 def test_present_rows_name_the_cells_left_out():
@@ -108,3 +110,35 @@ def test_present_rows_name_the_cells_left_out():
         "keffaudit:liberty:sky130_fd_sc_hd__dlxtp_1/ss/present  another corner\n"
         "unbuilt:nets  not built yet\n")
     assert left_out_cells(rows) == ["sky130_fd_sc_hd__dfrtp_4"]
+
+
+def test_left_out_rows_name_constraint_tables():
+    rows = check_rows(
+        "left_out:constraint:sky130_fd_sc_hd__dfxtp_1/D/hold_rising/fall_constraint  1.35 times\n"
+        "unbuilt:constraints  not built\n"
+        "keffaudit:liberty:sky130_fd_sc_hd__dfxtp_1/tt/present  dropped\n")
+
+    assert left_out_constraints(rows) == [
+        ("sky130_fd_sc_hd__dfxtp_1", "D", "hold_rising", "fall_constraint")]
+
+
+@pytest.mark.parametrize("item", ["sky130_fd_sc_hd__dfxtp_1/D/hold_rising",
+                                  "sky130_fd_sc_hd__dfxtp_1/D//fall_constraint",
+                                  "sky130_fd_sc_hd__dfxtp_1/*/hold_rising/fall_constraint"])
+def test_garbled_left_out_row_fails(item):
+    rows = check_rows(f"left_out:constraint:{item}  reason\n")
+
+    with pytest.raises(PendingError, match="CELL/PIN/TIMING_TYPE/TABLE"):
+        left_out_constraints(rows)
+
+
+def test_committed_left_out_rows_name_constraint_groups(six_cells):
+    from keffaudit.characterise.constraint import find_checks
+
+    _, cells = six_cells
+    tables = {(c.cell, c.pin, c.timing_type, c.table) for cell in cells.values()
+              for c in find_checks(cell)}
+    rows = check_file(Path(__file__).resolve().parent.parent / "signoff" / "pending")
+
+    assert left_out_constraints(rows)
+    assert set(left_out_constraints(rows)) <= tables

@@ -35,6 +35,17 @@ class OutputPin:
 
 
 @dataclass
+class ConstraintGroup:
+    related_pin: str
+    timing_type: str
+    tables: dict
+    when: str = None
+
+
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
+@dataclass
 class InputPin:
     name: str
     clock: bool
@@ -42,6 +53,7 @@ class InputPin:
     fall_capacitance: float
     max_transition: float
     attributes: dict = field(default_factory=dict)
+    constraints: list = field(default_factory=list)
 
     @property
     def capacitance(self):
@@ -85,7 +97,8 @@ class Writer:
         self.open(f"{name} ({quote(template)})")
         for position, index in enumerate(table.indices, 1):
             self.line(f"index_{position} ({numbers(index)});")
-        rows = [numbers(row) for row in table.values]
+        values = table.values if table.values.ndim > 1 else table.values[None, :]
+        rows = [numbers(row) for row in values]
         self.line("values (" + rows[0] + (", \\" if len(rows) > 1 else ");"))
         for k, row in enumerate(rows[1:], 1):
             self.line("    " + row + (", \\" if k < len(rows) - 1 else ");"))
@@ -123,6 +136,22 @@ def write_library(name, header, cells, note):
     for pg_name, volts in header.voltage_map.items():
         out.line(f"voltage_map ({pg_name}, {number(volts)});")
 
+    used = {}
+    for cell in cells:
+        for pin in cell.inputs:
+            for group in pin.constraints:
+                for table in group.tables.values():
+                    known = used.setdefault(table.template, table.variables)
+                    if known != table.variables:
+                        raise ValueError(f"template {table.template}: variables {table.variables} "
+                                         f"and {known}")
+    for template, variables in sorted(used.items()):
+        out.open(f"lu_table_template ({quote(template)})")
+        for position, variable in enumerate(variables, 1):
+            out.attribute(f"variable_{position}", variable)
+        for position in range(1, len(variables) + 1):
+            out.line(f'index_{position} ("1, 2");')
+        out.close()
     out.open('lu_table_template ("delay_template")')
     out.attribute("variable_1", "input_net_transition")
     out.attribute("variable_2", "total_output_net_capacitance")
@@ -183,6 +212,17 @@ def write_cell(out, cell, header):
         out.attribute("max_transition", number(pin.max_transition))
         out.attribute("related_power_pin", quote(cell.power_pin))
         out.attribute("related_ground_pin", quote(cell.ground_pin))
+        for group in pin.constraints:
+            out.open("timing ()")
+            out.attribute("related_pin", quote(group.related_pin))
+            out.attribute("timing_type", group.timing_type)
+            if group.when:
+                out.attribute("when", quote(group.when))
+            for table_name in CONSTRAINT_TABLES:
+                if table_name in group.tables:
+                    table = group.tables[table_name]
+                    out.table(table_name, table.template, table)
+            out.close()
         out.close()
     for pin in cell.outputs:
         out.open(f"pin ({quote(pin.name)})")

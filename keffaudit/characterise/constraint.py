@@ -1,0 +1,787 @@
+"""Setup, hold, recovery, removal and minimum pulse width by bisection in ngspice sessions."""
+
+import itertools
+import math
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+
+import numpy as np
+
+from .. import spice
+from ..kit import device_models, subcircuit_ports
+from ..liberty.function import Function
+from ..liberty.table import Table
+from .delay import flop_states, inactive_levels, input_pins, strip_bar, supplies
+from .jobs import worker_count
+from .session import Session
+from .stimulus import Signal, crossing_offset, full_swing
+
+CHECK_TYPES = {
+    "setup_rising": "setup", "setup_falling": "setup", "recovery_rising": "setup",
+    "hold_rising": "hold", "hold_falling": "hold", "removal_rising": "hold",
+    "min_pulse_width": "pulse",
+}
+TABLES = {"rise_constraint": True, "fall_constraint": False}
+RELATED = "related_pin_transition"
+CONSTRAINED = "constrained_pin_transition"
+
+# criteria
+PUSH_OUT = 0.10
+STOP_S = 1e-12
+STOP_FRACTION = 0.01
+MAX_STEPS = 14
+
+# timeline, in ns
+START_NS = 0.1
+SETTLE_NS = 0.5
+MARGIN_NS = 0.5
+WINDOW_NS = 1.0
+# dfxtp_1 D setup and hold at three points moved by at most the 1 ps stop between 2, 5 and
+# 10 ps steps, and by up to 1.1 ps at 20 ps.
+MAX_STEP_S = 10e-12
+
+# refinement: half the specification's bound, as for the delay tables
+REFINE_FRACTION = 0.025
+REFINE_S = 1e-12
+
+# the observer's version enters every probe's cache key
+OBSERVER_VERSION = "constraint observer 1"
+
+# The constraints that CI characterises and the bench re-simulates. The plan's sample also
+# held dlxtp_1 D, which the doubled grid puts past CI's time on two cores.
+CI_SAMPLE = (
+    ("sky130_fd_sc_hd__dfxtp_1", "D"),
+    ("sky130_fd_sc_hd__dfrtp_4", "RESET_B"),
+)
+
+
+class ConstraintError(Exception):
+    pass
+
+
+@dataclass
+class State:
+    """Levels of the other inputs while the constrained pin moves, the levels that store
+    the starting value, and the output before the edge and on the passing side."""
+
+    levels: dict
+    prior: dict
+    before: int
+    after_pass: int
+    label: str = ""
+
+
+@dataclass
+class Check:
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    when: str
+    table: str
+    template: str
+    variables: tuple
+    indices: tuple
+    output: str
+    role: str
+    states: list = field(default_factory=list)
+
+    @property
+    def kind(self):
+        return CHECK_TYPES[self.timing_type]
+
+    @property
+    def rising(self):
+        return TABLES[self.table]
+
+    @property
+    def name(self):
+        return f"{self.cell}/{self.pin} {self.timing_type} {self.table} to {self.related_pin}"
+
+    @property
+    def group(self):
+        return (self.cell, self.pin, self.related_pin, self.timing_type, self.when)
+
+    def points(self):
+        return list(itertools.product(*[range(len(index)) for index in self.indices]))
+
+    def slews(self, point):
+        """Related and constrained slews at a grid point, or at index values given directly."""
+        values = {variable: self.indices[axis][point[axis]] if isinstance(point[axis], int)
+                  else point[axis] for axis, variable in enumerate(self.variables)}
+        related = values[RELATED]
+        return related, values.get(CONSTRAINED, related)
+
+
+# cell functions
+def value_function(cell):
+    """Q after the active edge as a function of the input levels and the stored value,
+    with clear and preset taking precedence."""
+    sequential = cell.sequential
+    attributes = sequential.attributes
+    next_state = Function(attributes["next_state"])
+    stored, stored_bar = sequential.variables
+    clear = Function(attributes["clear"]) if "clear" in attributes else None
+    preset = Function(attributes["preset"]) if "preset" in attributes else None
+
+    def value(levels, q):
+        if clear is not None and clear(levels):
+            return 0
+        if preset is not None and preset(levels):
+            return 1
+        return int(next_state({**levels, stored: q, stored_bar: 1 - q}))
+    return value
+
+
+def storing_levels(cell, value, names, q, preferred):
+    """Levels of NAMES at which an active edge stores Q whatever was stored, through the
+    data path where possible (clear and preset inactive), then nearest to the preferred
+    levels. A clock edge under an asserted clear leaves the latches in a state that needs a
+    shorter removal than a clear asserted after a stored value."""
+    forcing = forcing_function(cell)
+    choices = []
+    for combo in itertools.product((0, 1), repeat=len(names)):
+        levels = dict(zip(names, combo))
+        if all(value(levels, stored) == q for stored in (0, 1)):
+            changes = sum(levels[n] != preferred.get(n, levels[n]) for n in names)
+            choices.append((forcing(levels), changes, combo, levels))
+    if not choices:
+        raise ConstraintError(f"{cell.name}: no input levels store {q}")
+    return min(choices, key=lambda choice: choice[:3])[3]
+
+
+def forcing_function(cell):
+    """Whether clear or preset is asserted at some levels."""
+    attributes = cell.sequential.attributes
+    functions = [Function(attributes[key]) for key in ("clear", "preset") if key in attributes]
+    return lambda levels: any(function(levels) for function in functions)
+
+
+def flop_data_states(cell, pin, rising, kind):
+    """Every state in which the constrained edge changes what the clock stores, from either
+    stored value; the table keeps the worst. Under an asserted clear or preset the stored
+    value is forced, and the value stored before it was asserted still matters: a removal
+    over a stored 1 is longer than over a stored 0."""
+    value = value_function(cell)
+    forcing = forcing_function(cell)
+    clock = strip_bar(cell.sequential.attributes.get("clocked_on"))
+    names = [name for name in input_pins(cell) if name != clock]
+    held = {} if pin in inactive_levels(cell) else inactive_levels(cell)
+    others = [name for name in names if name != pin and name not in held]
+    old, new = int(not rising), int(rising)
+    states = []
+    for combo in itertools.product((0, 1), repeat=len(others)):
+        levels = {**dict(zip(others, combo)), **held}
+        for q in (0, 1):
+            before, after = value({**levels, pin: old}, q), value({**levels, pin: new}, q)
+            if before == after:
+                continue
+            passing = after if kind == "setup" else before
+            label = " ".join(f"{n}={v}" for n, v in sorted(levels.items()) if n in others)
+            preferred = {**levels, pin: old}
+            if not forcing(preferred):
+                prior = storing_levels(cell, value, names, q, preferred)
+                states.append(State(levels, prior, q, passing, f"{label} Q={q}".strip()))
+            elif q == before:
+                # either value stored first, then the clear or preset asserted over it
+                for stored in (0, 1):
+                    prior = storing_levels(cell, value, names, stored, preferred)
+                    states.append(State(levels, prior, q, passing,
+                                        f"{label} Q={q} over {stored}".strip()))
+    if not states:
+        raise ConstraintError(f"{cell.name}: the {pin} edge never changes what is stored")
+    return states
+
+
+def find_checks(cell, pins=None):
+    """Constraint groups of a cell from its Liberty, one check per table, with their
+    side states; PINS limits them to some constrained pins."""
+    outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
+    if len(outputs) != 1:
+        raise ConstraintError(f"{cell.name}: constraints need one output, found {outputs}")
+    output = outputs[0]
+    sequential = cell.sequential
+    attributes = sequential.attributes if sequential else {}
+    checks = []
+    for timing in cell.timings:
+        if timing.timing_type not in CHECK_TYPES:
+            continue
+        if pins is not None and timing.pin not in pins:
+            continue
+        if timing.when:
+            raise ConstraintError(f"{cell.name}: conditional check when {timing.when} "
+                                  f"is not built yet")
+        kind = CHECK_TYPES[timing.timing_type]
+        for table_name, rising in TABLES.items():
+            if table_name not in timing.tables:
+                continue
+            table = timing.tables[table_name]
+            role = check_role(cell, timing, kind)
+            check = Check(cell.name, timing.pin, timing.related_pin, timing.timing_type,
+                          timing.when, table_name, table.template, tuple(table.variables),
+                          tuple(list(index) for index in table.indices), output, role)
+            if RELATED not in check.variables:
+                raise ConstraintError(f"{check.name}: template {table.template} has no {RELATED}")
+            check.states = check_states(cell, check, attributes)
+            checks.append(check)
+    return checks
+
+
+def check_role(cell, timing, kind):
+    sequential = cell.sequential
+    if sequential is None:
+        raise ConstraintError(f"{cell.name}: constraints of combinational cells are not built")
+    attributes = sequential.attributes
+    clears = set()
+    for key in ("clear", "preset"):
+        if key in attributes:
+            clears |= Function(attributes[key]).names()
+    if sequential.kind == "ff":
+        clock = strip_bar(attributes.get("clocked_on"))
+        if kind == "pulse":
+            if timing.pin == clock:
+                return "pulse_clock"
+            if timing.pin in clears:
+                return "pulse_clear"
+        elif timing.related_pin == clock and timing.timing_type.endswith("_rising"):
+            return "flop_async" if timing.pin in clears else "flop_data"
+    elif sequential.kind == "latch":
+        enable = strip_bar(attributes.get("enable"))
+        if kind == "pulse" and timing.pin == enable:
+            return "pulse_enable"
+        if (timing.pin == attributes.get("data_in") and timing.related_pin == enable
+                and timing.timing_type.endswith("_falling")):
+            return "latch_data"
+    elif sequential.kind == "statetable" and cell.attributes.get("clock_gating_integrated_cell"):
+        role = {key: name for name, pin in cell.pins.items() for key in pin.attributes
+                if key.startswith("clock_gate_") and pin.attributes[key] == "true"}
+        clock = role.get("clock_gate_clock_pin")
+        if kind == "pulse" and timing.pin == clock:
+            return "pulse_gate_clock"
+        if (timing.pin == role.get("clock_gate_enable_pin") and timing.related_pin == clock
+                and timing.timing_type.endswith("_rising")):
+            return "gate_enable"
+    raise ConstraintError(f"{cell.name}: {timing.timing_type} of {timing.pin} against "
+                          f"{timing.related_pin} is not built yet")
+
+
+def check_states(cell, check, attributes):
+    rising = check.rising
+    if check.role in ("flop_data", "flop_async"):
+        return flop_data_states(cell, check.pin, rising, check.kind)
+    if check.role == "latch_data":
+        old, new = int(not rising), int(rising)
+        return [State({}, {check.pin: old}, old, new if check.kind == "setup" else old)]
+    if check.role == "gate_enable":
+        old, new = int(not rising), int(rising)
+        return [State({}, {check.pin: old}, 0, new if check.kind == "setup" else old)]
+    if check.role in ("pulse_clock", "pulse_enable"):
+        data, ties = (flop_states(cell)[0] if check.role == "pulse_clock"
+                      else (attributes.get("data_in"), {}))
+        return [State({**ties, data: 1 - q}, {**ties, data: q}, q, 1 - q, f"Q={q}")
+                for q in (0, 1)]
+    if check.role == "pulse_clear":
+        if rising:
+            raise ConstraintError(f"{check.name}: a high pulse on a clear pin is not built")
+        data, ties = flop_states(cell)[0]
+        levels = {**ties, data: 1}
+        if Function(attributes["clear"])({**levels, check.pin: 0}) != 1:
+            raise ConstraintError(f"{check.name}: the clear is not asserted low")
+        return [State(levels, levels, 1, 0, "Q=1")]
+    if check.role == "pulse_gate_clock":
+        if rising:
+            raise ConstraintError(f"{check.name}: a high clock pulse on a clock gate is not built")
+        enable = next(name for name, pin in cell.pins.items()
+                      if pin.attributes.get("clock_gate_enable_pin") == "true")
+        return [State({enable: 1 - q}, {enable: q}, 0, 1 - q, f"{enable}={1 - q}")
+                for q in (0, 1)]
+    raise ConstraintError(f"{check.name}: role {check.role} has no states")
+
+
+# stimulus
+@dataclass
+class Plan:
+    """One probe: every input's signal, what the output must do, and when (ns)."""
+
+    signals: dict
+    before: int
+    after_pass: int
+    window_start: float
+    delay_from: float
+    stop: float
+
+    @property
+    def stays(self):
+        return self.before == self.after_pass
+
+
+@dataclass
+class Timing:
+    """Slews and bracket of one search point."""
+
+    related_slew: float
+    constrained_slew: float
+    fast: float
+    bracket: tuple
+
+
+def bracket(check, related_slew, constrained_slew, header):
+    """Fail and pass ends: the two edges a margin apart beyond their full swings, or for a
+    pulse, from a pulse that only touches the threshold to one a margin longer than its
+    edge."""
+    if check.kind == "pulse":
+        return 0.0, full_swing(header, related_slew) + MARGIN_NS
+    half = (full_swing(header, related_slew) + full_swing(header, constrained_slew)) / 2
+    return -(half + MARGIN_NS), half + MARGIN_NS
+
+
+def point_timing(check, point, header, fast):
+    related_slew, constrained_slew = check.slews(point)
+    return Timing(related_slew, constrained_slew, fast,
+                  bracket(check, related_slew, constrained_slew, header))
+
+
+def plan(check, state, timing, x, header, sequential):
+    """Signals of one probe at searched value X (ns)."""
+    fast = timing.fast
+    fast_swing = full_swing(header, fast)
+    prior_clock = START_NS
+    prior_clock_fall = prior_clock + fast_swing + SETTLE_NS
+    switch = prior_clock_fall + fast_swing + MARGIN_NS
+    phase = switch + fast_swing + MARGIN_NS
+
+    # the earlier measured edge starts at the phase, so a probe simulates no idle time
+    related_slew, constrained_slew = timing.related_slew, timing.constrained_slew
+    if check.kind == "pulse":
+        related_at = phase + crossing_offset(header, related_slew, check.rising)
+        last_end = (related_at + x - crossing_offset(header, related_slew, not check.rising)
+                    + full_swing(header, related_slew))
+    else:
+        related_rising = not check.timing_type.endswith("_falling")
+        offset = -x if check.kind == "setup" else x
+        related_offset = crossing_offset(header, related_slew, related_rising)
+        constrained_offset = crossing_offset(header, constrained_slew, check.rising)
+        related_at = phase + max(related_offset, constrained_offset - offset)
+        last_end = max(related_at - related_offset + full_swing(header, related_slew),
+                       related_at + offset - constrained_offset + full_swing(header, constrained_slew))
+
+    def edge_at(crossing, rising, slew):
+        return crossing - crossing_offset(header, slew, rising)
+
+    pins = sorted(set(state.prior) | set(state.levels) | {check.pin, check.related_pin})
+    signals = {}
+    role = check.role
+    clock = check.related_pin if not role.startswith("pulse") else check.pin
+
+    # other inputs: prior levels, then the measured levels after the prior cycle
+    for pin in pins:
+        if pin in (check.pin, check.related_pin):
+            continue
+        start = state.prior.get(pin, state.levels.get(pin, 0))
+        signal = Signal(start)
+        if pin in state.levels and state.levels[pin] != start:
+            signal.add(switch, bool(state.levels[pin]), fast)
+        signals[pin] = signal
+
+    delay_from = related_at
+    window_start = phase
+    if role in ("flop_data", "flop_async", "gate_enable"):
+        # clock low, one prior cycle, then the measured rising edge
+        signals[clock] = (Signal(0).add(prior_clock, True, fast).add(prior_clock_fall, False, fast)
+                          .add(edge_at(related_at, True, timing.related_slew), True,
+                               timing.related_slew))
+        old = state.prior.get(check.pin, int(not check.rising))
+        data = Signal(old)
+        if old != int(not check.rising):
+            data.add(switch, not check.rising, fast)
+        crossing = related_at - x if check.kind == "setup" else related_at + x
+        data.add(edge_at(crossing, check.rising, timing.constrained_slew), check.rising,
+                 timing.constrained_slew)
+        signals[check.pin] = data
+    elif role == "latch_data":
+        # transparent from the start, closed by the measured falling edge
+        signals[clock] = (Signal(0).add(prior_clock, True, fast)
+                          .add(edge_at(related_at, False, timing.related_slew), False,
+                               timing.related_slew))
+        crossing = related_at - x if check.kind == "setup" else related_at + x
+        signals[check.pin] = Signal(int(not check.rising)).add(
+            edge_at(crossing, check.rising, timing.constrained_slew), check.rising,
+            timing.constrained_slew)
+        delay_from = crossing
+    elif role in ("pulse_clock", "pulse_enable", "pulse_clear", "pulse_gate_clock"):
+        slew = timing.related_slew
+        high = check.rising
+        if role == "pulse_clear":
+            # clock stores the prior value; the clear pulse follows
+            signals[sequential_clock(sequential)] = (Signal(0).add(prior_clock, True, fast)
+                                                     .add(prior_clock_fall, False, fast))
+            pulse = Signal(1)
+        elif role == "pulse_gate_clock" or (role == "pulse_clock" and not high):
+            # the prior edge stores the value and the clock stays high until the pulse
+            pulse = Signal(0).add(prior_clock, True, fast)
+        else:
+            pulse = Signal(0).add(prior_clock, True, fast).add(prior_clock_fall, False, fast)
+        pulse.add(edge_at(related_at, high, slew), high, slew)
+        pulse.add(edge_at(related_at + x, not high, slew), not high, slew)
+        signals[check.pin] = pulse
+        # the output moves after the opening edge, or for a low clock pulse after its end
+        ends_pulse = role == "pulse_gate_clock" or (role == "pulse_clock" and not high)
+        delay_from = related_at + x if ends_pulse else related_at
+        if role == "pulse_gate_clock":
+            window_start = related_at + x - crossing_offset(header, slew, True)
+    else:
+        raise ConstraintError(f"{check.name}: role {role} has no stimulus")
+    return Plan(signals, state.before, state.after_pass, window_start, delay_from,
+                stop_time(signals, last_end + WINDOW_NS, header))
+
+
+def stop_time(signals, stop, header):
+    """The stop, moved half a step off the grid of maximum steps after the last source
+    corner. ngspice 45 stopped with 'Timestep too small' at the stop time when the two
+    lay a whole number of steps apart."""
+    last = max(signal.points(header, header.vdd)[-1][0] for signal in signals.values())
+    last /= header.time_scale
+    step = MAX_STEP_S / header.time_scale
+    return last + (max(0, math.ceil((stop - last) / step)) + 0.5) * step
+
+
+def sequential_clock(sequential):
+    return strip_bar(sequential.attributes.get("clocked_on"))
+
+
+# observation and criteria
+def read_output(run_dir, output):
+    from spicelib import RawRead
+
+    raw = RawRead(str(run_dir / "probe.raw"), dialect="ngspice", verbose=False)
+    time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
+    volts = np.asarray(raw.get_wave(f"v({output.lower()})"), dtype=float)
+    return time, volts
+
+
+def first_crossing(time, volts, level, rising, after):
+    """Time of the first crossing of LEVEL in the given direction at or after AFTER."""
+    beyond = volts >= level if rising else volts <= level
+    for index in np.nonzero(beyond[1:] & ~beyond[:-1])[0] + 1:
+        share = (level - volts[index - 1]) / (volts[index] - volts[index - 1])
+        crossing = time[index - 1] + share * (time[index] - time[index - 1])
+        if crossing >= after:
+            return float(crossing)
+    return None
+
+
+def observe(time, volts, plan, header, time_scale):
+    """The figures the criteria need, from the output waveform (seconds, volts)."""
+    vdd = header.vdd
+    stop = plan.stop * time_scale
+    if len(time) < 2 or time[-1] < stop * (1 - 1e-4):
+        end = time[-1] if len(time) else 0.0
+        raise ConstraintError(f"transient ended at {end:.4e} s, before {stop:.4e} s")
+    start = plan.window_start * time_scale
+    window = time >= start
+    if not window.any():
+        raise ConstraintError("no output samples in the window")
+    if plan.stays:
+        extreme = volts[window].max() if plan.after_pass == 0 else volts[window].min()
+        return {"extreme": float(extreme)}
+    rising = plan.after_pass == 1
+    direction = "rise" if rising else "fall"
+    level = header.threshold("output", direction) * vdd
+    crossing = first_crossing(time, volts, level, rising, start)
+    observation = {"crossing": crossing, "delay": None, "settled": None, "final": float(volts[-1])}
+    if crossing is None:
+        return observation
+    observation["delay"] = crossing - plan.delay_from * time_scale
+    far = header.threshold("slew_upper" if rising else "slew_lower", direction) * vdd
+    reached = first_crossing(time, volts, far, rising, crossing)
+    if reached is not None:
+        after = volts[time >= reached]
+        observation["settled"] = float(after.min() if rising else after.max())
+    return observation
+
+
+def passes(observation, plan, header, reference=None):
+    """Stay: the output's extreme over the whole window stays beyond the slew threshold on
+    its own side. Switch: the output crosses, reaches the far slew threshold, never comes
+    back past it, and is pushed out by less than PUSH_OUT against the reference delay."""
+    vdd = header.vdd
+    if plan.stays:
+        if plan.after_pass == 0:
+            return observation["extreme"] < header.threshold("slew_lower", "rise") * vdd
+        return observation["extreme"] > header.threshold("slew_upper", "fall") * vdd
+    rising = plan.after_pass == 1
+    direction = "rise" if rising else "fall"
+    settled = observation.get("settled")
+    if observation.get("delay") is None or settled is None:
+        return False
+    if rising and settled < header.threshold("slew_upper", direction) * vdd:
+        return False
+    if not rising and settled > header.threshold("slew_lower", direction) * vdd:
+        return False
+    if reference is None:
+        return True
+    return observation["delay"] <= (1 + PUSH_OUT) * reference
+
+
+def resolution(value, time_scale, stop_s=STOP_S, stop_fraction=STOP_FRACTION):
+    return max(stop_s / time_scale, stop_fraction * abs(value))
+
+
+def bisect(test, ends, time_scale, where, max_steps=MAX_STEPS, stop_s=STOP_S,
+           stop_fraction=STOP_FRACTION, guess=None, margin=None):
+    """Smallest passing value between the fail and pass ends, which must disagree. With a
+    guess, the first splits fall a margin either side of it, and only the halvings after
+    them count against MAX_STEPS."""
+    fail_end, pass_end = ends
+    if not fail_end < pass_end:
+        raise ConstraintError(f"{where}: fail end {fail_end} is not below pass end {pass_end}")
+    if not test(pass_end):
+        raise ConstraintError(f"{where}: bracket ends agree, both fail ({fail_end}, {pass_end})")
+    if test(fail_end):
+        raise ConstraintError(f"{where}: bracket ends agree, both pass ({fail_end}, {pass_end})")
+    low, high = fail_end, pass_end
+    splits = [guess + margin, guess - margin] if guess is not None else []
+    steps = 0
+    while high - low > resolution(high, time_scale, stop_s, stop_fraction):
+        inside = [x for x in splits if low < x < high]
+        if inside:
+            middle = inside[0]
+            splits.remove(middle)
+        else:
+            if steps == max_steps:
+                raise ConstraintError(f"{where}: no result within {max_steps} steps "
+                                      f"(left {low:.6g} to {high:.6g})")
+            middle = (low + high) / 2
+            steps += 1
+        if test(middle):
+            high = middle
+        else:
+            low = middle
+    return high, steps
+
+
+# ngspice
+def session_deck(check, state, cell, header, kit, load, seed=1, netlist=None):
+    netlist = netlist or kit.cell_netlist(cell.name)
+    ports = subcircuit_ports(netlist)
+    inputs = input_pins(cell)
+    values = {
+        "cell": cell.name,
+        "check": f"{check.pin} {check.timing_type} {check.table} to {check.related_pin}"
+                 + (f", {state.label}" if state.label else ""),
+        "models": device_models(kit.models, kit.model_section, [netlist]),
+        "temperature": f"{header.temperature:g}", "seed": seed,
+        "supplies": supplies(cell, header),
+        "sources": "\n".join(f"vsrc_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in inputs),
+        "ports": " ".join(ports), "output_pin": check.output,
+        "load": f"{load * header.capacitance_scale:.6e}",
+    }
+    text = spice.render(spice.template("constraint.sp"), values)
+    suffix = "_".join(state.label.replace("=", "").split()) if state.label else "only"
+    name = f"{cell.name}.{check.pin}.{check.timing_type}.{check.table}.{suffix}"
+    return spice.Deck(name, text, {"cell.sp": netlist}, [], str(kit.models), kit.model_section)
+
+
+def probe_commands(plan, header, inputs, output):
+    missing = sorted(set(inputs) - set(plan.signals))
+    if missing:
+        raise ConstraintError(f"inputs {missing} have no signal")
+    alters = "\n".join(f"alter @vsrc_{pin.lower()}[pwl] = [ {plan.signals[pin].pwl(header, header.vdd)} ]"
+                       for pin in inputs)
+    return spice.render(spice.template("constraint_probe.sp"), {
+        "alters": alters, "step": f"{MAX_STEP_S:.3e}", "max_step": f"{MAX_STEP_S:.3e}",
+        "stop": f"{plan.stop * header.time_scale:.6e}", "vectors": f"v({output.lower()})",
+    })
+
+
+@dataclass
+class PointResult:
+    value: float
+    steps: int
+    reference_s: float
+
+
+class Prober:
+    """The pass end first, for the reference delay, then any probe at one point."""
+
+    def __init__(self, session, check, state, timing, cell, header):
+        self.session = session
+        self.check = check
+        self.state = state
+        self.timing = timing
+        self.cell = cell
+        self.header = header
+        self.inputs = input_pins(cell)
+        self.reference = None
+
+    def observe(self, x):
+        probe = plan(self.check, self.state, self.timing, x, self.header, self.cell.sequential)
+        commands = probe_commands(probe, self.header, self.inputs, self.check.output)
+
+        def measure(run_dir):
+            time, volts = read_output(run_dir, self.check.output)
+            return observe(time, volts, probe, self.header, self.header.time_scale)
+        return probe, self.session.probe(commands, measure)
+
+    def start(self):
+        probe, observation = self.observe(self.timing.bracket[1])
+        if not passes(observation, probe, self.header):
+            return False
+        if not probe.stays:
+            self.reference = observation["delay"]
+        return True
+
+    def __call__(self, x):
+        if x == self.timing.bracket[1]:
+            return self.start()
+        if self.reference is None and not plan(self.check, self.state, self.timing, x,
+                                               self.header, self.cell.sequential).stays:
+            raise ConstraintError(f"{self.check.name}: probe before the reference run")
+        probe, observation = self.observe(x)
+        return passes(observation, probe, self.header, self.reference)
+
+
+def search_state(check, state, cell, header, kit, load, runner, points, fast, guesses=None):
+    """Every point of one check in one side state, in one session; a point with a guess
+    starts its splits a refinement margin either side of it."""
+    deck = session_deck(check, state, cell, header, kit, load)
+    guesses = guesses or {}
+    results = {}
+    with Session(deck, runner.run_root / deck.name, runner.cache_dir, runner.timeout,
+                 version=OBSERVER_VERSION) as session:
+        for point in points:
+            timing = point_timing(check, point, header, fast)
+            prober = Prober(session, check, state, timing, cell, header)
+            where = (f"{check.name} [{state.label or 'one state'}] at {RELATED} "
+                     f"{timing.related_slew:g}, {CONSTRAINED} {timing.constrained_slew:g}")
+            guess = guesses.get(point)
+            margin = refine_margin(guess, header.time_scale) if guess is not None else None
+            value, steps = bisect(prober, timing.bracket, header.time_scale, where,
+                                  guess=guess, margin=margin)
+            results[point] = PointResult(value, steps, prober.reference)
+    return results
+
+
+def search_grid(check, fine, state, cell, header, kit, load, runner, fast):
+    """The kit's grid by plain bisection, then every midpoint of the doubled grid with the
+    state's own interpolation as its guess."""
+    base = [tuple(2 * p for p in point) for point in check.points()]
+    found = search_state(fine, state, cell, header, kit, load, runner, base, fast)
+    values = np.empty(tuple(len(index) for index in check.indices))
+    for point, result in found.items():
+        values[tuple(p // 2 for p in point)] = result.value
+    table = Table(check.variables, check.indices, values, check.template)
+    guesses = {point: table.lookup(**dict(zip(check.variables, fine.slews(point)))).value
+               for point in fine.points() if point not in found}
+    found.update(search_state(fine, state, cell, header, kit, load, runner, list(guesses),
+                              fast, guesses))
+    return found
+
+
+@dataclass
+class CheckResult:
+    check: Check
+    table: Table
+    states: dict
+    steps: int
+    added: list = field(default_factory=list)
+    misses: int = 0
+
+
+def worst_state(check, by_state):
+    """Per point, the largest value over the side states, and how many points each won."""
+    shape = tuple(len(index) for index in check.indices)
+    values = np.full(shape, -math.inf)
+    winner = {}
+    for label, results in by_state.items():
+        for point, result in results.items():
+            if result.value > values[point]:
+                values[point] = result.value
+                winner[point] = label
+    if not np.all(np.isfinite(values)):
+        raise ConstraintError(f"{check.name}: points without a value")
+    won = {label: sum(1 for w in winner.values() if w == label) for label in by_state}
+    return values, won
+
+
+def refine_margin(value, time_scale):
+    return max(REFINE_S / time_scale, REFINE_FRACTION * abs(value))
+
+
+def doubled(index):
+    index = list(index)
+    return sorted(index + [(a + b) / 2 for a, b in zip(index, index[1:])])
+
+
+def refine_misses(fine_values, time_scale):
+    """Fine points where interpolation of the kit's grid misses the simulated value by more
+    than the refinement margin; a midpoint is judged between its two neighbours on each
+    axis where it is a midpoint."""
+    misses = []
+    for point in itertools.product(*[range(size) for size in fine_values.shape]):
+        odd = [axis for axis, position in enumerate(point) if position % 2]
+        if not odd:
+            continue
+        corners = itertools.product(*[(p - 1, p + 1) if p % 2 else (p,) for p in point])
+        interpolated = np.mean([fine_values[corner] for corner in corners])
+        value = fine_values[point]
+        if abs(interpolated - value) > refine_margin(value, time_scale):
+            misses.append(point)
+    return misses
+
+
+def kept_positions(shape, misses):
+    """Positions per axis of the fine grid: every base position and each midpoint with a miss."""
+    kept = []
+    for axis, size in enumerate(shape):
+        added = {point[axis] for point in misses if point[axis] % 2}
+        kept.append(sorted(set(range(0, size, 2)) | added))
+    return kept
+
+
+def run_jobs(runner, function, jobs):
+    workers = runner.workers or worker_count()
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(function, *job) for job in jobs]
+        errors = [future.exception() for future in futures]
+    for error in errors:
+        if error is not None:
+            raise error
+    return [future.result() for future in futures]
+
+
+def characterise_checks(checks, cells, header, kit, runner, loads, fast):
+    """Search every check and side state on the doubled grid, merge the states by their
+    worst value, and keep each midpoint row or column that interpolation misses by more
+    than half the specification's bound."""
+    fine = {id(check): replace(check, indices=tuple(doubled(index) for index in check.indices))
+            for check in checks}
+    jobs = [(check, state) for check in checks for state in check.states]
+    results = run_jobs(runner, search_grid, [
+        (check, fine[id(check)], state, cells[check.cell], header, kit, loads[check.cell], runner,
+         fast[check.cell]) for check, state in jobs])
+    found = {}
+    for (check, state), result in zip(jobs, results):
+        found.setdefault(id(check), {})[state.label or "one state"] = result
+
+    done = []
+    for check in checks:
+        fine_check = fine[id(check)]
+        fine_values, _ = worst_state(fine_check, found[id(check)])
+        misses = refine_misses(fine_values, header.time_scale)
+        positions = kept_positions(fine_values.shape, misses)
+        indices = tuple([fine_check.indices[axis][k] for k in keep]
+                        for axis, keep in enumerate(positions))
+        final = replace(check, indices=indices)
+        renumber = {point: tuple(keep.index(p) for p, keep in zip(point, positions))
+                    for point in itertools.product(*positions)}
+        by_state = {label: {renumber[point]: result for point, result in by_point.items()
+                            if point in renumber}
+                    for label, by_point in found[id(check)].items()}
+        values, won = worst_state(final, by_state)
+        steps = max(r.steps for results in by_state.values() for r in results.values())
+        added = [[fine_check.indices[axis][k] for k in keep if k % 2]
+                 for axis, keep in enumerate(positions)]
+        done.append(CheckResult(final, Table(final.variables, final.indices, values,
+                                             final.template), won, steps, added, len(misses)))
+    return done

@@ -2,7 +2,7 @@
 
 keffaudit tells delay-calculation developers how far a Liberty lookup lands from ngspice when sky130_fd_sc_hd sequential cells drive real RC nets. It characterises its own Liberty for those cells from ngspice runs on the kit's netlists, so that the error of a table can be told apart from the error of the delay calculation that uses it.
 
-Five parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. Constraints, leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
+Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges the constraints of dfxtp_1 D and dfrtp_4 RESET_B only, and four of their tables are left out of the written library because they miss the bound between grid points. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
 
 ## How a table is made
 
@@ -26,10 +26,38 @@ The clock gate is written with the kit's `clock_gating_integrated_cell`, stateta
 
 Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version. A failed run, a failed `.measure`, an unparsed result line or a transient that ends before its stop time raises an error and is never cached.
 
+Every deck loads the files of the model library's `tt` section that define the devices its netlists use (nfet_01v8, pfet_01v8_hvt and special_nfet_01v8), with the section's parameter and option files, in the section's order. That cut the model load from 7.7 s to 0.3 s per deck, and the Liberty written before and after the change was the same byte for byte. The bipolar, diode, resistor and capacitor models are the ones left out.
+
+## Constraints
+
+Each setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, removal_rising and min_pulse_width group of the kit's Liberty becomes one search per table (rise_constraint, fall_constraint) and side state, with the template's variable order kept. The value is the smallest passing value that bisection finds, and the table keeps the worst side state at each point.
+
+| timing_type | passes when | judged on Q (GCLK) |
+|---|---|---|
+| setup_rising, setup_falling, recovery_rising | the new value is captured | reaches the far slew threshold, never comes back past it, and clock-to-Q (latch: D-to-Q) is less than 10% later than with the edges a full swing and 0.5 ns apart |
+| hold_rising, hold_falling, removal_rising | the stored or reset value survives | the maximum (minimum) over the whole window stays below the lower (above the upper) slew threshold |
+| min_pulse_width | the output reaches the new value | as for setup, with the delay taken from the edge that moves the output |
+
+Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is about 60 ps longer than over a stored 0, so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
+
+A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). Both ends are simulated first and must disagree. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
+
+The grid starts as the kit's index values. Every midpoint of the doubled grid is searched too (with the state's own interpolation placed as the first split), and a midpoint row or column is kept where interpolation misses it by more than 2.5% or 1 ps. The constraint surfaces bend enough that every table of the CI sample kept almost every midpoint.
+
+The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point and at the middles of the first and last intervals, ten times finer, starting from a band of 5% or 2 ps around the written value. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
+
+| constraints (CI sample) | written | left out, worst error over the allowed |
+|---|---|---|
+| dfxtp_1 D | setup_rising rise_constraint | setup_rising fall_constraint 1.66, hold_rising rise_constraint 1.06 and fall_constraint 1.35, all at slews 0.1325 ns |
+| dfrtp_4 RESET_B | removal_rising, min_pulse_width | recovery_rising 3.98 at slews 0.1325 ns |
+
+In the last run of the bench on that library the worst written table came to 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup, rising D). The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it.
+
 | output | made by |
 |---|---|
 | `build/lib/keffaudit_plain_tt.lib` | `python -m keffaudit characterise` |
-| `build/reports/characterise.json` | the same run: grids, added points, stage times |
+| `build/reports/characterise.json` | the same run: grids, added points, constraint grids and side states, stage times |
+| `build/reports/constraint_bound.csv` | `python -m keffaudit constraint-bound`: each bench point, written and simulated |
 | `build/reports/ceff.csv`, `build/reports/ceff_opensta.csv` | `python -m keffaudit ceff` |
 | `build/reports/audit.csv` | `python -m keffaudit audit` |
 | `build/signoff/keffaudit/report.json` | `signoff run signoff/keffaudit.toml` |
@@ -124,9 +152,9 @@ make test     # unit tests
 
 ## Sign-off
 
-The project needs the `signoff` command, configured in `signoff/keffaudit.toml` with the locked limits in `signoff/keffaudit.limits.toml`. It reads our Liberty in OpenSTA and Yosys, simulates our tables again on and off the grid, and compares them with the kit's tables for the reference median. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command, configured in `signoff/keffaudit.toml` with the locked limits in `signoff/keffaudit.limits.toml`. It reads our Liberty in OpenSTA and Yosys, simulates our tables again on and off the grid, checks roughly that each cell works at its written constraints and is disturbed 30% short of them, and compares the tables with the kit's for the reference median. The configuration's variables `library`, `committed` and `scope` point it at the CI sample by default and at the whole library with `make full`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`.
 
-`signoff/pending` holds one row for every unmet figure and every part of the specification that is not built yet. Rows under `keffaudit:` name a signoff check item; rows under `unbuilt:` are our own. Only rows that name a missing part may stand on the list: a cell left out of the written library (`keffaudit:liberty:CELL/tt/present`), an arc under a key without the project's name, and `unbuilt:` rows. CI fails on any `keffaudit:reference`, `keffaudit:arcs` or `keffaudit:spec` row and on a kit-median goal, whatever the item or reason, because every spec row of ours is an exactness or accuracy gate and an arcs item means that the written library holds a model that misses.
+`signoff/pending` holds one row for every unmet figure and every part of the specification that is not built yet. Rows under `keffaudit:` name a signoff check item; rows under `unbuilt:` are our own. Only rows that name a missing part may stand on the list: a cell left out of the written library (`keffaudit:liberty:CELL/tt/present`), a constraint table left out of it (`left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE`), an arc under a key without the project's name, and `unbuilt:` rows. CI fails on any `keffaudit:reference`, `keffaudit:arcs` or `keffaudit:spec` row and on a kit-median goal, whatever the item or reason, because every spec row of ours is an exactness or accuracy gate and an arcs item means that the written library holds a model that misses.
 
 ## Layout
 
@@ -136,11 +164,11 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/liberty/` | reading, tables and lookup, our writer |
 | `keffaudit/decks/` | ngspice deck templates |
 | `keffaudit/spice.py` | rendering, running, cache and result parsing |
-| `keffaudit/characterise/` | stimulus, delay and slew arcs, pin capacitance, the library build |
+| `keffaudit/characterise/` | stimulus, delay and slew arcs, pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
-| `keffaudit/sta/` | OpenSTA scripts and runner, Yosys mapping of a small design with our cells |
+| `keffaudit/sta/` | OpenSTA scripts and runner, setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `doc/` | review table and reports |
