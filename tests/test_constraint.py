@@ -321,6 +321,21 @@ def test_pulse_narrower_than_its_edges_keeps_its_width(six):
     assert np.all(np.diff(time) > 0)
 
 
+@pytest.mark.parametrize("high", [True, False])
+def test_pulse_of_zero_width_only_touches_the_threshold(six, high):
+    header, cells = six
+    role = "CLK" if high else "RESET_B"
+    cell = cells["sky130_fd_sc_hd__dfxtp_1" if high else "sky130_fd_sc_hd__dfrtp_4"]
+    check = next(c for c in find_checks(cell, [role]) if c.kind == "pulse" and c.rising == high)
+    timing = point_timing(check, (1,), header, 0.01)
+    probe = plan(check, check.states[0], timing, 0.0, header, cell.sequential)
+    volts = np.array([v for t, v in probe.signals[role].points(header, header.vdd) if t > 1e-9])
+    half = header.threshold("input", "rise") * header.vdd
+
+    extreme = volts.max() if high else volts.min()
+    assert extreme == pytest.approx(half, abs=1e-6)
+
+
 def test_signal_without_overlap_equals_source(six):
     header, _ = six
     vdd = header.vdd

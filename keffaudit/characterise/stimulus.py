@@ -113,7 +113,8 @@ class Signal(Source):
         scale = header.time_scale
         level = self.start_level
         points = [(0.0, level * vdd)]
-        for start, rising, slew in sorted(self.edges):
+        # a pulse of zero width starts both edges together, so equal starts keep their order
+        for start, rising, slew in sorted(self.edges, key=lambda edge: edge[0]):
             if rising == bool(level):
                 raise StimulusError(f"edge at {start} does not change the level")
             if start <= 0:
