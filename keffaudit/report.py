@@ -54,8 +54,13 @@ def arc_errors(arcs):
     return worst
 
 
+# constraints stand in the reference table, but signoff's median holds delays and slews only
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+
 def cell_medians(path):
-    """Median of |own/kit - 1| in percent per cell and over all, from signoff's reference CSV."""
+    """Median of |own/kit - 1| in percent per cell and over all delay and slew entries, from
+    signoff's reference CSV."""
     path = Path(path)
     if not path.is_file():
         raise ReportError(f"reference table {path} is missing")
@@ -67,6 +72,8 @@ def cell_medians(path):
                 cell = row["cell"]
             except (KeyError, TypeError, ValueError):
                 raise ReportError(f"{path} line {number}: no cell, own_ps and kit_ps") from None
+            if row.get("table") in CONSTRAINT_TABLES:
+                continue
             if not kit > 0:
                 raise ReportError(f"{path} line {number}: kit value {kit} is not above 0")
             errors.setdefault(cell, []).append(100.0 * abs(own / kit - 1.0))
@@ -100,7 +107,9 @@ def write_report(build, signoff_report, command):
         "|---|---|---|",
     ]
     for name, value in sorted(medians.items()):
-        lines.append(f"| {name} | {value:.1f}% | 25% (the specification's, plain view) |")
+        bound = ("none, signoff does not judge constraints against the kit"
+                 if name.endswith("_constraints_pct") else "25% (the specification's, plain view)")
+        lines.append(f"| {name} | {value:.1f}% | {bound} |")
     for item in reference.get("items", []):
         lines += ["", f"signoff: {item['name']} {item['status']}: {item['text']}"]
 

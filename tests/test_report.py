@@ -69,6 +69,8 @@ c,CLK-Q,rising_edge,cell_rise,0 0,90,100
 c,CLK-Q,rising_edge,cell_rise,0 1,130,100
 c,CLK-Q,rising_edge,cell_fall,0 0,78.5,100
 d,CLK-Q,rising_edge,cell_rise,0 0,140,100
+c,CLK-D,setup_rising,rise_constraint,2 0,9.03,-18.13
+c,CLK-D,hold_rising,fall_constraint,0 0,-37.8,-46.8
 """
 
 
@@ -120,6 +122,16 @@ def test_garbled_reference_table_raises(tmp_path, text, message):
     path.write_text(text)
     with pytest.raises(ReportError, match=message):
         cell_medians(path)
+
+
+def test_constraint_entries_stay_out_of_the_delay_median(tmp_path):
+    path = tmp_path / "reference.tt.csv"
+    path.write_text(REFERENCE)
+
+    per_cell, overall, count = cell_medians(path)
+
+    assert count == 4
+    assert per_cell["c"] == (pytest.approx(21.5), 3)
 
 
 def test_missing_reference_table_raises(tmp_path):

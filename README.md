@@ -42,7 +42,7 @@ Where the correct output does not move (a clock-gate disable, a hold that keeps 
 
 A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). Both ends are simulated first and must disagree. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
 
-The grid starts as the kit's index values. Every midpoint of the doubled grid is searched too (with the state's own interpolation placed as the first split), and a midpoint row or column is kept where interpolation misses it by more than 2.5% or 1 ps. The constraint surfaces bend enough that every table of the CI sample kept almost every midpoint.
+The grid starts as the kit's index values. Every midpoint of the doubled grid is searched too (with the state's own interpolation placed as the first split), and a midpoint row or column is kept where interpolation misses it by more than 2.5% or 1 ps. The constraint surfaces bend enough that the two-axis tables of the CI sample kept every midpoint row and column (14 of 16 midpoints missed on the dfxtp_1 setup, 5 on the removal), and the RESET_B pulse width kept 1.0 ns.
 
 The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point and at the middles of the first and last intervals, ten times finer, starting from a band of 5% or 2 ps around the written value. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
 
@@ -51,7 +51,7 @@ The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `
 | dfxtp_1 D | setup_rising rise_constraint | setup_rising fall_constraint 1.66, hold_rising rise_constraint 1.06 and fall_constraint 1.35, all at slews 0.1325 ns |
 | dfrtp_4 RESET_B | removal_rising, min_pulse_width | recovery_rising 3.98 at slews 0.1325 ns |
 
-In the last run of the bench on that library the worst written table came to 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup, rising D). The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it.
+In the `make sample` run that wrote the committed Liberty, the bench put the worst written table at 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup of a rising D at slews 0.1325 ns), and signoff's arcs check passed all 79 items, the constraints among them. The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it.
 
 | output | made by |
 |---|---|
@@ -179,13 +179,14 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-One run of `.ci/run` on a clean clone, limited to 2 cores with taskset and an empty HOME, took 2158 s wall against the 45-minute (2700 s) limit. A second run of the same work took 2624 s, with every stage (the unit tests too) about 20% slower on the same host, so the margin is thin. The stages of the first run on 2 cores, beside the architecture's budget in CPU seconds (about twice the wall time here):
+The `make sample` run that wrote the committed Liberty ran on a clean clone limited to 2 cores with taskset, while another characterisation kept the host's other six cores busy. Its stages beside the architecture's budget in CPU seconds (about twice the wall time here):
 
 | stage | wall s on 2 cores | budget, CPU s |
 |---|---|---|
-| install and unit tests (613 tests in 81 s) | about 130 | 180 |
-| delay and slew tables of the six cells, 12 arc states of 169 points, and pin capacitance | 1028 | 1250 and 120 |
-| audit, 224 points in 21 decks | 855 | 1000 |
-| signoff with its benches and four fault runs | 129 | 900 |
+| install and unit tests (about 700 tests) | about 180 (from the earlier CI runs) | 180 |
+| delay and slew tables of the six cells, 12 arc states of 169 points, and pin capacitance | 1014 | 1250 and 120 |
+| constraints of the CI sample, 5 side states on the doubled grid | 131 | 1300 |
+| audit, 224 points in 21 decks | 850 | 1000 |
+| signoff with its benches and four fault runs | 210 | 900 |
 
-The tables take about 2000 CPU s and the audit about 1700, both past their budget rows. Since these runs each arc state's 169 points run in one deck, so the models load 12 times instead of 36. The doubled grid (169 points where the plan counted 49 and 30% more) and the three side states of sdfxtp_2 account for the tables, and the lumped copies and transistor receivers in the ground-truth decks for the audit. The 540 s of headroom left on 2 cores is less than the 1300 CPU s that the plan gives the constraints, so the constraint sample does not fit in CI as planned.
+The run took 2311 s wall without the unit tests. The tables take about 2000 CPU s and the audit about 1700, both past their budget rows, because of the doubled grid (169 points where the plan counted 49 and 30% more), the three side states of sdfxtp_2, and the lumped copies and transistor receivers of the ground-truth decks. Loading only the cells' device models took about 7 s off every deck, which paid for the constraint sample. That sample is smaller than the plan's (dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D), because the doubled grid costs about three times the plan's 9 points per table, and four of its tables are left out, so only 5 side states are searched in CI.

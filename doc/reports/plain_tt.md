@@ -6,6 +6,7 @@ Made by `make sample`, which runs `python -m keffaudit characterise` and `signof
 
 | figure | value | bound |
 |---|---|---|
+| kit_median_error_tt_constraints_pct | 30.4% | none, signoff does not judge constraints against the kit |
 | kit_median_error_tt_plain_pct | 19.4% | 25% (the specification's, plain view) |
 
 signoff: tt/plain pass: 19.39 % (at most 25), the median of 1544 entries; sky130_fd_sc_hd__dfxtp_1 is furthest, at 24.7%
@@ -61,10 +62,11 @@ Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and 
 
 ## Stage times
 
-Wall time with 6 ngspice workers; a cached deck takes no time.
+Wall time with 2 ngspice workers; a cached deck takes no time.
 
 | stage | wall s |
 |---|---|
-| kit reading | 1.1 |
-| delay and slew tables | 437.4 |
-| pin capacitance | 16.8 |
+| kit reading | 1.2 |
+| delay and slew tables | 1003.6 |
+| pin capacitance | 10.3 |
+| constraints | 130.8 |
