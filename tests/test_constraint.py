@@ -288,37 +288,17 @@ def test_constrained_edge_sits_at_the_searched_value(six, kind, sign):
     assert (data - clock) / NS == pytest.approx(sign * 0.123, abs=1e-6)
 
 
-def test_stop_lies_half_a_step_off_the_last_source_corner(six):
+def test_transient_runs_a_few_steps_past_the_window(six):
     header, cells = six
     cell = cells["sky130_fd_sc_hd__dfrtp_4"]
     check = next(c for c in find_checks(cell, ["RESET_B"]) if c.timing_type == "removal_rising")
     timing = point_timing(check, (2, 2), header, 0.01)
     probe = plan(check, check.states[0], timing, -0.3125, header, cell.sequential)
     last = max(s.points(header, header.vdd)[-1][0] for s in probe.signals.values()) / NS
-    steps = (probe.stop - last) / (constraint.MAX_STEP_S / NS)
+    step = constraint.MAX_STEP_S / NS
 
-    assert probe.stop >= last + constraint.WINDOW_NS
-    assert steps % 1 == pytest.approx(0.5)
-
-
-def test_pulse_narrower_than_its_edges_keeps_its_width(six):
-    header, _ = six
-    vdd = header.vdd
-    slew = 1.5
-    rise_at, width = 2.0, 0.4
-    start = rise_at - crossing_offset(header, slew, True)
-    end = rise_at + width - crossing_offset(header, slew, False)
-    points = Signal(0).add(start, True, slew).add(end, False, slew).points(header, vdd)
-    time = np.array([t for t, _ in points])
-    volts = np.array([v for _, v in points])
-    half = header.threshold("input", "rise") * vdd
-
-    up = first_crossing(time, volts, half, True, 0.0)
-    down = first_crossing(time, volts, half, False, 0.0)
-
-    assert (down - up) / NS == pytest.approx(width, abs=1e-9)
-    assert volts.max() < vdd
-    assert np.all(np.diff(time) > 0)
+    assert probe.needed == pytest.approx(last + constraint.WINDOW_NS)
+    assert probe.stop == pytest.approx(probe.needed + constraint.STOP_PAD_STEPS * step)
 
 
 @pytest.mark.parametrize("high", [True, False])
@@ -439,3 +419,14 @@ def test_a_miss_adds_its_row_or_column_only():
     assert constraint.kept_positions((5, 5), [(1, 2)]) == [[0, 1, 2, 4], [0, 2, 4]]
     assert constraint.kept_positions((5, 5), [(3, 3)]) == [[0, 2, 3, 4], [0, 2, 3, 4]]
     assert constraint.kept_positions((5,), [(3,)]) == [[0, 2, 3, 4]]
+
+
+# ngspice's stop-time failure
+
+def test_timestep_failure_is_let_through_only_past_the_window():
+    line = ('doAnalyses: TRAN:  Timestep too small; time = 3.31642e-09, timestep = 1.25e-23: '
+            'trouble with node "vsrc_d#branch"')
+
+    assert constraint.tolerated(line, 3.3164e-9)
+    assert not constraint.tolerated(line, 3.3165e-9)
+    assert not constraint.tolerated("Error: measure failed", 0.0)

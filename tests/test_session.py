@@ -46,3 +46,19 @@ def test_missing_ngspice_fails(tmp_path):
     with Session(deck(), tmp_path / "run", None, 60, executable="no-such-ngspice") as session:
         with pytest.raises(spice.SpiceError, match="not installed"):
             session.probe("tran 1n 10n", measure)
+
+
+class Excuse:
+    def __init__(self, text):
+        self.text = text
+
+    def __call__(self, line):
+        return self.text in line
+
+
+@pytest.mark.ngspice
+def test_an_excused_message_and_its_abort_pass_and_others_fail(ngspice, tmp_path):
+    with Session(deck(), tmp_path / "run", None, 60) as session:
+        session.probe("alter @nothing[dc] = 2\ntran 1n 10n", measure, Excuse("nothing"))
+        with pytest.raises(spice.SpiceError, match="ngspice said"):
+            session.probe("alter @other[dc] = 2\ntran 1n 10n", measure, Excuse("nothing"))

@@ -2,6 +2,7 @@
 
 import itertools
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field, replace
 
@@ -39,6 +40,10 @@ WINDOW_NS = 1.0
 # dfxtp_1 D setup and hold at three points moved by at most the 1 ps stop between 2, 5 and
 # 10 ps steps, and by up to 1.1 ps at 20 ps.
 MAX_STEP_S = 10e-12
+
+# the transient runs past the observed window by a few steps
+STOP_PAD_STEPS = 5
+TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
 # refinement: half the specification's bound, as for the delay tables
 REFINE_FRACTION = 0.025
@@ -309,6 +314,7 @@ class Plan:
     window_start: float
     delay_from: float
     stop: float
+    needed: float = None
 
     @property
     def stays(self):
@@ -431,18 +437,17 @@ def plan(check, state, timing, x, header, sequential):
             window_start = related_at + x - crossing_offset(header, slew, True)
     else:
         raise ConstraintError(f"{check.name}: role {role} has no stimulus")
+    needed = last_end + WINDOW_NS
     return Plan(signals, state.before, state.after_pass, window_start, delay_from,
-                stop_time(signals, last_end + WINDOW_NS, header))
+                needed + STOP_PAD_STEPS * MAX_STEP_S / header.time_scale, needed)
 
 
-def stop_time(signals, stop, header):
-    """The stop, moved half a step off the grid of maximum steps after the last source
-    corner. ngspice 45 stopped with 'Timestep too small' at the stop time when the two
-    lay a whole number of steps apart."""
-    last = max(signal.points(header, header.vdd)[-1][0] for signal in signals.values())
-    last /= header.time_scale
-    step = MAX_STEP_S / header.time_scale
-    return last + (max(0, math.ceil((stop - last) / step)) + 0.5) * step
+def tolerated(line, needed_s):
+    """ngspice 45 can stop with 'Timestep too small' within a step of the stop time, a few
+    probes in ten thousand. The transient runs a few steps past the window, and only that
+    message at a time past the window is let through; the waveform up to it is whole."""
+    match = TOO_SMALL.search(line)
+    return bool(match) and float(match.group(1)) >= needed_s
 
 
 def sequential_clock(sequential):
@@ -473,12 +478,12 @@ def first_crossing(time, volts, level, rising, after):
 def observe(time, volts, plan, header, time_scale):
     """The figures the criteria need, from the output waveform (seconds, volts)."""
     vdd = header.vdd
-    stop = plan.stop * time_scale
+    stop = (plan.needed if plan.needed is not None else plan.stop) * time_scale
     if len(time) < 2 or time[-1] < stop * (1 - 1e-4):
         end = time[-1] if len(time) else 0.0
         raise ConstraintError(f"transient ended at {end:.4e} s, before {stop:.4e} s")
     start = plan.window_start * time_scale
-    window = time >= start
+    window = (time >= start) & (time <= stop)
     if not window.any():
         raise ConstraintError("no output samples in the window")
     if plan.stays:
@@ -621,7 +626,9 @@ class Prober:
         def measure(run_dir):
             time, volts = read_output(run_dir, self.check.output)
             return observe(time, volts, probe, self.header, self.header.time_scale)
-        return probe, self.session.probe(commands, measure)
+        needed = probe.needed * self.header.time_scale
+        return probe, self.session.probe(commands, measure,
+                                         lambda line: tolerated(line, needed))
 
     def start(self):
         probe, observation = self.observe(self.timing.bracket[1])

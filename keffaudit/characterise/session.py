@@ -78,8 +78,9 @@ class Session:
             digest.update(b"\0")
         return digest.hexdigest()
 
-    def send(self, commands):
-        """Run control commands and return the output lines they printed."""
+    def send(self, commands, tolerated=None):
+        """Run control commands and return the output lines they printed; a failure line
+        fails unless TOLERATED lets it through."""
         if self.process is None:
             self.start()
         marker = f"{DONE} {self.simulated}"
@@ -105,12 +106,20 @@ class Session:
                 break
         self.log += output
         self.simulated += 1
-        for number, line in enumerate(output, 1):
-            if not line.startswith(PROMPT) and spice.FAILURE.search(line):
-                raise spice.SpiceError(f"{self.deck.name}: ngspice said: {line.strip()}")
+        excused = False
+        for line in output:
+            if line.startswith(PROMPT) or not spice.FAILURE.search(line):
+                continue
+            if tolerated and tolerated(line):
+                excused = True
+                continue
+            # the abort that follows an excused message
+            if excused and line.strip() == "tran simulation(s) aborted":
+                continue
+            raise spice.SpiceError(f"{self.deck.name}: ngspice said: {line.strip()}")
         return output
 
-    def probe(self, commands, observe):
+    def probe(self, commands, observe, tolerated=None):
         """Observation of one probe: from the cache (keyed by the deck, the commands and the
         observer's version), or by running COMMANDS and calling OBSERVE on the run folder."""
         self.probes += 1
@@ -118,7 +127,7 @@ class Session:
         cache = self.cache_dir / key[:2] / f"{key}.json" if self.cache_dir else None
         if cache and cache.is_file():
             return json.loads(cache.read_text())["observation"]
-        self.send(commands)
+        self.send(commands, tolerated)
         observation = observe(self.run_dir)
         if cache:
             cache.parent.mkdir(parents=True, exist_ok=True)
