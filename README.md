@@ -40,7 +40,7 @@ Each setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, re
 
 Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is about 60 ps longer than over a stored 0, so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
 
-A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). Both ends are simulated first and must disagree. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
+A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). Both ends are simulated first and must disagree. ngspice 45 now and then stops with "Timestep too small" exactly at the stop time, so a probe runs five steps past its window and lets that message, and the abort after it, through only when it names a time past the window. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
 
 The grid starts as the kit's index values. Every midpoint of the doubled grid is searched too (with the state's own interpolation placed as the first split), and a midpoint row or column is kept where interpolation misses it by more than 2.5% or 1 ps. The constraint surfaces bend enough that the two-axis tables of the CI sample kept every midpoint row and column (14 of 16 midpoints missed on the dfxtp_1 setup, 5 on the removal), and the RESET_B pulse width kept 1.0 ns.
 
@@ -51,7 +51,7 @@ The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `
 | dfxtp_1 D | setup_rising rise_constraint | setup_rising fall_constraint 1.66, hold_rising rise_constraint 1.06 and fall_constraint 1.35, all at slews 0.1325 ns |
 | dfrtp_4 RESET_B | removal_rising, min_pulse_width | recovery_rising 3.98 at slews 0.1325 ns |
 
-In the `make sample` run that wrote the committed Liberty, the bench put the worst written table at 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup of a rising D at slews 0.1325 ns), and signoff's arcs check passed all 79 items, the constraints among them. The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it.
+In the `make sample` run that wrote the committed Liberty, the bench put the worst written table at 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup of a rising D at slews 0.1325 ns), and signoff's arcs check passed all 79 items, the constraints among them. The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its one run so far took 1292 s of constraint searches on 6 cores. On that library signoff's liberty and arcs checks passed all 22 and 121 items, and the constraint bound passed 27 of the 45 written tables. The 18 that missed, all at the middle of the first slew interval (worst 2.19 times the allowed error, the dfrtp_4 CLK high pulse width), stand in `signoff/pending` as `left_out:constraint:` rows, so that `make full` leaves them out. The whole library is not committed, because no run has passed `make full-sample` yet.
 
 | output | made by |
 |---|---|
