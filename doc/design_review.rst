@@ -76,7 +76,7 @@ R1 to R12 are the findings of the Design review of the architecture, and S1 to S
      - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
      - high
      - A disable passes only when the maximum of GCLK over the whole CLK-high phase stays below the lower slew threshold. The same whole-window test is used wherever the correct output does not switch.
-     - A held output passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 disable is built by ``make full`` with this rule but not judged yet (``unbuilt:constraints:sky130_fd_sc_hd__dlclkp_4``).
+     - An output that must not move passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 checks were built with this rule in the one run of ``make full``, where signoff's arcs check passed them and four of the five tables missed the constraint bound, so they are left out (``unbuilt:constraints:sky130_fd_sc_hd__dlclkp_4`` and its ``left_out:constraint:`` rows).
    * - S2
      - Bisection that stops at 10% of the value resolves a constraint only to 10% (a 200 ps setup to 20 ps), and no row holds constraint values to 5% or 2 ps.
      - medium

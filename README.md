@@ -179,14 +179,14 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The `make sample` run that wrote the committed Liberty ran on a clean clone limited to 2 cores with taskset, while another characterisation kept the host's other six cores busy. Its stages beside the architecture's budget in CPU seconds (about twice the wall time here):
+The last run of `.ci/run` on a clean clone (commit 1bcd404), limited to 2 cores with taskset on an otherwise idle host and with an empty HOME, took 2621 s wall against the 45-minute (2700 s) limit, so the margin is thin. An earlier run of nearly the same work took 2758 s while another characterisation kept the host's other six cores busy. The stages of the last run, beside the architecture's budget in CPU seconds (about twice the wall time here):
 
 | stage | wall s on 2 cores | budget, CPU s |
 |---|---|---|
-| install and unit tests (about 700 tests) | about 180 (from the earlier CI runs) | 180 |
-| delay and slew tables of the six cells, 12 arc states of 169 points, and pin capacitance | 1014 | 1250 and 120 |
-| constraints of the CI sample, 5 side states on the doubled grid | 131 | 1300 |
-| audit, 224 points in 21 decks | 850 | 1000 |
-| signoff with its benches and four fault runs | 210 | 900 |
+| install and unit tests (687 tests in 106 s) | about 170 | 180 |
+| delay and slew tables of the six cells, 12 arc states of 169 points, and pin capacitance | 1159 | 1250 and 120 |
+| constraints of the CI sample, 5 side states on the doubled grid | 157 | 1300 |
+| audit, 224 points in 21 decks | 930 | 1000 |
+| signoff with its benches and four fault runs | 161 | 900 |
 
-The run took 2311 s wall without the unit tests. The tables take about 2000 CPU s and the audit about 1700, both past their budget rows, because of the doubled grid (169 points where the plan counted 49 and 30% more), the three side states of sdfxtp_2, and the lumped copies and transistor receivers of the ground-truth decks. Loading only the cells' device models took about 7 s off every deck, which paid for the constraint sample. That sample is smaller than the plan's (dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D), because the doubled grid costs about three times the plan's 9 points per table, and four of its tables are left out, so only 5 side states are searched in CI.
+The tables take about 2300 CPU s and the audit about 1850, both past their budget rows, because of the doubled grid (169 points where the plan counted 49 and 30% more), the three side states of sdfxtp_2, and the lumped copies and transistor receivers of the ground-truth decks. The same stages took 958 s and 855 s on this host in an earlier session, so the host's speed moves the total by a few hundred seconds. Loading only the cells' device models took about 7 s off every deck, which paid for part of the constraint sample. That sample is smaller than the plan's (dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D), because the doubled grid costs about three times the plan's 9 points per table, and four of its tables are left out, so only 5 side states are searched in CI.
