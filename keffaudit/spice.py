@@ -6,8 +6,8 @@ import json
 import math
 import os
 import re
-import resource
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -92,6 +92,8 @@ class Deck:
     expected: list
     models: str = ""
     section: str = ""
+    # estimated run time, to start the longest decks first; not part of the key
+    cost: float = 0.0
 
     def key(self):
         digest = hashlib.sha256()
@@ -139,6 +141,31 @@ def check_log(log):
             raise SpiceError(f"ngspice log line {number}: {line.strip()}")
 
 
+def run_child(command, run_dir, environment, log_path, timeout):
+    """Exit code, CPU seconds and time-out of one child. Its own rusage comes from wait4,
+    because RUSAGE_CHILDREN also counts the children of other worker threads."""
+    with open(log_path, "w") as log:
+        try:
+            process = subprocess.Popen(command, cwd=run_dir, env=environment, stdout=log,
+                                       stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            raise SpiceError(f"{command[0]} is not installed") from None
+        expired = threading.Event()
+
+        def kill():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(timeout, kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    return process.returncode, usage.ru_utime + usage.ru_stime, expired.is_set()
+
+
 def run(deck, run_dir, cache_dir=None, timeout=3600, executable="ngspice"):
     """Run one deck in its own folder with one thread; parsed results are cached."""
     key = deck.key()
@@ -154,20 +181,14 @@ def run(deck, run_dir, cache_dir=None, timeout=3600, executable="ngspice"):
     results_path = run_dir / RESULTS_FILE
     results_path.unlink(missing_ok=True)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run([executable, "-b", "deck.sp"], cwd=run_dir, env=environment,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise SpiceError(f"{executable} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck.name}: ngspice still running after {timeout} s") from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu_seconds = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-    log = done.stdout + done.stderr
-    (run_dir / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise SpiceError(f"{deck.name}: ngspice exited {done.returncode} ({run_dir / 'ngspice.log'})")
+    log_path = run_dir / "ngspice.log"
+    returncode, cpu_seconds, timed_out = run_child([executable, "-b", "deck.sp"], run_dir,
+                                                   environment, log_path, timeout)
+    if timed_out:
+        raise SpiceError(f"{deck.name}: ngspice still running after {timeout} s")
+    log = log_path.read_text(errors="replace")
+    if returncode != 0:
+        raise SpiceError(f"{deck.name}: ngspice exited {returncode} ({log_path})")
     try:
         check_log(log)
         if not results_path.is_file():

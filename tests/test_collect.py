@@ -1,6 +1,7 @@
 import pytest
 
 from keffaudit.characterise import capacitance, delay
+from keffaudit.characterise.jobs import Runner
 
 
 @pytest.fixture(scope="module")
@@ -14,7 +15,9 @@ def results_for(arc, header, slews, loads, **values):
     found = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            found[f"p{i}_{j}_end_time"] = delay.schedule(arc, header, slew, load).stop * scale
+            plan = delay.schedule(arc, header, slew, load)
+            found[f"p{i}_{j}_last_crossing"] = (plan.fall_from + 0.5) * scale
+            found[f"p{i}_{j}_end_time"] = (plan.fall_from + 0.5) * scale + 1e-12
             for measure, value in {"delay_rise": 300e-12, "delay_fall": 250e-12,
                                    "slew_rise": 40e-12, "slew_fall": 30e-12, **values}.items():
                 found[f"p{i}_{j}_{measure}"] = value
@@ -31,12 +34,68 @@ def test_collect_converts_to_library_units(kit_library, clock_arc):
     assert grids["fall_transition"][0, 0] == pytest.approx(0.030 / header.slew_derate)
 
 
-def test_transient_that_ended_early_raises(kit_library, clock_arc):
+def test_transient_that_ended_before_its_last_crossing_raises(kit_library, clock_arc):
     header, _ = kit_library
     results = results_for(clock_arc, header, [0.01], [0.001])
-    results["p0_0_end_time"] *= 0.99
-    with pytest.raises(delay.ArcError, match="ended"):
+    results["p0_0_end_time"] = results["p0_0_last_crossing"] - 1e-13
+    with pytest.raises(delay.ArcError, match="before its last crossing"):
         delay.collect([results], clock_arc, header, [0.01], [0.001])
+
+
+def test_transient_stopped_just_past_its_last_crossing_passes(kit_library, clock_arc):
+    header, _ = kit_library
+    results = results_for(clock_arc, header, [0.01], [0.001])
+    results["p0_0_end_time"] = results["p0_0_last_crossing"] + 1e-13
+    delay.collect([results], clock_arc, header, [0.01], [0.001])
+
+
+@pytest.mark.parametrize("edge, relation", [("rise", ">"), ("fall", "<")])
+def test_stop_condition_waits_for_the_far_threshold_of_the_last_edge(kit_library, clock_arc, edge,
+                                                                      relation):
+    header, _ = kit_library
+    plan = delay.schedule(clock_arc, header, 0.01, 0.001)
+    line = delay.stop_line(header, plan, (edge,), ["q"])
+    start = plan.rise_from if edge == "rise" else plan.fall_from
+    kind = "slew_upper" if edge == "rise" else "slew_lower"
+    assert line == (f"stop when time > {start * header.time_scale:.6e} "
+                    f"when v(q) {relation} {header.threshold(kind, edge) * header.vdd:.6g}")
+    both = delay.stop_line(header, plan, ("rise", "fall"), ["q", "r"])
+    assert both.startswith(f"stop when time > {plan.fall_from * header.time_scale:.6e} when v(q) <")
+    assert "when v(r) <" in both
+
+
+def test_missing_last_crossing_fails(kit_library, clock_arc):
+    header, _ = kit_library
+    results = results_for(clock_arc, header, [0.01], [0.001])
+    del results["p0_0_last_crossing"]
+    with pytest.raises(KeyError):
+        delay.collect([results], clock_arc, header, [0.01], [0.001])
+
+
+def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, clock_arc, kit):
+    header, cells = kit_library
+    slews, loads = delay.doubled(clock_arc.slews), delay.doubled(clock_arc.loads)
+    assert len(slews) * len(loads) == 169
+    chunks = delay.split_points(slews, loads)
+    points = [point for chunk in chunks for point in chunk]
+    assert sorted(points) == [(i, j) for i in range(13) for j in range(13)]
+    assert len(chunks) == 13
+
+    seen = {}
+
+    class Stop(Exception):
+        pass
+
+    class Recording(Runner):
+        def run_all(self, decks, stage=None):
+            seen[self.workers] = [(deck.name, deck.text, deck.key()) for deck in decks]
+            raise Stop
+
+    for workers in (2, 8):
+        with pytest.raises(Stop):
+            delay.characterise_arcs([clock_arc], cells, header, kit, Recording("unused", workers))
+    assert seen[2] == seen[8]
+    assert len(seen[2]) == 13
 
 
 @pytest.mark.parametrize("measure", ["delay_rise", "slew_fall"])

@@ -5,6 +5,8 @@ from keffaudit.characterise import constraint
 from keffaudit.characterise.constraint import (Check, ConstraintError, Plan, PointResult,
                                                bisect, find_checks, first_crossing, observe,
                                                passes, plan, point_timing, worst_state)
+from keffaudit.characterise.constraint import probe_commands
+from keffaudit.characterise.delay import input_pins
 from keffaudit.characterise.jobs import Runner
 from keffaudit.characterise.stimulus import Signal, Source, crossing_offset, full_swing
 from keffaudit.liberty.read import read_liberty
@@ -299,6 +301,11 @@ def test_transient_runs_a_few_steps_past_the_window(six):
 
     assert probe.needed == pytest.approx(last + constraint.WINDOW_NS)
     assert probe.stop == pytest.approx(probe.needed + constraint.STOP_PAD_STEPS * step)
+
+    # no early stop: the probe judges its whole window
+    commands = probe_commands(probe, header, input_pins(cell), check.output)
+    assert not any(line.startswith("stop ") for line in commands.splitlines())
+    assert f"{probe.stop * header.time_scale:.6e}" in commands
 
 
 @pytest.mark.parametrize("high", [True, False])

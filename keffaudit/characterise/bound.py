@@ -163,7 +163,7 @@ def run_bound(library_path, build_dir, scope="sample", workers=0):
             jobs.append((check, table, bench_points(check), cell, load, fast))
     runner = Runner(Path(build_dir), workers)
     tasks = [(job, state) for job in jobs for state in job[0].states]
-    found = constraint.run_jobs(runner, state_points, [
+    found = constraint.run_jobs(runner, state_points, stage="constraint bound", jobs=[
         (check, state, table, points, cell, header, kit, load, fast, runner)
         for (check, table, points, cell, load, fast), state in tasks])
     by_check = {}

@@ -13,7 +13,7 @@ from ..kit import device_models, subcircuit_ports
 from ..liberty.function import Function
 from ..liberty.table import Table
 from .delay import flop_states, inactive_levels, input_pins, strip_bar, supplies
-from .jobs import worker_count
+from .jobs import Progress, worker_count
 from .session import Session
 from .stimulus import Signal, crossing_offset, full_swing
 
@@ -746,10 +746,18 @@ def kept_positions(shape, misses):
     return kept
 
 
-def run_jobs(runner, function, jobs):
+def run_jobs(runner, function, jobs, stage="constraints"):
     workers = runner.workers or worker_count()
+    progress = Progress(stage, len(jobs), "searches")
+
+    def run(job):
+        try:
+            return function(*job)
+        finally:
+            progress.step()
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(function, *job) for job in jobs]
+        futures = [pool.submit(run, job) for job in jobs]
         errors = [future.exception() for future in futures]
     for error in errors:
         if error is not None:

@@ -1,7 +1,6 @@
 """Delay and slew tables of clock-to-Q and latch arcs, with midpoint refinement."""
 
 import itertools
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -31,7 +30,6 @@ SETTLE_NS_PER_PF = 25.0
 MAX_STEP_FLOOR_S = 2e-12
 MAX_STEP_CEILING_S = 20e-12
 MAX_STEP_PER_PF = 60e-12
-POINTS_PER_DECK = 200
 
 
 class ArcError(Exception):
@@ -196,6 +194,8 @@ class Schedule:
     stop: float
     window: float
     others: dict = field(default_factory=dict)
+    # the output has settled at its first level by ready, and every later edge starts there or after
+    ready: float = None
 
 
 def settle(load):
@@ -224,7 +224,7 @@ def schedule(arc, header, slew, load):
         related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
         data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "rise"),
-                        fall_from + window, window)
+                        fall_from + window, window, ready=fall_1)
     if arc.kind == "data_to_q":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
@@ -233,7 +233,7 @@ def schedule(arc, header, slew, load):
         related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
         data = Source(0).add(a, True, fast_slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window)
+                        fall_from + window, window, ready=rise_from)
     if arc.kind == "clear":
         if arc.edges != ("fall",) or arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: only a clear that drives Q low on a falling pin is built")
@@ -245,7 +245,7 @@ def schedule(arc, header, slew, load):
         fall_from = clock_fall + fast + MARGIN_NS
         related = Source(1).add(fall_from, False, slew)
         return Schedule(related, data, None, fall_from, (None, "fall"), fall_from + window, window,
-                        {arc.clock_pin: clock})
+                        {arc.clock_pin: clock}, ready=clock_fall)
     if arc.kind == "clock_gate":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
@@ -255,7 +255,7 @@ def schedule(arc, header, slew, load):
         fall_from = rise_from + window
         related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window)
+                        fall_from + window, window, ready=rise_from)
     raise ArcError(f"{arc.name}: kind {arc.kind} has no schedule")
 
 
@@ -275,6 +275,36 @@ def max_step(load):
 
 def driven_pins(arc):
     return [pin for pin in (arc.related_pin, arc.data_pin, arc.clock_pin) if pin]
+
+
+def last_edge(edges, plan):
+    """The measured output edge that starts last, and its start."""
+    starts = {edge: plan.rise_from if edge == "rise" else plan.fall_from for edge in edges}
+    edge = max(edges, key=lambda name: starts[name])
+    return edge, starts[edge]
+
+
+def far_threshold(header, edge):
+    """Volts of the slew threshold that an output edge crosses last."""
+    kind = "slew_upper" if edge == "rise" else "slew_lower"
+    return f"{header.threshold(kind, edge) * header.vdd:.6g}"
+
+
+def stop_line(header, plan, edges, nodes):
+    """Stops the transient at the first timepoint past the far slew threshold of the last
+    measured edge at every node. The time condition sits on that edge's own PWL corner, so
+    it adds no breakpoint of its own."""
+    edge, start = last_edge(edges, plan)
+    relation = ">" if edge == "rise" else "<"
+    conditions = " ".join(f"when v({node}) {relation} {far_threshold(header, edge)}" for node in nodes)
+    return f"stop when time > {start * header.time_scale:.6e} {conditions}"
+
+
+def last_crossing_line(header, plan, edges, node, name):
+    """The time of the last measured crossing, which the end-time check compares."""
+    edge, start = last_edge(edges, plan)
+    return (f"meas tran {name} when v({node})={far_threshold(header, edge)} "
+            f"td={start * header.time_scale:.6e} {edge}=1")
 
 
 def measure_lines(arc, header, plan, tag):
@@ -299,6 +329,8 @@ def measure_lines(arc, header, plan, tag):
             f'echo "{tag}_delay_{edge} = $&delay_{edge}" >> results.txt',
             f'echo "{tag}_slew_{edge} = $&slew_{edge}" >> results.txt',
         ]
+    lines += [last_crossing_line(header, plan, arc.edges, arc.pin, "last_crossing"),
+              f'echo "{tag}_last_crossing = $&last_crossing" >> results.txt']
     return "\n".join(lines)
 
 
@@ -311,6 +343,8 @@ def point_values(arc, header, slew, load, tag):
         "alters": "\n".join(f"alter @vsrc_{pin.lower()}[pwl] = [ {sources[pin].pwl(header, header.vdd)} ]"
                             for pin in driven_pins(arc)),
         "load": f"{load * header.capacitance_scale:.6e}",
+        "saves": f"save v({arc.related_pin}) v({arc.pin})",
+        "stop_when": stop_line(header, plan, arc.edges, [arc.pin]),
         "step": f"{max_step(load):.3e}",
         "max_step": f"{max_step(load):.3e}",
         "stop": f"{plan.stop * scale:.6e}",
@@ -319,37 +353,42 @@ def point_values(arc, header, slew, load, tag):
 
 
 def expected_names(arc, tag):
-    return [f"{tag}_{MEASURES[name]}" for name in arc.table_names] + [f"{tag}_end_time"]
+    return ([f"{tag}_{MEASURES[name]}" for name in arc.table_names]
+            + [f"{tag}_last_crossing", f"{tag}_end_time"])
+
+
+def split_points(slews, loads):
+    """One deck per load index, so the split never depends on the worker count."""
+    return [[(i, j) for i in range(len(slews))] for j in range(len(loads))]
 
 
 def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None):
-    """Decks for every (slew, load) point, at most POINTS_PER_DECK each."""
+    """Decks for every (slew, load) point, one load index each."""
     netlist = netlist or kit.cell_netlist(cell.name)
     ports = subcircuit_ports(netlist)
-    points = [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    chunks = math.ceil(len(points) / POINTS_PER_DECK)
+    values = {
+        "cell": cell.name, "arc": f"{arc.related_pin} to {arc.pin} {arc.timing_type}"
+                                  + (f", {arc.state}" if arc.state else ""),
+        "models": device_models(kit.models, kit.model_section, [netlist]),
+        "temperature": f"{header.temperature:g}", "seed": seed,
+        "supplies": supplies(cell, header),
+        "sources": "\n".join(f"vsrc_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in driven_pins(arc)),
+        "ties": "\n".join(f"vtie_{pin.lower()} {pin} 0 {level * header.vdd:g}"
+                          for pin, level in sorted(arc.ties.items())) or "* none",
+        "output_pin": arc.pin, "ports": " ".join(ports),
+    }
+    state = f".{arc.state.split()[0]}" if arc.state else ""
     decks = []
-    for chunk in range(chunks):
-        mine = points[chunk::chunks]
-        values = {
-            "cell": cell.name, "arc": f"{arc.related_pin} to {arc.pin} {arc.timing_type}"
-                                      + (f", {arc.state}" if arc.state else ""),
-            "models": device_models(kit.models, kit.model_section, [netlist]),
-            "temperature": f"{header.temperature:g}", "seed": seed,
-            "supplies": supplies(cell, header),
-            "sources": "\n".join(f"vsrc_{pin.lower()} {pin} 0 pwl(0 0 1 0)" for pin in driven_pins(arc)),
-            "ties": "\n".join(f"vtie_{pin.lower()} {pin} 0 {level * header.vdd:g}"
-                              for pin, level in sorted(arc.ties.items())) or "* none",
-            "output_pin": arc.pin, "ports": " ".join(ports),
-        }
+    for mine in split_points(slews, loads):
+        j = mine[0][1]
         rendered = spice.render(
             spice.template("sequential_arc.sp"), values,
             [point_values(arc, header, slews[i], loads[j], f"p{i}_{j}") for i, j in mine])
         expected = [name for i, j in mine for name in expected_names(arc, f"p{i}_{j}")]
-        state = f".{arc.state.split()[0]}" if arc.state else ""
-        name = f"{cell.name}.{arc.related_pin}_{arc.pin}{state}.{len(slews)}x{len(loads)}.{chunk}"
+        name = f"{cell.name}.{arc.related_pin}_{arc.pin}{state}.{len(slews)}x{len(loads)}.load{j}"
+        cost = sum(schedule(arc, header, slews[i], loads[j]).stop for i, _ in mine)
         decks.append(spice.Deck(name, rendered, {"cell.sp": netlist}, expected,
-                                str(kit.models), kit.model_section))
+                                str(kit.models), kit.model_section, cost))
     return decks
 
 
@@ -362,10 +401,10 @@ def collect(results, arc, header, slews, loads):
     scale = header.time_scale
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            stop = schedule(arc, header, slew, load).stop * scale
-            if merged[f"p{i}_{j}_end_time"] < stop * (1 - 1e-4):
+            ended, crossed = merged[f"p{i}_{j}_end_time"], merged[f"p{i}_{j}_last_crossing"]
+            if ended < crossed:
                 raise ArcError(f"{arc.name}: transient at slew {slew}, load {load} ended at "
-                               f"{merged[f'p{i}_{j}_end_time']:.4e} s, before {stop:.4e} s")
+                               f"{ended:.4e} s, before its last crossing at {crossed:.4e} s")
     for table in arc.table_names:
         measure = MEASURES[table]
         grid = np.empty((len(slews), len(loads)))
@@ -478,7 +517,7 @@ def characterise_arcs(arcs, cells, header, kit, runner):
         mine = arc_decks(arc, cells[arc.cell], header, kit, fine_slews, fine_loads)
         plans.append((arc, fine_slews, fine_loads, len(decks), len(decks) + len(mine)))
         decks.extend(mine)
-    results = runner.run_all(decks)
+    results = runner.run_all(decks, stage="delay and slew tables")
 
     groups = {}
     for arc, fine_slews, fine_loads, first, last in plans:

@@ -102,7 +102,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
     slews = {name: min(a.slews[0] for a in arcs if a.cell == name) for name in cells}
     decks = [capacitance.capacitance_deck(kit_cells[name], header, kit, slews[name])
              for name in cells]
-    found = runner.run_all([deck for deck, _, _ in decks])
+    found = runner.run_all([deck for deck, _, _ in decks], stage="pin capacitance")
     capacitances = {name: capacitance.collect(result, name, pins, header, stop)
                     for name, (deck, pins, stop), result in zip(cells, decks, found)}
     stages["pin capacitance"] = time.monotonic() - start

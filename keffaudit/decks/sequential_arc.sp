@@ -22,10 +22,13 @@ echo "" > results.txt
 *@@begin point
 @@alters@@
 alter cload @@load@@
+@@saves@@
+@@stop_when@@
 tran @@step@@ @@stop@@ 0 @@max_step@@
 let end_time = time[length(time) - 1]
 @@measures@@
 echo "@@tag@@_end_time = $&end_time" >> results.txt
+delete all
 destroy all
 *@@end point
 .endc

@@ -20,6 +20,8 @@ CASES = (
         "sky130_fd_sc_hd__edfxtp_1", "sky130_fd_sc_hd__dlclkp_4")),
     Spec("tap", 2, 4, driver="sky130_fd_sc_hd__dfxtp_1"),
     Spec("line", 1, 5, driver="sky130_fd_sc_hd__dfxtp_1", floating=True),
+    # its dfxtp_1 receiver settles from the DC operating point during the first nanosecond
+    Spec("line", 1, 47005, driver="sky130_fd_sc_hd__dfxtp_1"),
 )
 
 
