@@ -9,7 +9,10 @@ FULL := $(BUILD)/full/keffaudit_plain_tt.lib
 FULL_SIGNOFF = signoff run signoff/keffaudit.toml -D library=$(FULL) -D committed=liberty/full/keffaudit_plain_tt.lib -D scope=all
 # what the models wait for; make sample sets it to the venv after its own characterisation
 BUILT ?= characterise
-STAGE = @start=$$(date +%s); $(1); status=$$?; echo "stage $(2): $$(( $$(date +%s) - start )) s wall"; exit $$status
+# wall and CPU seconds of each stage, and with STAGE_REFERENCE set also in reference decks
+STAGES := $(BUILD)/reports/stages.jsonl
+STAGE_REFERENCE :=
+STAGE = @$(PY) -m keffaudit.stages --record $(STAGES) $(if $(STAGE_REFERENCE),--reference $(STAGE_REFERENCE)) "$(2)" -- $(1)
 
 .PHONY: all characterise audit ceff signoff map report test ci sample full full-sample benchmark clean
 
@@ -37,7 +40,7 @@ signoff: $(BUILT) audit
 	$(call STAGE,signoff run signoff/keffaudit.toml,signoff)
 
 report: signoff map ceff
-	$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md
+	$(call STAGE,$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md,report)
 
 # the whole library: every constraint group, its own bound and signoff
 full: audit
@@ -54,9 +57,13 @@ test: $(VENV)/installed
 	$(PY) -m pytest -q
 
 # cold cache, so every table comes from a fresh ngspice run
+# every stage's CPU also in units of the benchmark's arc decks, run first on the same host
+ci: STAGE_REFERENCE = $(BUILD)/reports/reference.json
 ci: $(VENV)/installed
-	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/lib
-	$(MAKE) --no-print-directory report
+	rm -rf $(BUILD)/cache $(BUILD)/runs $(BUILD)/lib $(STAGES) $(STAGE_REFERENCE)
+	$(call STAGE,$(PY) -m keffaudit benchmark arc --build $(BUILD)/benchmark --reference $(STAGE_REFERENCE),reference)
+	$(MAKE) --no-print-directory report STAGE_REFERENCE=$(STAGE_REFERENCE)
+	$(PY) -m keffaudit.stages --record $(STAGES) --table
 
 # commit the built Liberty and report as the samples that signoff's rebuilt check compares;
 # the Liberty is copied before signoff runs, because its rebuilt check compares the two
@@ -68,11 +75,11 @@ sample: $(VENV)/installed
 	cp $(BUILD)/reports/plain_tt.md doc/reports/plain_tt.md
 
 benchmark: $(VENV)/installed
-	$(PY) -m keffaudit benchmark arc --build $(BUILD)/benchmark
+	$(PY) -m keffaudit benchmark arc --build $(BUILD)/benchmark --reference $(BUILD)/benchmark/reference.json
 	$(PY) -m keffaudit benchmark nets --build $(BUILD)/benchmark_nets
 	$(PY) -m keffaudit benchmark reduction --build $(BUILD)/benchmark_nets
 	$(PY) -m keffaudit benchmark ceff --build $(BUILD)/benchmark_nets
-	$(PY) -m keffaudit benchmark audit --build $(BUILD)/benchmark_audit
+	$(PY) -m keffaudit benchmark audit --build $(BUILD)/benchmark_audit --reference $(BUILD)/benchmark/reference.json
 
 clean:
 	rm -rf $(BUILD)

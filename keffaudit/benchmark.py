@@ -1,5 +1,6 @@
 """CPU seconds of one arc deck and the share spent loading the device models."""
 
+import json
 import resource
 import shutil
 from pathlib import Path
@@ -9,6 +10,7 @@ from .characterise import delay
 from .characterise.jobs import Runner
 from .kit import device_models, open_kit, subcircuit_ports
 from .liberty.read import read_liberty
+from .stages import reference_seconds
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 
@@ -37,8 +39,11 @@ def model_load_seconds(runner, kit, header, cell):
     return timed(runner, [deck])
 
 
-def arc_deck_benchmark(build):
-    """Runs uncached and one deck at a time, so the child CPU time belongs to that deck."""
+def arc_deck_benchmark(build, reference):
+    """Runs uncached, so the child CPU time belongs to the arc's decks.
+
+    The arc's CPU seconds go to REFERENCE as the unit of the other benchmarks and of CI's stages.
+    """
     build = Path(build)
     shutil.rmtree(build, ignore_errors=True)
     kit = open_kit()
@@ -52,7 +57,8 @@ def arc_deck_benchmark(build):
     arc = delay.find_arcs(cell)[0]
     decks = delay.arc_decks(arc, cell, header, kit, arc.slews, arc.loads)
     shutil.rmtree(runner_cache, ignore_errors=True)
-    arc_seconds = sum(timed(runner, [deck]) for deck in decks)
+    # every child here is one of these decks, so all workers may run them
+    arc_seconds = timed(Runner(build), decks)
     points = len(arc.slews) * len(arc.loads)
     print(f"arc = {arc.name}")
     print(f"decks = {len(decks)}")
@@ -60,7 +66,16 @@ def arc_deck_benchmark(build):
     print(f"arc_deck_cpu_s = {arc_seconds:.2f}")
     print(f"model_load_cpu_s = {load_seconds:.2f}")
     print(f"model_load_share = {len(decks) * load_seconds / arc_seconds:.3f}")
-    print(f"cpu_s_per_point = {(arc_seconds - len(decks) * load_seconds) / points:.3f}")
+    point_seconds = (arc_seconds - len(decks) * load_seconds) / points
+    print(f"cpu_s_per_point = {point_seconds:.3f}")
+    print(f"cpu_s_per_point_reference_decks = {point_seconds / arc_seconds:.4f}")
+
+    reference = Path(reference)
+    reference.parent.mkdir(parents=True, exist_ok=True)
+    reference.write_text(json.dumps({"cell": CELL, "arc": arc.name, "decks": len(decks), "points": points,
+                                     "arc_deck_cpu_s": arc_seconds, "model_load_cpu_s": load_seconds},
+                                    indent=1) + "\n")
+    print(f"wrote {reference}")
 
 
 def net_benchmark(build, count=100):
@@ -119,13 +134,17 @@ def ceff_benchmark(build, cases="tests/cases/nets"):
     print(f"ceff_solutions_per_cpu_s = {solutions / seconds:.0f}")
 
 
-def audit_benchmark(build):
-    """CPU seconds of one uncached ground-truth point at fan-out 1 and 4, and the model load."""
+def audit_benchmark(build, reference):
+    """CPU seconds of one uncached ground-truth point at fan-out 1 and 4, and the model load.
+
+    The points are also given in units of the arc decks whose CPU seconds REFERENCE holds.
+    """
     from .audit.decks import audit_deck
     from .audit.run import audited_arcs, fixed_slews, make_load
     from .nets.cases import open_generator
     from .nets.generate import CELLS, Spec
 
+    unit = reference_seconds(reference)
     build = Path(build)
     shutil.rmtree(build / "cache" / "spice", ignore_errors=True)
     kit = open_kit()
@@ -141,4 +160,5 @@ def audit_benchmark(build):
                              fixed_slews(arc)[:1], header, kit, cells)
         seconds = timed(runner, [deck])
         print(f"ground_truth_point_fanout{fanout}_cpu_s = {seconds:.2f}")
+        print(f"ground_truth_point_fanout{fanout}_reference_decks = {seconds / unit:.4f}")
         print(f"ground_truth_point_fanout{fanout}_model_load_share = {load_seconds / seconds:.3f}")

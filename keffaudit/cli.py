@@ -153,9 +153,14 @@ def constraint_bound(arguments):
 def benchmark(arguments):
     from .benchmark import (arc_deck_benchmark, audit_benchmark, ceff_benchmark, net_benchmark,
                             reduction_benchmark)
+    from .stages import StageError
 
     if arguments.what == "audit":
-        audit_benchmark(Path(arguments.build))
+        try:
+            audit_benchmark(Path(arguments.build), Path(arguments.reference))
+        except StageError as error:
+            print(f"benchmark: {error}", file=sys.stderr)
+            return 1
     elif arguments.what == "ceff":
         ceff_benchmark(Path(arguments.build))
     elif arguments.what == "nets":
@@ -163,7 +168,7 @@ def benchmark(arguments):
     elif arguments.what == "reduction":
         reduction_benchmark(Path(arguments.build))
     else:
-        arc_deck_benchmark(Path(arguments.build))
+        arc_deck_benchmark(Path(arguments.build), Path(arguments.reference))
     return 0
 
 
@@ -236,7 +241,11 @@ def main(argv=None):
     command = commands.add_parser("audit", help="ground truth, linear tree and playback of each arc")
     command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")
     command.add_argument("--arcs", nargs="+", help="cell names; default: every cell of our Liberty")
-    command.add_argument("--nets", type=int, default=len(range(20001, 20009)), help="nets per arc")
+    command.add_argument("--nets", type=int, help="nets per arc; default: one per seed")
+    command.add_argument("--seeds", type=int, nargs=2, metavar=("FIRST", "LAST"),
+                         help="generator seeds of the nets; default: the fixed list's")
+    command.add_argument("--slew-positions", type=int, nargs="+",
+                         help="input slew indices of each arc's kit table; default: the fixed list's")
     command.add_argument("--case", help="one committed net case, driven by its own driver")
     command.add_argument("--variants", nargs="+", default=["ground_truth", "linear", "playback"])
     command.add_argument("--workers", type=int, default=0)
@@ -247,6 +256,8 @@ def main(argv=None):
     command = commands.add_parser("benchmark", help="CPU seconds of one arc deck, nets per second or reduction time")
     command.add_argument("what", nargs="?", choices=("arc", "nets", "reduction", "ceff", "audit"), default="arc")
     command.add_argument("--build", default="build/benchmark")
+    command.add_argument("--reference", default="build/benchmark/reference.json",
+                         help="JSON of the arc deck's CPU seconds, which arc writes and audit reads")
     command.set_defaults(handler=benchmark)
 
     arguments = parser.parse_args(argv)

@@ -1,21 +1,29 @@
+import re
+
 import pytest
 
-from keffaudit.audit.decks import AuditError, Load, tree_lines, Copy
-from keffaudit.audit.run import Point, held, judge, make_load, run_arc, audited_arcs
+from keffaudit import spice
+from keffaudit.audit.decks import (AuditError, Copy, Load, audit_deck, capture_schedule, heaviest,
+                                   held_lines, receiver_setup, stop_times, tree_lines)
+from keffaudit.audit.run import (Point, audited_arcs, collect, ended_at, held, judge, make_load,
+                                 run_arc)
 from keffaudit.characterise.delay import find_arcs
 from keffaudit.characterise.jobs import Runner
 from keffaudit.cli import main
 from keffaudit.liberty.read import read_liberty
 from keffaudit.nets.generate import CELLS
 from keffaudit.nets.graph import Net, SubcircuitPin
-from keffaudit.nets.spef import SpefError
+from keffaudit.nets.spef import SpefError, read_spef_file
 from keffaudit.reduce.moments import Pi, Reduction, ReductionError
 from keffaudit.reduce.subcircuit import pi_subcircuit
 
+from conftest import CASES
 from test_measure import crossing
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
+ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_4"
 
 # the latch's ports, with Q copying D through an ideal amplifier
 IDEAL_LATCH = f""".subckt {LATCH} D GATE VGND VNB VPB VPWR Q
@@ -29,12 +37,12 @@ def library(kit, tmp_path_factory):
     return read_liberty(kit.liberty, list(CELLS), tmp_path_factory.mktemp("liberty"))
 
 
-def one_segment(ohms, farads, driver=LATCH):
+def one_segment(ohms, farads, driver=LATCH, receiver=FLOP, pin="D"):
     net = Net("segment")
     net.add_node("1")
     net.add_node("2")
     net.add_subcircuit_pin("1", SubcircuitPin("u0", "Q", driver, "output"))
-    net.add_subcircuit_pin("2", SubcircuitPin("u1", "D", FLOP, "input"))
+    net.add_subcircuit_pin("2", SubcircuitPin("u1", pin, receiver, "input"))
     net.add_resistor("R1", "1", "2", ohms)
     net.add_capacitor("C1", "2", farads)
     return net
@@ -82,16 +90,222 @@ def test_zero_resistance_playback_equals_lumped(library, kit, ngspice, tmp_path)
 
 # held receivers
 
-@pytest.mark.parametrize("high, low, ok", [
-    (0.05, 0.0, True), (1.8, 1.75, True), (0.37, 0.0, False), (1.8, 1.43, False), (1.8, 0.0, False)])
-def test_held_output_stays_beyond_a_threshold(library, high, low, ok):
+@pytest.mark.parametrize("start, high, low, ok", [
+    (0.0, 0.05, 0.0, True), (1.8, 1.8, 1.75, True),
+    (0.0, 0.37, 0.0, False), (1.8, 1.8, 1.43, False), (0.0, 0.35, 0.0, True), (1.8, 1.8, 1.45, True),
+    (0.0, 1.8, 0.0, False), (1.137, 1.8, 1.128, False),
+    # ends between the slew thresholds
+    (0.0, 0.9, 0.0, False), (1.8, 1.8, 0.9, False)])
+def test_held_output_stays_beyond_the_threshold_of_its_starting_rail(library, start, high, low, ok):
     header, _ = library
-    found = {"x_max_held": high, "x_min_held": low}
+    found = {"x_start_held": start, "x_max_held": high, "x_min_held": low}
     if ok:
         held(found, "x", header, "case")
     else:
-        with pytest.raises(AuditError, match="moved"):
+        with pytest.raises(AuditError, match="held receiver output x"):
             held(found, "x", header, "case")
+
+
+def test_held_output_with_a_missing_extreme_fails(library):
+    header, _ = library
+    with pytest.raises(KeyError):
+        held({"x_start_held": 0.0, "x_max_held": 0.0}, "x", header, "case")
+
+
+HELD_DECK = """* held window
+vout out 0 pwl({wave})
+.control
+echo "" > results.txt
+tran 10p 10n
+{lines}
+.endc
+.end
+"""
+
+
+@pytest.mark.parametrize("wave, hold_from, ok", [
+    # the seed-47005 receiver: 1.137 V from the operating point, settled high by 1.2 ns
+    ("0 1.137 0.49n 1.128 0.69n 1.44 1.2n 1.7999 10n 1.8", 5.8e-9, True),
+    ("0 1.137 0.49n 1.128 0.69n 1.44 1.2n 1.7999 10n 1.8", 0.0, False),
+    ("0 0 6n 0 7n 0.9 10n 0.9", 5.8e-9, False),
+    ("0 1.8 6n 1.8 6.2n 0 6.4n 1.8 10n 1.8", 5.8e-9, False)])
+def test_held_window_starts_where_the_driver_moves(library, ngspice, tmp_path, wave, hold_from, ok):
+    header, _ = library
+    lines, names = held_lines("x", "out", hold_from, 10e-9, 1.0)
+    deck = spice.Deck("held", HELD_DECK.format(wave=wave, lines="\n".join(lines)), {}, names)
+    found = spice.run(deck, tmp_path / "held")
+    if ok:
+        held(found, "x", header, "case")
+    else:
+        with pytest.raises(AuditError, match="held receiver"):
+            held(found, "x", header, "case")
+
+
+@pytest.mark.parametrize("cell, clock, active, levels", [
+    (FLOP, "CLK", 1, {}),
+    ("sky130_fd_sc_hd__dfrtp_4", "CLK", 1, {"RESET_B": 1}),
+    ("sky130_fd_sc_hd__sdfxtp_2", "CLK", 1, {"SCD": 0, "SCE": 0}),
+    (ENABLE_FLOP, "CLK", 1, {"DE": 1}),
+    (LATCH, "GATE", 1, {}),
+    (CLOCK_GATE, "CLK", 0, {})])
+def test_receiver_captures_its_data_pin(library, cell, clock, active, levels):
+    _, cells = library
+    pin = "GATE" if cell == CLOCK_GATE else "D"
+    assert receiver_setup(cells[cell], pin) == (clock, active, levels)
+
+
+def test_receiver_on_a_pin_that_is_not_its_data_fails(library):
+    _, cells = library
+    with pytest.raises(AuditError, match="data_in"):
+        receiver_setup(cells[LATCH], "GATE")
+    with pytest.raises(AuditError, match="RESET_B"):
+        receiver_setup(cells["sky130_fd_sc_hd__dfrtp_4"], "RESET_B")
+
+
+def test_capture_sits_after_the_driver_settles_and_before_it_moves(library):
+    header, cells = library
+    for arc in audited_arcs(cells):
+        slew, load = arc.slews[2], 0.01
+        capture = capture_schedule(arc, header, slew, load)
+        plan = capture.plan
+        pulse = capture.pulse[1].edges
+        moving = [start for source in (plan.related, plan.data, *plan.others.values())
+                  for start, _, _ in source.edges if start >= pulse[0][0]]
+        assert min(moving) == pytest.approx(capture.hold_from), arc.name
+        assert pulse[1][0] < capture.hold_from, arc.name
+        first = [start for rising, edges in ((0, plan.related.edges), (0, plan.data.edges))
+                 for start, _, _ in edges if start < pulse[0][0]]
+        assert max(first) < pulse[0][0], arc.name
+        assert (plan.rise_from or plan.fall_from) >= capture.hold_from, arc.name
+
+
+def held_case(cells, header, receiver, pin):
+    net = one_segment(500.0, 10e-15, driver=FLOP, receiver=receiver, pin=pin)
+    net.add_capacitor("C0", "1", 2e-15)
+    load = make_load(net, cells, header.capacitance_scale)
+    arc = audited_arcs({FLOP: cells[FLOP]})[0]
+    return arc, load
+
+
+def run_held(arc, load, slews, header, kit, cells, directory, edit=None):
+    deck, copies = audit_deck("ground_truth", arc, [load], slews, header, kit, cells)
+    if edit:
+        deck.text = edit(deck.text)
+    found = spice.run(deck, directory)
+    stops = stop_times(arc, header, slews, heaviest([load], header))
+    return found, lambda: collect(arc, slews, {"ground_truth": copies}, {"ground_truth": found},
+                                  header, stops)
+
+
+def pulse_in_window(text, node, header, capture, level):
+    """Adds a second capture pulse while the net is high after the measured rise."""
+    plan = capture.plan
+    middle = plan.rise_from + plan.window / 2
+    source = capture.pulse[level]
+    source.add(middle, bool(level), 0.01).add(middle + 0.5, not level, 0.01)
+    return re.sub(rf"alter @v{node}\[pwl\] = \[ [^]]* \]",
+                  f"alter @v{node}[pwl] = [ {source.pwl(header, header.vdd)} ]", text)
+
+
+def test_seed_47005_receiver_holds_after_its_capture(library, kit, ngspice, tmp_path):
+    header, cells = library
+    net = read_spef_file(CASES / "nets" / "line1_s47005.spef")["line1_s47005"]
+    load = make_load(net, cells, header.capacitance_scale)
+    arc = audited_arcs({FLOP: cells[FLOP]})[0]
+    points = run_arc(arc, [load], [arc.slews[2]], header, kit, cells, Runner(tmp_path),
+                     ("ground_truth",))
+    assert {point.edge for point in points} == {"rise", "fall"}
+
+
+def test_receiver_clocked_during_the_measured_edges_fails(library, kit, ngspice, tmp_path):
+    header, cells = library
+    arc, load = held_case(cells, header, FLOP, "D")
+    slew = arc.slews[2]
+    capture = capture_schedule(arc, header, slew, heaviest([load], header))
+    _, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "pulsed",
+                         lambda text: pulse_in_window(text, "capture_high", header, capture, 1))
+    with pytest.raises(AuditError, match="held receiver output p0_gt_segment_u1q"):
+        judged()
+
+
+def test_enable_flop_receiver_stores_the_captured_level(library, kit, ngspice, tmp_path):
+    header, cells = library
+    arc, load = held_case(cells, header, ENABLE_FLOP, "D")
+    slew = arc.slews[2]
+    # the opposite stored value: the slave node low, so Q starts high
+    nodeset = ".nodeset v(xgt_segment_u1.a_1591_413#)=0\n.control"
+
+    def opposite(text):
+        return text.replace(".control", nodeset, 1)
+
+    def no_pulse(text):
+        return re.sub(r"alter @vcapture_high\[pwl\] = \[ [^]]* \]",
+                      "alter @vcapture_high[pwl] = [ 0 0 1e-9 0 ]", opposite(text))
+
+    found, _ = run_held(arc, load, [slew], header, kit, cells, tmp_path / "unpulsed", no_pulse)
+    assert found["p0_gt_segment_u1q_start_held"] > 0.8 * header.vdd
+    found, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "pulsed", opposite)
+    assert found["p0_gt_segment_u1q_start_held"] < 0.2 * header.vdd
+    judged()
+
+
+def test_clock_gate_receiver_whose_latch_flips_in_the_window_fails(library, kit, ngspice, tmp_path):
+    header, cells = library
+    arc, load = held_case(cells, header, CLOCK_GATE, "GATE")
+    slew = arc.slews[2]
+    found, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "held")
+    judged()
+    capture = capture_schedule(arc, header, slew, heaviest([load], header))
+    _, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "flipped",
+                         lambda text: pulse_in_window(text, "capture_low", header, capture, 0))
+    with pytest.raises(AuditError, match="held receiver output p0_gt_segment_u1gclk"):
+        judged()
+
+
+# transient ends
+
+def test_held_deck_must_run_to_the_end_of_its_window():
+    found = {"p0_last_crossing": 5e-9, "p0_end_time": 9.99e-9}
+    with pytest.raises(AuditError, match="held window"):
+        ended_at(found, "p0", "case", stop=10e-9)
+    found["p0_end_time"] = 10e-9
+    ended_at(found, "p0", "case", stop=10e-9)
+
+
+def test_deck_without_held_receivers_stops_past_its_last_crossing():
+    ended_at({"p0_last_crossing": 5e-9, "p0_end_time": 5.001e-9}, "p0", "case")
+    with pytest.raises(AuditError, match="last crossing"):
+        ended_at({"p0_last_crossing": 5e-9, "p0_end_time": 4.999e-9}, "p0", "case")
+
+
+def test_only_decks_without_held_receivers_stop_early(library, kit):
+    header, cells = library
+    arc, load = held_case(cells, header, FLOP, "D")
+    slews = [arc.slews[2]]
+    for variant in ("ground_truth", "linear", "playback"):
+        deck, _ = audit_deck(variant, arc, [load], slews, header, kit, cells)
+        stops = [line for line in deck.text.splitlines() if line.startswith("stop when")]
+        assert bool(stops) == (variant != "ground_truth"), variant
+
+
+# one net per deck
+
+def test_net_alone_equals_its_value_in_a_batched_deck(library, kit, ngspice, tmp_path):
+    header, cells = library
+    nets = [read_spef_file(CASES / "nets" / f"{name}.spef")[name] for name in ("line1_s1", "tap2_s4")]
+    loads = [make_load(net, cells, header.capacitance_scale) for net in nets]
+    arc = audited_arcs({FLOP: cells[FLOP]})[0]
+    slews = [arc.slews[2]]
+    batched, _ = audit_deck("ground_truth", arc, loads, slews, header, kit, cells)
+    alone, _ = audit_deck("ground_truth", arc, loads[:1], slews, header, kit, cells,
+                          timing_load=heaviest(loads, header))
+    both = Runner(tmp_path).run_all([batched, alone])
+    compared = 0
+    for name, value in both[1].items():
+        if "_delay_" in name or "_slew_" in name:
+            assert value == pytest.approx(both[0][name], abs=0.01e-12), name
+            compared += 1
+    assert compared >= 8
 
 
 # the gate

@@ -1,10 +1,12 @@
-"""Ground-truth, linear-tree and playback decks: one arc's driver into many nets at once."""
+"""Ground-truth, linear-tree and playback decks of one arc's driver and its nets."""
 
 import re
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .. import spice
-from ..characterise.delay import ArcError, driven_pins, inactive_levels, schedule, supplies
+from ..characterise.delay import (SETTLE_NS, ArcError, driven_pins, flop_states, last_crossing_line,
+                                  max_step, schedule, stop_line, strip_bar, supplies)
+from ..characterise.stimulus import Source, full_swing
 from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
 from ..reduce.subcircuit import pi_subcircuit, subcircuit_name
@@ -38,10 +40,87 @@ def node_name(prefix, name):
     return f"{prefix}_{re.sub(r'[^A-Za-z0-9_]', '_', name)}"
 
 
-def receiver_levels(cell):
-    """Every input but the receiving pin: clear and preset inactive, everything else low."""
-    held = inactive_levels(cell) if cell.sequential is not None and cell.sequential.kind == "ff" else {}
-    return {name: held.get(name, 0) for name, pin in cell.pins.items() if pin.direction == "input"}
+# the receivers' own capture: clock pulse width, then settling before the driver moves again
+CAPTURE_PULSE_NS = 1.0
+CAPTURE_NODES = {1: "capture_high", 0: "capture_low"}
+
+
+def receiver_setup(cell, pin):
+    """The clock pin of a receiver, the level it pulses to while it captures PIN, and the
+    levels of its other inputs at which that pulse stores PIN."""
+    sequential = cell.sequential
+    attributes = sequential.attributes if sequential else {}
+    if sequential is not None and sequential.kind == "ff":
+        clock = attributes.get("clocked_on", "")
+        levels = next((ties for data, ties in flop_states(cell) if data == pin), None)
+        if levels is None:
+            raise AuditError(f"{cell.name}: Q follows {pin} in no side state")
+    elif sequential is not None and sequential.kind == "latch":
+        clock = attributes.get("enable", "")
+        if attributes.get("data_in") != pin:
+            raise AuditError(f"{cell.name}: {pin} is not the latch's data_in")
+        levels = {}
+    elif sequential is not None and cell.attributes.get("clock_gating_integrated_cell"):
+        style = cell.attributes["clock_gating_integrated_cell"]
+        role = {key: name for name, port in cell.pins.items() for key in port.attributes
+                if key.startswith("clock_gate_") and port.attributes[key] == "true"}
+        if role.get("clock_gate_enable_pin") != pin:
+            raise AuditError(f"{cell.name}: {pin} is not the clock-gate enable pin")
+        # a latch_posedge gate is transparent while the clock is low
+        if style.startswith("latch_posedge"):
+            clock = "!" + role.get("clock_gate_clock_pin", "")
+        elif style.startswith("latch_negedge"):
+            clock = role.get("clock_gate_clock_pin", "")
+        else:
+            raise AuditError(f"{cell.name}: clock gate style {style} is not built")
+        levels = {}
+    else:
+        raise AuditError(f"{cell.name}: no sequential group to hold a receiver with")
+    clock_pin = strip_bar(clock)
+    if clock_pin not in cell.pins:
+        raise AuditError(f"{cell.name}: clock {clock!r} is not a pin")
+    inputs = {name for name, port in cell.pins.items() if port.direction == "input"}
+    free = sorted(inputs - {pin, clock_pin} - set(levels))
+    if free:
+        raise AuditError(f"{cell.name}: inputs {free} have no level while {pin} is captured")
+    return clock_pin, int(not clock.startswith("!")), levels
+
+
+@dataclass
+class Capture:
+    """The driver's schedule with room for the receivers' capture pulse."""
+
+    plan: object
+    pulse: dict
+    hold_from: float
+
+
+def capture_schedule(arc, header, slew, load):
+    """Every driver edge from the plan's ready time on moves later by a capture slot, in
+    which each receiver's own clock pulse stores the driver's settled first level."""
+    plan = schedule(arc, header, slew, load)
+    if plan.ready is None:
+        raise AuditError(f"{arc.name}: the schedule has no settled first level to capture")
+    fast_slew = arc.slews[0]
+    fast = full_swing(header, fast_slew)
+    slot = 2 * fast + CAPTURE_PULSE_NS + SETTLE_NS
+
+    def moved(source):
+        edges = [(start + slot if start >= plan.ready else start, rising, edge_slew)
+                 for start, rising, edge_slew in source.edges]
+        return Source(source.start_level, edges)
+
+    def later(time):
+        return None if time is None else time + slot
+
+    shifted = replace(plan, related=moved(plan.related), data=moved(plan.data),
+                      others={pin: moved(source) for pin, source in plan.others.items()},
+                      rise_from=later(plan.rise_from), fall_from=later(plan.fall_from),
+                      stop=plan.stop + slot)
+    end = plan.ready + fast + CAPTURE_PULSE_NS
+    pulse = {1: Source(0).add(plan.ready, True, fast_slew).add(end, False, fast_slew),
+             0: Source(1).add(plan.ready, False, fast_slew).add(end, True, fast_slew)}
+    return Capture(shifted, pulse, plan.ready + slot)
 
 
 def instance(name, cell_name, ports, nodes):
@@ -91,8 +170,9 @@ def receiver_lines(copy, net, cells, netlists):
     lines = []
     for pin in net.loads:
         cell = cells[pin.cell]
-        nodes = {name: ("hold_high" if level else "hold_low")
-                 for name, level in receiver_levels(cell).items()}
+        clock, active, levels = receiver_setup(cell, pin.pin)
+        nodes = {name: ("hold_high" if level else "hold_low") for name, level in levels.items()}
+        nodes[clock] = CAPTURE_NODES[active]
         nodes[pin.pin] = copy.receivers[pin.name]
         nodes.update({name: name for name in cell.pg_pins})
         for name, port in cell.pins.items():
@@ -104,7 +184,19 @@ def receiver_lines(copy, net, cells, netlists):
     return lines
 
 
-def measure_lines(copy, arc, header, plan, tag, at_receivers):
+def held_lines(base, node, hold_from, stop, scale):
+    """A held output's level as the driver starts to move, and its extremes from then on."""
+    names = [f"{base}_start_held", f"{base}_max_held", f"{base}_min_held"]
+    window = f"from={hold_from * scale:.6e} to={stop * scale:.6e}"
+    lines = [f"meas tran {names[0]} find v({node}) at={hold_from * scale:.6e}",
+             f"meas tran {names[1]} max v({node}) {window}",
+             f"meas tran {names[2]} min v({node}) {window}"]
+    lines += [f'echo "{name} = $&{name}" >> results.txt' for name in names]
+    return lines, names
+
+
+def measure_lines(copy, arc, header, capture, tag, at_receivers):
+    plan = capture.plan
     vdd = header.vdd
     scale = header.time_scale
 
@@ -134,13 +226,12 @@ def measure_lines(copy, arc, header, plan, tag, at_receivers):
             ]
             names += [delay, slew]
 
-    # held receivers: each output's extremes over the whole run
+    # held receivers
     for place, node in copy.outputs.items():
-        for extreme in ("max", "min"):
-            name = f"{tag}_{copy.prefix}_{place}_{extreme}_held"
-            lines += [f"meas tran {name} {extreme} v({node}) from=0 to={plan.stop * scale:.6e}",
-                      f'echo "{name} = $&{name}" >> results.txt']
-            names.append(name)
+        found, measured = held_lines(f"{tag}_{copy.prefix}_{place}", node, capture.hold_from,
+                                     plan.stop, scale)
+        lines += found
+        names += measured
     return lines, names
 
 
@@ -187,9 +278,26 @@ def body_lines(variant, loads, arc, cell, cells, netlists, ports):
     return lines, copies
 
 
-def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=None):
-    """One deck of VARIANT for ARC over LOADS, a point per input slew; NETLISTS replaces the
-    kit's subcircuits by cell name."""
+def heaviest(loads, header):
+    """The largest total capacitance of LOADS over both edges, in library units."""
+    return max(load.total(edge) for load in loads for edge in ("rise", "fall")) / header.capacitance_scale
+
+
+def measured_nodes(copies, edge):
+    """Every node whose crossings a deck measures on an output edge."""
+    nodes = []
+    for copy in copies:
+        if edge in copy.edges:
+            nodes.append(copy.driver_node)
+            if copy.variant in ("ground_truth", "linear"):
+                nodes += copy.receivers.values()
+    return nodes
+
+
+def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=None, timing_load=None):
+    """One deck of VARIANT for ARC over LOADS, a point per input slew. Time step and settling
+    follow TIMING_LOAD (pF), by default the heaviest load's total capacitance; NETLISTS
+    replaces the kit's subcircuits by cell name."""
     if variant not in VARIANTS:
         raise AuditError(f"variant {variant!r}; known: {', '.join(VARIANTS)}")
     if not loads:
@@ -201,25 +309,46 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
     ports = subcircuit_ports(netlists[arc.cell])
     body, copies = body_lines(variant, loads, arc, cell, cells, netlists, ports)
 
-    heaviest = max(load.total(edge) for load in loads for edge in ("rise", "fall")) / header.capacitance_scale
-    points, expected = [], []
+    if timing_load is None:
+        timing_load = heaviest(loads, header)
+    step = max_step(timing_load)
+    held = variant == "ground_truth"
+    saves = sorted({f"v(in_{pin.lower()})" for pin in driven_pins(arc)}
+                   | {f"v({node})" for edge in ("rise", "fall") for node in measured_nodes(copies, edge)}
+                   | {f"v({node})" for copy in copies for node in copy.outputs.values()})
+    points, expected, cost = [], [], 0.0
     for position, slew in enumerate(slews):
         try:
-            plan = schedule(arc, header, slew, heaviest)
+            capture = capture_schedule(arc, header, slew, timing_load)
         except ArcError as error:
             raise AuditError(str(error)) from None
+        plan = capture.plan
         sources = {arc.related_pin: plan.related, arc.data_pin: plan.data, **plan.others}
         tag = f"p{position}"
         lines = [f"alter @vsrc_{pin.lower()}[pwl] = [ {sources[pin].pwl(header, header.vdd)} ]"
                  for pin in driven_pins(arc)]
-        step = min(20e-12, max(2e-12, 60e-12 * heaviest))
+        if held:
+            lines += [f"alter @v{CAPTURE_NODES[level]}[pwl] = [ {source.pwl(header, header.vdd)} ]"
+                      for level, source in sorted(capture.pulse.items())]
+        lines.append("save " + " ".join(saves))
+        edges = tuple(edge for edge in ("rise", "fall") if measured_nodes(copies, edge))
+        # held receivers are judged to the end of the window, so only the others stop early
+        if not held:
+            lines.append(stop_line(header, plan, edges, measured_nodes(copies, edges[-1])))
         lines.append(f"tran {step:.3e} {plan.stop * header.time_scale:.6e} 0 {step:.3e}")
+        lines.append("let end_time = time[length(time) - 1]")
         for copy in copies:
-            found, measured = measure_lines(copy, arc, header, plan, tag,
+            found, measured = measure_lines(copy, arc, header, capture, tag,
                                             copy.variant in ("ground_truth", "linear"))
             lines += found
             expected += measured
+        last = measured_nodes(copies, edges[-1])[0]
+        lines += [last_crossing_line(header, plan, edges, last, "last_crossing"),
+                  f'echo "{tag}_last_crossing = $&last_crossing" >> results.txt',
+                  f'echo "{tag}_end_time = $&end_time" >> results.txt', "delete all"]
+        expected += [f"{tag}_last_crossing", f"{tag}_end_time"]
         points.append({"point": "\n".join(lines)})
+        cost += plan.stop * (len(copies) + sum(len(copy.outputs) for copy in copies))
 
     includes = {"cells.sp": "".join(netlists.values())}
     if variant == "playback":
@@ -232,6 +361,8 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
         "supplies": supplies(cell, header),
         "pi_include": '.include "pi.sp"' if variant == "playback" else "* no pi models",
         "sources": "\n".join(f"vsrc_{pin.lower()} in_{pin.lower()} 0 pwl(0 0 1 0)" for pin in driven_pins(arc)),
+        "captures": ("\n".join(f"v{node} {node} 0 pwl(0 0 1 0)" for node in CAPTURE_NODES.values())
+                     if held else "* no held receivers"),
         "ties": "\n".join(f"vtie_{pin.lower()} tie_{pin.lower()} 0 {level * header.vdd:g}"
                           for pin, level in sorted(arc.ties.items())) or "* none",
         "vdd": f"{header.vdd:g}",
@@ -239,5 +370,11 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
     }
     text = spice.render(spice.template("audit.sp"), values, points)
     name = f"audit.{variant}.{arc.cell}.{arc.related_pin}_{arc.pin}.{loads[0].net.name}.{len(loads)}n{len(slews)}s"
-    return spice.Deck(name, text, includes, expected, str(kit.models), kit.model_section), copies
+    deck = spice.Deck(name, text, includes, expected, str(kit.models), kit.model_section, cost)
+    return deck, copies
 
+
+def stop_times(arc, header, slews, timing_load):
+    """The stop time of each point, in seconds, for the end-time check."""
+    return [capture_schedule(arc, header, slew, timing_load).plan.stop * header.time_scale
+            for slew in slews]

@@ -8,7 +8,7 @@ from ..ceff import delay_arcs
 from ..characterise.delay import find_arcs
 from ..nets.generate import FANOUTS, Spec
 from ..reduce.moments import EDGES, pin_capacitances, reduce_net
-from .decks import VARIANTS, AuditError, Load, audit_deck
+from .decks import VARIANTS, AuditError, Load, audit_deck, heaviest, stop_times
 
 # The gate's fixed list: seeds that no development test or benchmark draws, and the kit's third
 # and sixth input slew index of each arc.
@@ -45,8 +45,8 @@ def fixed_specs(cell_name, seeds=SEEDS):
     return specs
 
 
-def fixed_slews(arc):
-    return [arc.slews[position] for position in SLEW_POSITIONS]
+def fixed_slews(arc, positions=SLEW_POSITIONS):
+    return [arc.slews[position] for position in positions]
 
 
 def make_load(net, cells, scale):
@@ -69,12 +69,17 @@ class Point:
         return self.values[name]
 
 
-def collect(arc, slews, copies_by_variant, results, header):
-    """Points keyed by net, slew and edge, with each copy's values in library time units."""
+def collect(arc, slews, copies_by_variant, results, header, stops=None):
+    """Points keyed by net, slew and edge, with each copy's values in library time units.
+    A deck with held receivers must run to STOPS (seconds per slew), the others past their
+    last crossing."""
     points = {}
     for variant, copies in copies_by_variant.items():
         found = results[variant]
         for position, slew in enumerate(slews):
+            where = f"{arc.name} {variant} slew {slew:g}"
+            ended_at(found, f"p{position}", where,
+                     stops[position] if any(copy.outputs for copy in copies) else None)
             for copy in copies:
                 for edge in copy.edges:
                     point = points.setdefault((copy.net, slew, edge), Point(arc.name, copy.net, slew, edge))
@@ -92,30 +97,51 @@ def collect(arc, slews, copies_by_variant, results, header):
     return list(points.values())
 
 
+def ended_at(found, tag, where, stop=None):
+    """A transient ran past its last measured crossing, and to STOP where it judges a window."""
+    ended, crossed = found[f"{tag}_end_time"], found[f"{tag}_last_crossing"]
+    if ended < crossed:
+        raise AuditError(f"{where}: transient ended at {ended:.4e} s, before its last crossing "
+                         f"at {crossed:.4e} s")
+    if stop is not None and ended < stop * (1 - 1e-4):
+        raise AuditError(f"{where}: transient ended at {ended:.4e} s, before the end of its "
+                         f"held window at {stop:.4e} s")
+
+
 def held(found, base, header, where):
-    """A held receiver's output stays beyond a slew threshold of one rail over the whole run."""
-    high, low = found[f"{base}_max_held"], found[f"{base}_min_held"]
+    """A held receiver's output stays beyond the slew threshold of the rail it sat at when
+    the window began."""
+    start, high, low = (found[f"{base}_{name}_held"] for name in ("start", "max", "min"))
     lower = header.threshold("slew_lower", "fall") * header.vdd
     upper = header.threshold("slew_upper", "rise") * header.vdd
-    if not (high < lower or low > upper):
-        raise AuditError(f"{where}: held receiver output {base} moved between {low:.3f} V and {high:.3f} V")
+    if start < lower:
+        kept = high < lower
+    elif start > upper:
+        kept = low > upper
+    else:
+        kept = False
+    if not kept:
+        raise AuditError(f"{where}: held receiver output {base} started the window at {start:.3f} V "
+                         f"and moved between {low:.3f} V and {high:.3f} V")
 
 
 def run_arcs(plans, header, kit, cells, runner, variants=VARIANTS, netlists=None):
-    """Every variant deck of every (arc, loads, slews) plan in one batch, and their points."""
+    """One deck per net and variant for every (arc, loads, slews) plan, in one batch, and
+    their points."""
     decks, made = [], []
     for arc, loads, slews in plans:
-        copies = {}
-        for variant in variants:
-            deck, copies[variant] = audit_deck(variant, arc, loads, slews, header, kit, cells,
-                                               netlists=netlists)
-            decks.append(deck)
-        made.append(copies)
-    results = iter(runner.run_all(decks))
+        for load in loads:
+            copies = {}
+            for variant in variants:
+                deck, copies[variant] = audit_deck(variant, arc, [load], slews, header, kit, cells,
+                                                   netlists=netlists)
+                decks.append(deck)
+            made.append((arc, slews, copies, stop_times(arc, header, slews, heaviest([load], header))))
+    results = iter(runner.run_all(decks, stage="audit"))
     points = []
-    for (arc, _, slews), copies in zip(plans, made):
+    for arc, slews, copies, stops in made:
         found = {variant: next(results) for variant in variants}
-        points += collect(arc, slews, copies, found, header)
+        points += collect(arc, slews, copies, found, header, stops)
     return points
 
 
@@ -186,18 +212,22 @@ def run_audit(arguments):
     present = [cell for cell in CELLS if cell in cell_names_in(arguments.our_liberty)]
     our_header, ours = read_liberty(arguments.our_liberty, present, cache)
     runner = Runner(build, arguments.workers)
+    first, last = arguments.seeds or (SEEDS[0], SEEDS[-1])
+    seeds = range(first, last + 1)
+    positions = tuple(arguments.slew_positions or SLEW_POSITIONS)
 
     if arguments.case:
         net = read_spef_file(CASES_DIR / f"{arguments.case}.spef")[arguments.case]
-        plans = [(arc, [net], fixed_slews(arc)) for arc in audited_arcs({net.driver.cell: kit_cells[net.driver.cell]})
+        plans = [(arc, [net], fixed_slews(arc, positions))
+                 for arc in audited_arcs({net.driver.cell: kit_cells[net.driver.cell]})
                  if arc.pin == net.driver.pin]
     else:
         generator, _ = open_generator(build)
         wanted = arguments.arcs or present
         plans = []
         for arc in audited_arcs({name: kit_cells[name] for name in wanted}):
-            specs = fixed_specs(arc.cell)[:arguments.nets]
-            plans.append((arc, [generator.generate(spec) for spec in specs], fixed_slews(arc)))
+            specs = fixed_specs(arc.cell, seeds)[:arguments.nets]
+            plans.append((arc, [generator.generate(spec) for spec in specs], fixed_slews(arc, positions)))
 
     batches = []
     for arc, nets, slews in plans:

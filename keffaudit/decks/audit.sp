@@ -1,4 +1,4 @@
-* @@arc@@ @@variant@@ into many nets
+* @@arc@@ @@variant@@
 @@models@@
 .include "cells.sp"
 @@pi_include@@
@@ -12,6 +12,9 @@ vhold_high hold_high 0 @@vdd@@
 
 * driven inputs, edges set per point
 @@sources@@
+
+* receivers' capture pulses, set per point
+@@captures@@
 
 * side inputs held
 @@ties@@
