@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are the findings of the Design review of the architecture, and S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, and V1, V2 and V4 come from the review of the change to one net per deck, held receivers and the budget. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -41,12 +41,12 @@ R1 to R12 are the findings of the Design review of the architecture, and S1 to S
      - The audit sample was undercounted. 12 nets, 6 drivers and 2 slews make 144 cases (168 with the latch D arc), not 72. A fan-out-4 ground-truth point costs 7.7 s, and a deck per net adds a library load of 8.15 s, so the audit alone took 20.6 min on 2 cores.
      - high
      - Independent nets share one deck per arc, the counts are restated, and the CI sample is 8 nets per arc.
-     - Each arc's nets share one deck per variant, so 21 decks cover 7 arcs, 8 nets and 2 slews. The whole sample took 1555 CPU s in one run of ``python -m keffaudit audit --workers 6``, and ``make ci`` prints the stage time. The findings table is not built yet (``unbuilt:findings``).
+     - The batching was given up again once a deck loaded only the cells' device models (0.3 s), because netlist expansion grows faster than the netlist. Each net now has one deck per variant, 168 decks for 7 arcs and 8 nets at 2 slews, and ``make ci`` prints the audit stage's CPU seconds. The findings table is not built yet (``unbuilt:findings``).
    * - R7
      - CI took 69 to 72 min on 2 cores: tables 14.8 min with one library load per row, constraints 5.7 min, audit 20.6 min, other stages 10 min, and fault runs 17.5 to 20.5 min because the C1 and C2 swap replayed all 168 playback points.
      - high
      - One library load serves many points of an arc, audit decks are batched, each fault build remakes only what its patch touches, the budget is kept in CPU seconds from measured constants (about 41 min on 2 cores), and CI prints each stage's time.
-     - Each arc state's doubled grid (169 points) runs in one deck that loads the library once, the audit batches every net of an arc into one deck per variant, and ``make ci`` prints each stage's wall time. The C1 and C2 swap fault replays one net (the bench ``playback_shielded``), and the dfrtp_4 fault only writes the Liberty again from the cache. The remaining fault builds are not built yet (``unbuilt:fault:*`` rows).
+     - A deck loads only the cells' device models, each arc state's doubled grid runs in 13 decks of one load index, the audit runs one deck per net and variant, and ``make ci`` prints each stage's wall and CPU seconds (V2). The C1 and C2 swap fault replays one net (the bench ``playback_shielded``), and the dfrtp_4 fault only writes the Liberty again from the cache. The remaining fault builds are not built yet (``unbuilt:fault:*`` rows).
    * - R8
      - dfrtp_4 RESET_B to Q fall_transition at 16.6 fF is flat at 86 to 87 ps up to 0.651 ns and reaches 115.4 ps at 1.5 ns. With the knee at 1.0 ns, bilinear lookup at 1.075 ns is off by 10.8%, and 13 of the kit's 1080 intervals bend this much.
      - medium
@@ -92,3 +92,18 @@ R1 to R12 are the findings of the Design review of the architecture, and S1 to S
      - medium
      - Every net and receiver is kept fixed, the kit-Liberty audit runs for all six cells whatever our library holds, and only the own-Liberty runs that a missing cell prevents are listed, each by name.
      - Not built yet (``unbuilt:findings:kit_liberty`` carries the rule).
+   * - V1
+     - A dfrtp_4 RESET_B removal probe on its passing side has no Q crossing, so stopped at its last measured crossing it never shows the failing side's Q one clock-to-Q later. Internal power stopped at an 80% crossing has drawn only 0.8·C·VDD², 15 fJ short for dfxtp_1 at 23.6 fF.
+     - high
+     - Only a point whose every reading is a threshold crossing stops early. Constraint probes, held receivers and supply-energy integrations run to the end of their windows.
+     - Delay and slew points and the linear-tree and playback decks stop at the first timepoint past their last crossing and check that they reached it (``tests/test_collect.py``, ``tests/test_audit.py``). ``tests/test_audit.py`` also checks that only decks without held receivers carry a stop and that a ground truth ending before its window fails, and ``tests/test_constraint.py`` that a probe runs past its window. Pin capacitance integrates over its whole window. Internal power is not built yet (``unbuilt:power``).
+   * - V2
+     - The budget rows did not match the doubled grid (12 arc states of 169 points are about 2,030 transients, not 950), CI took 1664 s on one host and 2,621 s on another, and the extracted view had no row.
+     - high
+     - CI times a reference deck at its start and prints each stage in its units, and the rows are restated from recorded stage times.
+     - ``make ci`` first runs the benchmark's dfxtp_1 CLK-to-Q decks and prints every stage's wall seconds, CPU seconds and CPU in units of that reference (``keffaudit/stages.py``, ``tests/test_stages.py``). The README's CI table gives a clean-clone run on 2 cores beside the budget rows. The extracted view is not built yet (``unbuilt:extracted_view``).
+   * - V4
+     - With DE low an edfxtp_1 receiver's pulse stores its own value again, and a dlclkp_4 receiver with CLK low is transparent, so its GCLK stays low whatever its latch does. On generator seed 47005 a dfxtp_1 receiver settling from its operating point failed a held check taken over the whole run.
+     - medium
+     - Each receiver stores the driver's settled level with its own clock pulse, with side inputs set from its function, latch-type receivers are opaque while the driver moves, and the held output is judged from the first driver edge after the capture against its level there.
+     - ``python -m keffaudit audit`` gives every ground truth a capture slot. ``tests/test_audit.py`` runs the seed-47005 case (``tests/cases/nets/line1_s47005.spef``), fails a receiver clocked during the measured edges and a dlclkp_4 receiver whose latch flips in the window, and starts an edfxtp_1 receiver from the opposite stored value, which its pulse replaces with the driver's level.

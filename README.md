@@ -6,7 +6,7 @@ Six parts are built: our plain-view Liberty of all six cells with every delay ar
 
 ## How a table is made
 
-We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc becomes one or more ngspice decks rendered from templates in `keffaudit/decks/`. A deck loads the combined sky130 model library once and runs many points in a `.control` loop. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
+We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc state becomes one ngspice deck per load index, rendered from templates in `keffaudit/decks/`, and each deck runs every input slew of that load in a `.control` loop. The split depends only on the grid, never on the worker count, so a cache key stays the same on any machine, and the doubled 13 by 13 grid gives 13 decks per arc state. The decks with the most simulated time start first, and every stage prints its decks done of the total while it runs. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
 
 | cell | arc (Liberty group) | stimulus before the measured edges |
 |---|---|---|
@@ -24,7 +24,9 @@ The grid starts as the kit's index values. We simulate the doubled grid (every i
 
 The clock gate is written with the kit's `clock_gating_integrated_cell`, statetable, internal pin and clock-gate pin attributes. max_capacitance and max_transition of each output are the largest load and input slew of our own tables. A cell whose written model fails signoff's arcs or liberty check is left out of the written library by a `keffaudit:liberty:CELL/tt/present` row in `signoff/pending`, and `python -m keffaudit misses` prints those rows, with the worst measured error, from signoff's report.json.
 
-Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version. A failed run, a failed `.measure`, an unparsed result line or a transient that ends before its stop time raises an error and is never cached.
+A delay and slew point reads only threshold crossings, so it saves only the related input and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint, and a cold run of the whole library with the stop wrote the committed Liberty again byte for byte. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
+
+Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version, together with the CPU seconds of that ngspice process alone. A failed run, a failed `.measure`, an unparsed result line or a transient that ends before its last crossing or window raises an error and is never cached.
 
 Every deck loads the files of the model library's `tt` section that define the devices its netlists use (nfet_01v8, pfet_01v8_hvt and special_nfet_01v8), with the section's parameter and option files, in the section's order. That cut the model load from 7.7 s to 0.3 s per deck, and the Liberty written before and after the change was the same byte for byte. The bipolar, diode, resistor and capacitor models are the ones left out.
 
@@ -113,7 +115,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Ground truth and playback
 
-`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Every net of an arc sits in the same deck as an independent copy with its own driver, so the models load once per deck, and one deck per arc and variant covers both input slews.
+`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and the deck's maximum time step and settling times follow the characterisation's rule for that net's own total capacitance.
 
 | deck | load on the driver | measured |
 |---|---|---|
@@ -122,14 +124,27 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 | linear tree | the merged RC tree with the edge's pin capacitances of our Liberty, the same values the reduction used | as the ground truth, each edge in its own copy |
 | playback | the edge's pi subcircuit | delay and slew at the driver, each edge in its own copy |
 
-A held receiver must not switch. Each receiver output's maximum and minimum over the whole run must stay below the lower or above the upper slew threshold, or the run fails.
+Every held receiver stores a defined value before the driver's measured edges. Once the driver's output has settled at its first level (low for the seven audited arcs), the driver's remaining edges wait for a capture slot of 2 ns plus two fast edges, in which each receiver's own clock pulses for 1 ns and then settles for 1 ns. That pulse stores the driver's level, so the DC operating point no longer decides the receiver's state. The side inputs are held for the whole run at the levels under which the pulse stores the receiving pin, taken from the cell's function, and latch-type receivers are opaque while the driver moves.
+
+| receiver | pin on the net | clock during the capture, then held | side inputs |
+|---|---|---|---|
+| dfxtp_1, dfrtp_4, sdfxtp_2, edfxtp_1 | D | CLK high pulse, then low | RESET_B high, SCE and SCD low, DE high |
+| dlxtp_1 | D | GATE high pulse, then low (opaque) | none |
+| dlclkp_4 | GATE | CLK low pulse (its latch is transparent), then high (opaque) | none |
+
+A held receiver must not switch while the driver moves. Its output is sampled at the start of the held window, the first driver edge after the capture, and must be below the lower or above the upper slew threshold there. Its maximum and minimum from then to the end of the run must stay on that side, or the run fails and names the receiver. On the committed case line1_s47005 (generator seed 47005) the dfxtp_1 receiver starts from the operating point at 1.137 V and settles high during the first nanosecond, which failed the former check over the whole run. It now captures a 0 and holds it.
+
+A deck without held receivers (the linear tree and the playback) stops at the first timepoint past the far slew threshold of its last measured edge at every measured node. The ground truth runs to the end of its held window. Every point also measures the time of its last crossing and the time its transient ended, and a transient that ends before that crossing, or a ground truth that ends before its window does, is an error.
+
+We gave up the batching of all eight nets of an arc into one deck per variant, because netlist expansion grows faster than the netlist and a shared deck runs every net at the time step of the heaviest one. On the fixed list the last batched code took 1405 CPU s (user and system time of the whole command, 2 workers). One deck per net at the batch's time step and settling took 857 CPU s of ngspice, and the per-net step and settling that the decks now use take 1427 CPU s, because small nets get a maximum step of 2 ps instead of the batch's 6 to 20 ps. The step alone moved a value by at most 0.6 ps (dlxtp_1 D to Q into fanout3_s20007, linear tree at 2 ps against 7.2 ps). The per-net settling moved the same point's fall delay by 5.1 ps, because its rise at the driver (1.38 ns slew) is still settling when the next edge starts. The CPU seconds of ngspice are each process's own, read with wait4, and were measured on 2026-12-20 in runs of `python -m keffaudit audit --workers 6` and of copies of its decks.
 
 The fixed list is eight nets per arc from the generator with seeds 20001 to 20008, which no test or benchmark draws, at the third and sixth input slew index of the kit's table. The same list is the CI sample, so the 224 points (7 arcs, 8 nets, 2 slews, 2 edges) are built on a cold cache in every CI run. The playback gate takes the worst of |playback − linear| over the allowed error, the larger of 5% of the linear-tree value and 2 ps, for delay and slew at the driver pin, and the spec row `playback` holds it to at most 1. `build/reports/audit.csv` holds every point's values in the library's time unit with the receiver-model difference (ground truth against linear tree at the driver) in its own column.
 
-| figure (run of `python -m keffaudit audit --workers 6`, 5 min wall, 1555 CPU s) | value |
+| figure (run of `python -m keffaudit audit --workers 6`, 4.2 min wall, 1427 CPU s of ngspice) | value |
 |---|---|
-| worst playback error over the allowed error, spec row `playback` | 0.104 (dlclkp_4 CLK to GCLK, fanout3_s20007, fall slew, 0.42 ps on 80.1 ps) |
+| worst playback error over the allowed error, spec row `playback` | 0.095 (dlclkp_4 CLK to GCLK, fanout3_s20007, fall slew, 0.38 ps on 80.0 ps) |
 | largest ground-truth delay shift against the lumped run | 46.9% |
+| largest move of any audit value against the batched decks | 8.2 ps (edfxtp_1 CLK to Q, tap2_s20004, ground-truth rise slew at the driver, 798.6 to 806.8 ps, whose edfxtp_1 receivers now hold DE high) |
 
 The committed case line1_s1 shields: the ground truth moves the driver delay 11.0% away from the lumped run, and its playback passes the gate (spec rows `playback_shielded_shift` and `playback_shielded`). The fault `c1_c2_swap` puts C1 at the driver in the pi subcircuit writer, which gave a playback error of 2.41 times the allowed error on that net in a patched copy, and the spec row `playback_shielded` catches it. `python -m keffaudit benchmark audit` prints the CPU seconds of one uncached ground-truth point (the transistor-receiver copy and its two lumped copies) at fan-out 1 and 4 and the share of the model load.
 
@@ -148,7 +163,7 @@ make          # characterise, write the models, sign off and write the report
 make test     # unit tests
 ```
 
-`make ci` runs the main job on a cold cache and prints each stage's wall time. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
+`make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
 
 ## Sign-off
 
@@ -168,6 +183,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
+| `keffaudit/stages.py` | wall and CPU seconds of each build stage, in reference decks too |
 | `keffaudit/sta/` | OpenSTA scripts and runner, setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
@@ -175,7 +191,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## Benchmark
 
-`make benchmark` prints the CPU seconds of one uncached arc deck (dfxtp_1 CLK to Q, 49 points) and the share spent loading the models, the nets per CPU second that the generator writes for 100 nets of each kind, the time to reduce 1,000 generated nets on both edges, the Ceff solutions per CPU second over the committed nets, kit arcs, edges and slews, and the CPU seconds of one ground-truth point at fan-out 1 and 4 with the share of the model load.
+`make benchmark` prints the CPU seconds of the uncached dfxtp_1 CLK-to-Q arc on the kit's grid (49 points in 7 decks), which is the reference unit of CI's stages, and the share spent loading the models, the nets per CPU second that the generator writes for 100 nets of each kind, the time to reduce 1,000 generated nets on both edges, the Ceff solutions per CPU second over the committed nets, kit arcs, edges and slews, and the CPU seconds of one ground-truth point at fan-out 1 and 4 with the share of the model load. The CPU of a characterisation point and of each ground-truth point is also printed as a ratio to the reference.
 
 ## CI time
 
