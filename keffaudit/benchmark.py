@@ -6,6 +6,7 @@ import shutil
 from pathlib import Path
 
 from . import spice
+from .arcs import arc_states
 from .characterise import delay
 from .characterise.jobs import Runner
 from .kit import device_models, open_kit, subcircuit_ports
@@ -54,7 +55,7 @@ def arc_deck_benchmark(build, reference):
 
     load_seconds = model_load_seconds(runner, kit, header, cell)
 
-    arc = delay.find_arcs(cell)[0]
+    arc = arc_states(cell)[0]
     decks = delay.arc_decks(arc, cell, header, kit, arc.slews, arc.loads)
     shutil.rmtree(runner_cache, ignore_errors=True)
     # every child here is one of these decks, so all workers may run them

@@ -5,10 +5,10 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .arcs import AUDITED_TYPES, Arc, delay_arcs
 from .liberty.table import LOAD_VARIABLES, SLEW_VARIABLES, TableError
 from .reduce.moments import reduce_net
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational")
 TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 # the specification's solution: 0.1% within a count of steps
@@ -20,40 +20,12 @@ class CeffError(Exception):
     pass
 
 
-@dataclass(frozen=True)
-class DelayArc:
-    cell: str
-    pin: str
-    related_pin: str
-    timing_type: str
-    timing_sense: str
-    when: str
-    tables: dict
-
-    @property
-    def name(self):
-        condition = f" when {self.when}" if self.when else ""
-        return f"{self.cell} {self.related_pin}->{self.pin} {self.timing_type}{condition}"
-
-
 @dataclass
 class Solution:
     ceff: float
     steps: int
     table_slew: float
     extrapolated: bool
-
-
-def delay_arcs(cell):
-    """Every delay arc that ends at an output, as the Liberty groups give it."""
-    arcs = []
-    for timing in cell.timings:
-        pin = cell.pins.get(timing.pin)
-        if pin is None or pin.direction != "output" or timing.timing_type not in DELAY_TYPES:
-            continue
-        arcs.append(DelayArc(cell.name, timing.pin, timing.related_pin, timing.timing_type,
-                             timing.timing_sense, timing.when or "", timing.tables))
-    return arcs
 
 
 def edge_tables(arc, edge):
@@ -168,7 +140,7 @@ def solve(pi, table, header, edge, slew, share, steps=STEPS, tolerance=TOLERANCE
 @dataclass
 class Row:
     library: str
-    arc: DelayArc
+    arc: Arc
     edge: str
     net: str
     slew: float
@@ -226,21 +198,21 @@ def library_rows(label, header, cells, kit_header, kit_cells, nets):
     if header.units["capacitive_load_unit"] != kit_header.units["capacitive_load_unit"]:
         raise CeffError(f"{label}: capacitance unit differs from the kit's")
     pin_cells = {**kit_cells, **cells}
+    arcs = [arc for cell in cells.values() for arc in delay_arcs(cell, AUDITED_TYPES)]
     rows = []
     for net in nets:
         receivers = {pin.cell for pin in net.loads}
         source = ("own" if receivers <= set(cells) else "kit" if not receivers & set(cells)
                   else "own and kit")
         reductions = {r.edge: r for r in reduce_net(net, pin_cells, header.capacitance_scale)}
-        for cell in cells.values():
-            for arc in delay_arcs(cell):
-                for edge in TABLES:
-                    pi = scale_pi(reductions[edge].pi, header)
-                    delay_table, _ = edge_tables(arc, edge)
-                    for slew in delay_table.indices[delay_table.axis(SLEW_VARIABLES)]:
-                        row = arc_row(label, arc, edge, net.name, pi, float(slew), header)
-                        row.receiver_capacitance = source
-                        rows.append(row)
+        for arc in arcs:
+            for edge in TABLES:
+                pi = scale_pi(reductions[edge].pi, header)
+                delay_table, _ = edge_tables(arc, edge)
+                for slew in delay_table.indices[delay_table.axis(SLEW_VARIABLES)]:
+                    row = arc_row(label, arc, edge, net.name, pi, float(slew), header)
+                    row.receiver_capacitance = source
+                    rows.append(row)
     return rows
 
 
@@ -252,7 +224,7 @@ def opensta_rows(label, liberty, cells, net, case_dir, rows, work_dir, calculato
     ours = {(row.arc.name, row.edge, row.slew): row for row in rows
             if row.library == label and row.net == net.name}
     found = []
-    for arc in delay_arcs(cells[driver.cell]):
+    for arc in delay_arcs(cells[driver.cell], AUDITED_TYPES):
         delay_table, _ = edge_tables(arc, "rise")
         slews = [float(slew) for slew in delay_table.indices[delay_table.axis(SLEW_VARIABLES)]]
         clocked = arc.timing_type in ("rising_edge", "falling_edge")

@@ -3,11 +3,11 @@ import re
 import pytest
 
 from keffaudit import spice
+from keffaudit.arcs import arc_states
 from keffaudit.audit.decks import (AuditError, Copy, Load, audit_deck, capture_schedule, heaviest,
                                    held_lines, receiver_setup, stop_times, tree_lines)
 from keffaudit.audit.run import (Point, audited_arcs, collect, ended_at, held, judge, make_load,
                                  run_arc)
-from keffaudit.characterise.delay import find_arcs
 from keffaudit.characterise.jobs import Runner
 from keffaudit.cli import main
 from keffaudit.liberty.read import read_liberty
@@ -56,7 +56,7 @@ def test_linear_tree_matches_the_analytic_rc_ramp_response(library, kit, ngspice
     net = one_segment(ohms, farads)
     pins = {"rise": {"u1:D": pin_farads}, "fall": {"u1:D": pin_farads}}
     load = Load(net, pins, {})
-    arc = next(a for a in find_arcs(cells[LATCH]) if a.kind == "data_to_q")
+    arc = next(a for a in arc_states(cells[LATCH]) if a.kind == "data_to_q")
     slew = arc.slews[3]
     points = run_arc(arc, [load], [slew], header, kit, cells, Runner(tmp_path), ("linear",),
                      netlists={LATCH: IDEAL_LATCH})

@@ -7,9 +7,9 @@ import pytest
 from scipy.integrate import solve_ivp
 
 import keffaudit.ceff as ceff
-from keffaudit.ceff import (TABLES, TOLERANCE, CeffError, DelayArc, arc_row, delay_arcs,
-                            edge_tables, fractions, full_swing, lookup, pi_charge, ratio_range,
-                            solve)
+from keffaudit.arcs import AUDITED_TYPES, Arc, delay_arcs
+from keffaudit.ceff import (TABLES, TOLERANCE, CeffError, arc_row, edge_tables, fractions,
+                            full_swing, lookup, pi_charge, ratio_range, solve)
 from keffaudit.liberty.read import LibertyError, read_liberty
 from keffaudit.liberty.table import Table, TableError
 
@@ -194,7 +194,7 @@ def edge_arc():
     for edge, (delay_name, slew_name) in TABLES.items():
         tables[delay_name] = by_slew(EDGE_ROWS[edge]["cell"])
         tables[slew_name] = by_slew(EDGE_ROWS[edge]["transition"])
-    return DelayArc("edge_cell", "Q", "CLK", "rising_edge", "non_unate", "", tables)
+    return Arc("edge_cell", "Q", "CLK", "rising_edge", "non_unate", "", tables)
 
 
 def agrees_with_edge(row, edge):
@@ -414,7 +414,7 @@ KIT_ARCS = {
 def test_kit_delay_arcs(kit_library, cell):
     _, cells = kit_library
 
-    arcs = delay_arcs(cells[cell])
+    arcs = delay_arcs(cells[cell], AUDITED_TYPES)
 
     found = [(arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense) for arc in arcs]
     assert Counter(found) == Counter(KIT_ARCS[cell])
@@ -429,8 +429,8 @@ def test_kit_constraint_groups_are_left_out(kit_library, cell):
     _, cells = kit_library
     types = {timing.timing_type for timing in cells[cell].timings}
 
-    assert types - set(ceff.DELAY_TYPES)
-    assert {arc.timing_type for arc in delay_arcs(cells[cell])} <= set(ceff.DELAY_TYPES)
+    assert types - set(AUDITED_TYPES)
+    assert {arc.timing_type for arc in delay_arcs(cells[cell], AUDITED_TYPES)} <= set(AUDITED_TYPES)
 
 
 # least and most ratio

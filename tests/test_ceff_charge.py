@@ -1,7 +1,8 @@
 import pytest
 
 from keffaudit import spice
-from keffaudit.ceff import arc_row, delay_arcs, fractions, full_swing, scale_pi
+from keffaudit.arcs import AUDITED_TYPES, delay_arcs
+from keffaudit.ceff import arc_row, fractions, full_swing, scale_pi
 from keffaudit.liberty.table import SLEW_VARIABLES
 from keffaudit.nets.spef import read_spef_file
 from keffaudit.reduce.moments import Pi, Reduction, reduce_net
@@ -29,7 +30,7 @@ def converged(kit_library):
     header, cells = kit_library
     net = read_spef_file(CASES / "nets" / f"{NET}.spef")[NET]
     reduction = reduce_net(net, cells, header.capacitance_scale, edges=("rise",))[0]
-    arc = next(arc for arc in delay_arcs(cells[FLOP]) if arc.related_pin == "CLK")
+    arc = next(arc for arc in delay_arcs(cells[FLOP], AUDITED_TYPES) if arc.related_pin == "CLK")
     slew = float(arc.tables["cell_rise"].indices[arc.tables["cell_rise"].axis(SLEW_VARIABLES)][0])
     row = arc_row("kit", arc, "rise", NET, scale_pi(reduction.pi, header), slew, header)
     return header, reduction, row

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from keffaudit import spice
+from keffaudit.arcs import ArcState, arc_states, flop_states
 from keffaudit.characterise import delay
-from keffaudit.characterise.delay import Arc, ArcError, flop_states, schedule, slowest_state
+from keffaudit.characterise.delay import schedule, slowest_state
 from keffaudit.characterise.stimulus import Source, full_swing
 from keffaudit.kit import subcircuit_ports
 from keffaudit.liberty.function import Function, FunctionError
@@ -62,15 +63,15 @@ def test_side_states_from_next_state(six):
 def test_every_arc_of_the_six_cells_is_found(six):
     _, cells = six
     found = {(arc.cell, arc.related_pin, arc.pin, arc.kind, arc.data_pin)
-             for name in SIX for arc in delay.find_arcs(cells[name])}
+             for name in SIX for arc in arc_states(cells[name])}
     assert ("sky130_fd_sc_hd__dfrtp_4", "RESET_B", "Q", "clear", "D") in found
     assert ("sky130_fd_sc_hd__dlclkp_4", "CLK", "GCLK", "clock_gate", "GATE") in found
     assert len(found) == 10
 
 
 def two_state_arcs():
-    return [Arc("cell", "Q", "CLK", "rising_edge", "non_unate", "", "clock_to_q", pin, [0.01, 0.1],
-                [0.001, 0.01], state=pin) for pin in ("D", "SCD")]
+    return [ArcState("cell", "Q", "CLK", "rising_edge", "non_unate", "", "clock_to_q", pin,
+                     [0.01, 0.1], [0.001, 0.01], state=pin) for pin in ("D", "SCD")]
 
 
 def grids(delay_rise, delay_fall):
@@ -93,7 +94,7 @@ def test_slower_state_is_written_in_either_order(order):
 
 def test_clear_stores_a_one_and_measures_the_reset(six):
     header, cells = six
-    arc = next(a for a in delay.find_arcs(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
+    arc = next(a for a in arc_states(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
     assert arc.edges == ("fall",) and arc.clock_pin == "CLK"
     plan = schedule(arc, header, 0.5, 0.05)
     clock = plan.others["CLK"]
@@ -107,7 +108,7 @@ def test_clear_stores_a_one_and_measures_the_reset(six):
 
 def test_clear_arc_simulates_one_point(six, kit, ngspice, tmp_path):
     header, cells = six
-    arc = next(a for a in delay.find_arcs(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
+    arc = next(a for a in arc_states(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
     decks = delay.arc_decks(arc, cells[arc.cell], header, kit, [0.05], [0.02])
     grids = delay.collect([spice.run(decks[0], tmp_path)], arc, header, [0.05], [0.02])
     assert set(grids) == {"cell_fall", "fall_transition"}
@@ -120,7 +121,7 @@ def test_device_models_give_the_delay_of_the_whole_section(six, kit, ngspice, tm
     from keffaudit.kit import device_models
 
     header, cells = six
-    arc = next(a for a in delay.find_arcs(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
+    arc = next(a for a in arc_states(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
     deck = delay.arc_decks(arc, cells[arc.cell], header, kit, [0.05], [0.02])[0]
     block = device_models(kit.models, kit.model_section, [kit.cell_netlist(arc.cell)])
     assert block in deck.text

@@ -1,5 +1,6 @@
 import pytest
 
+from keffaudit.arcs import arc_states
 from keffaudit.characterise import capacitance, delay
 from keffaudit.characterise.jobs import Runner
 
@@ -7,7 +8,7 @@ from keffaudit.characterise.jobs import Runner
 @pytest.fixture(scope="module")
 def clock_arc(kit_library):
     header, cells = kit_library
-    return delay.find_arcs(cells["sky130_fd_sc_hd__dfxtp_1"])[0]
+    return arc_states(cells["sky130_fd_sc_hd__dfxtp_1"])[0]
 
 
 def results_for(arc, header, slews, loads, **values):

@@ -6,7 +6,7 @@ from keffaudit.characterise.constraint import (Check, ConstraintError, Plan, Poi
                                                bisect, find_checks, first_crossing, observe,
                                                passes, plan, point_timing, worst_state)
 from keffaudit.characterise.constraint import probe_commands
-from keffaudit.characterise.delay import input_pins
+from keffaudit.arcs import input_pins
 from keffaudit.characterise.jobs import Runner
 from keffaudit.characterise.stimulus import Signal, Source, crossing_offset, full_swing
 from keffaudit.liberty.read import read_liberty

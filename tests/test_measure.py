@@ -5,6 +5,7 @@ import pytest
 from scipy.optimize import brentq
 
 from keffaudit import spice
+from keffaudit.arcs import ArcState
 from keffaudit.characterise import capacitance, delay
 from keffaudit.characterise.jobs import Runner
 from keffaudit.characterise.stimulus import full_swing
@@ -48,8 +49,8 @@ def test_rc_delay_and_slew_match_the_analytic_ramp_response(kit, kit_library, tm
     resistance = 10e3
     slew, load = 0.2, 0.03
     cell = make_cell(kit_library, "rc_cell")
-    arc = delay.Arc("rc_cell", "Q", "D", "combinational", "positive_unate", None, "data_to_q",
-                    "GATE", [0.01, slew], [load])
+    arc = ArcState("rc_cell", "Q", "D", "combinational", "positive_unate", None, "data_to_q",
+                   "GATE", [0.01, slew], [load])
     netlist = RC_CELL.format(resistance=resistance)
     decks = delay.arc_decks(arc, cell, header, kit, [slew], [load], netlist=netlist)
     grids = delay.collect(Runner(tmp_path).run_all(decks), arc, header, [slew], [load])

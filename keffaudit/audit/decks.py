@@ -4,8 +4,9 @@ import re
 from dataclasses import dataclass, field, replace
 
 from .. import spice
-from ..characterise.delay import (SETTLE_NS, ArcError, driven_pins, flop_states, last_crossing_line,
-                                  max_step, schedule, stop_line, strip_bar, supplies)
+from ..arcs import ArcError, flop_states, gate_pins, input_pins, strip_bar
+from ..characterise.delay import (SETTLE_NS, driven_pins, last_crossing_line, max_step, schedule,
+                                  stop_line, supplies)
 from ..characterise.stimulus import Source, full_swing
 from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
@@ -62,8 +63,7 @@ def receiver_setup(cell, pin):
         levels = {}
     elif sequential is not None and cell.attributes.get("clock_gating_integrated_cell"):
         style = cell.attributes["clock_gating_integrated_cell"]
-        role = {key: name for name, port in cell.pins.items() for key in port.attributes
-                if key.startswith("clock_gate_") and port.attributes[key] == "true"}
+        role = gate_pins(cell)
         if role.get("clock_gate_enable_pin") != pin:
             raise AuditError(f"{cell.name}: {pin} is not the clock-gate enable pin")
         # a latch_posedge gate is transparent while the clock is low
@@ -79,8 +79,7 @@ def receiver_setup(cell, pin):
     clock_pin = strip_bar(clock)
     if clock_pin not in cell.pins:
         raise AuditError(f"{cell.name}: clock {clock!r} is not a pin")
-    inputs = {name for name, port in cell.pins.items() if port.direction == "input"}
-    free = sorted(inputs - {pin, clock_pin} - set(levels))
+    free = sorted(set(input_pins(cell)) - {pin, clock_pin} - set(levels))
     if free:
         raise AuditError(f"{cell.name}: inputs {free} have no level while {pin} is captured")
     return clock_pin, int(not clock.startswith("!")), levels

@@ -4,8 +4,7 @@ import csv
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..ceff import delay_arcs
-from ..characterise.delay import find_arcs
+from ..arcs import AUDITED_TYPES, delay_arcs
 from ..nets.generate import FANOUTS, Spec
 from ..reduce.moments import EDGES, pin_capacitances, reduce_net
 from .decks import VARIANTS, AuditError, Load, audit_deck, heaviest, stop_times
@@ -22,18 +21,9 @@ BOUND_S = 2e-12
 
 
 def audited_arcs(cells):
-    """The Liberty's delay arcs that end at an output, each with the stimulus of its first
-    side state."""
-    found = []
-    for cell in cells.values():
-        groups = {(arc.pin, arc.related_pin, arc.timing_type, arc.when) for arc in delay_arcs(cell)}
-        seen = set()
-        for arc in find_arcs(cell):
-            key = (arc.pin, arc.related_pin, arc.timing_type, arc.when or "")
-            if key in groups and key not in seen:
-                seen.add(key)
-                found.append(arc)
-    return found
+    """The arcs that Ceff takes, each in its first side state."""
+    return [arc.in_states()[0] for cell in cells.values()
+            for arc in delay_arcs(cell, AUDITED_TYPES)]
 
 
 def fixed_specs(cell_name, seeds=SEEDS):

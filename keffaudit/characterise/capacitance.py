@@ -3,6 +3,7 @@
 from dataclasses import dataclass
 
 from .. import spice
+from ..arcs import input_pins
 from ..kit import device_models, subcircuit_ports
 from .delay import supplies
 from .stimulus import Source, full_swing
@@ -25,10 +26,6 @@ class PinCapacitance:
     @property
     def mean(self):
         return (self.rise + self.fall) / 2
-
-
-def input_pins(cell):
-    return [name for name, pin in cell.pins.items() if pin.direction == "input"]
 
 
 def pin_schedule(slew, header):

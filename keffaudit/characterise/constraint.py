@@ -9,20 +9,14 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from .. import spice
+from ..arcs import CHECK_TYPES, CONSTRAINT_TABLES, check_arcs, input_pins, output_pins, strip_bar
 from ..kit import device_models, subcircuit_ports
-from ..liberty.function import Function
 from ..liberty.table import Table
-from .delay import flop_states, inactive_levels, input_pins, strip_bar, supplies
+from .delay import supplies
 from .jobs import Progress, worker_count
 from .session import Session
 from .stimulus import Signal, crossing_offset, full_swing
 
-CHECK_TYPES = {
-    "setup_rising": "setup", "setup_falling": "setup", "recovery_rising": "setup",
-    "hold_rising": "hold", "hold_falling": "hold", "removal_rising": "hold",
-    "min_pulse_width": "pulse",
-}
-TABLES = {"rise_constraint": True, "fall_constraint": False}
 RELATED = "related_pin_transition"
 CONSTRAINED = "constrained_pin_transition"
 
@@ -65,18 +59,6 @@ class ConstraintError(Exception):
 
 
 @dataclass
-class State:
-    """Levels of the other inputs while the constrained pin moves, the levels that store
-    the starting value, and the output before the edge and on the passing side."""
-
-    levels: dict
-    prior: dict
-    before: int
-    after_pass: int
-    label: str = ""
-
-
-@dataclass
 class Check:
     cell: str
     pin: str
@@ -97,7 +79,7 @@ class Check:
 
     @property
     def rising(self):
-        return TABLES[self.table]
+        return CONSTRAINT_TABLES[self.table]
 
     @property
     def name(self):
@@ -118,189 +100,29 @@ class Check:
         return related, values.get(CONSTRAINED, related)
 
 
-# cell functions
-def value_function(cell):
-    """Q after the active edge as a function of the input levels and the stored value,
-    with clear and preset taking precedence."""
-    sequential = cell.sequential
-    attributes = sequential.attributes
-    next_state = Function(attributes["next_state"])
-    stored, stored_bar = sequential.variables
-    clear = Function(attributes["clear"]) if "clear" in attributes else None
-    preset = Function(attributes["preset"]) if "preset" in attributes else None
-
-    def value(levels, q):
-        if clear is not None and clear(levels):
-            return 0
-        if preset is not None and preset(levels):
-            return 1
-        return int(next_state({**levels, stored: q, stored_bar: 1 - q}))
-    return value
-
-
-def storing_levels(cell, value, names, q, preferred):
-    """Levels of NAMES at which an active edge stores Q whatever was stored, through the
-    data path where possible (clear and preset inactive), then nearest to the preferred
-    levels. A clock edge under an asserted clear leaves the latches in a state that needs a
-    shorter removal than a clear asserted after a stored value."""
-    forcing = forcing_function(cell)
-    choices = []
-    for combo in itertools.product((0, 1), repeat=len(names)):
-        levels = dict(zip(names, combo))
-        if all(value(levels, stored) == q for stored in (0, 1)):
-            changes = sum(levels[n] != preferred.get(n, levels[n]) for n in names)
-            choices.append((forcing(levels), changes, combo, levels))
-    if not choices:
-        raise ConstraintError(f"{cell.name}: no input levels store {q}")
-    return min(choices, key=lambda choice: choice[:3])[3]
-
-
-def forcing_function(cell):
-    """Whether clear or preset is asserted at some levels."""
-    attributes = cell.sequential.attributes
-    functions = [Function(attributes[key]) for key in ("clear", "preset") if key in attributes]
-    return lambda levels: any(function(levels) for function in functions)
-
-
-def flop_data_states(cell, pin, rising, kind):
-    """Every state in which the constrained edge changes what the clock stores, from either
-    stored value; the table keeps the worst. Under an asserted clear or preset the stored
-    value is forced, and the value stored before it was asserted still matters: a removal
-    over a stored 1 is longer than over a stored 0."""
-    value = value_function(cell)
-    forcing = forcing_function(cell)
-    clock = strip_bar(cell.sequential.attributes.get("clocked_on"))
-    names = [name for name in input_pins(cell) if name != clock]
-    held = {} if pin in inactive_levels(cell) else inactive_levels(cell)
-    others = [name for name in names if name != pin and name not in held]
-    old, new = int(not rising), int(rising)
-    states = []
-    for combo in itertools.product((0, 1), repeat=len(others)):
-        levels = {**dict(zip(others, combo)), **held}
-        for q in (0, 1):
-            before, after = value({**levels, pin: old}, q), value({**levels, pin: new}, q)
-            if before == after:
-                continue
-            passing = after if kind == "setup" else before
-            label = " ".join(f"{n}={v}" for n, v in sorted(levels.items()) if n in others)
-            preferred = {**levels, pin: old}
-            if not forcing(preferred):
-                prior = storing_levels(cell, value, names, q, preferred)
-                states.append(State(levels, prior, q, passing, f"{label} Q={q}".strip()))
-            elif q == before:
-                # either value stored first, then the clear or preset asserted over it
-                for stored in (0, 1):
-                    prior = storing_levels(cell, value, names, stored, preferred)
-                    states.append(State(levels, prior, q, passing,
-                                        f"{label} Q={q} over {stored}".strip()))
-    if not states:
-        raise ConstraintError(f"{cell.name}: the {pin} edge never changes what is stored")
-    return states
-
-
 def find_checks(cell, pins=None):
     """Constraint groups of a cell from its Liberty, one check per table, with their
     side states; PINS limits them to some constrained pins."""
-    outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
+    outputs = output_pins(cell)
     if len(outputs) != 1:
         raise ConstraintError(f"{cell.name}: constraints need one output, found {outputs}")
     output = outputs[0]
-    sequential = cell.sequential
-    attributes = sequential.attributes if sequential else {}
     checks = []
-    for timing in cell.timings:
-        if timing.timing_type not in CHECK_TYPES:
+    for arc in check_arcs(cell):
+        if pins is not None and arc.pin not in pins:
             continue
-        if pins is not None and timing.pin not in pins:
-            continue
-        if timing.when:
-            raise ConstraintError(f"{cell.name}: conditional check when {timing.when} "
-                                  f"is not built yet")
-        kind = CHECK_TYPES[timing.timing_type]
-        for table_name, rising in TABLES.items():
-            if table_name not in timing.tables:
+        for table_name in CONSTRAINT_TABLES:
+            if table_name not in arc.tables:
                 continue
-            table = timing.tables[table_name]
-            role = check_role(cell, timing, kind)
-            check = Check(cell.name, timing.pin, timing.related_pin, timing.timing_type,
-                          timing.when, table_name, table.template, tuple(table.variables),
-                          tuple(list(index) for index in table.indices), output, role)
+            table = arc.tables[table_name]
+            check = Check(arc.cell, arc.pin, arc.related_pin, arc.timing_type, arc.when,
+                          table_name, table.template, tuple(table.variables),
+                          tuple(list(index) for index in table.indices), output, arc.kind)
             if RELATED not in check.variables:
                 raise ConstraintError(f"{check.name}: template {table.template} has no {RELATED}")
-            check.states = check_states(cell, check, attributes)
+            check.states = [state for state in arc.states if state.table == table_name]
             checks.append(check)
     return checks
-
-
-def check_role(cell, timing, kind):
-    sequential = cell.sequential
-    if sequential is None:
-        raise ConstraintError(f"{cell.name}: constraints of combinational cells are not built")
-    attributes = sequential.attributes
-    clears = set()
-    for key in ("clear", "preset"):
-        if key in attributes:
-            clears |= Function(attributes[key]).names()
-    if sequential.kind == "ff":
-        clock = strip_bar(attributes.get("clocked_on"))
-        if kind == "pulse":
-            if timing.pin == clock:
-                return "pulse_clock"
-            if timing.pin in clears:
-                return "pulse_clear"
-        elif timing.related_pin == clock and timing.timing_type.endswith("_rising"):
-            return "flop_async" if timing.pin in clears else "flop_data"
-    elif sequential.kind == "latch":
-        enable = strip_bar(attributes.get("enable"))
-        if kind == "pulse" and timing.pin == enable:
-            return "pulse_enable"
-        if (timing.pin == attributes.get("data_in") and timing.related_pin == enable
-                and timing.timing_type.endswith("_falling")):
-            return "latch_data"
-    elif sequential.kind == "statetable" and cell.attributes.get("clock_gating_integrated_cell"):
-        role = {key: name for name, pin in cell.pins.items() for key in pin.attributes
-                if key.startswith("clock_gate_") and pin.attributes[key] == "true"}
-        clock = role.get("clock_gate_clock_pin")
-        if kind == "pulse" and timing.pin == clock:
-            return "pulse_gate_clock"
-        if (timing.pin == role.get("clock_gate_enable_pin") and timing.related_pin == clock
-                and timing.timing_type.endswith("_rising")):
-            return "gate_enable"
-    raise ConstraintError(f"{cell.name}: {timing.timing_type} of {timing.pin} against "
-                          f"{timing.related_pin} is not built yet")
-
-
-def check_states(cell, check, attributes):
-    rising = check.rising
-    if check.role in ("flop_data", "flop_async"):
-        return flop_data_states(cell, check.pin, rising, check.kind)
-    if check.role == "latch_data":
-        old, new = int(not rising), int(rising)
-        return [State({}, {check.pin: old}, old, new if check.kind == "setup" else old)]
-    if check.role == "gate_enable":
-        old, new = int(not rising), int(rising)
-        return [State({}, {check.pin: old}, 0, new if check.kind == "setup" else old)]
-    if check.role in ("pulse_clock", "pulse_enable"):
-        data, ties = (flop_states(cell)[0] if check.role == "pulse_clock"
-                      else (attributes.get("data_in"), {}))
-        return [State({**ties, data: 1 - q}, {**ties, data: q}, q, 1 - q, f"Q={q}")
-                for q in (0, 1)]
-    if check.role == "pulse_clear":
-        if rising:
-            raise ConstraintError(f"{check.name}: a high pulse on a clear pin is not built")
-        data, ties = flop_states(cell)[0]
-        levels = {**ties, data: 1}
-        if Function(attributes["clear"])({**levels, check.pin: 0}) != 1:
-            raise ConstraintError(f"{check.name}: the clear is not asserted low")
-        return [State(levels, levels, 1, 0, "Q=1")]
-    if check.role == "pulse_gate_clock":
-        if rising:
-            raise ConstraintError(f"{check.name}: a high clock pulse on a clock gate is not built")
-        enable = next(name for name, pin in cell.pins.items()
-                      if pin.attributes.get("clock_gate_enable_pin") == "true")
-        return [State({enable: 1 - q}, {enable: q}, 0, 1 - q, f"{enable}={1 - q}")
-                for q in (0, 1)]
-    raise ConstraintError(f"{check.name}: role {check.role} has no states")
 
 
 # stimulus

@@ -1,20 +1,17 @@
 """Delay and slew tables of clock-to-Q and latch arcs, with midpoint refinement."""
 
-import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .. import spice
+from ..arcs import EDGE_TABLES, ArcError, ArcState
 from ..kit import device_models, subcircuit_ports
-from ..liberty.function import Function
-from ..liberty.table import LOAD_VARIABLES, SLEW_VARIABLES, Table
+from ..liberty.table import Table
 from .stimulus import Source, full_swing
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear")
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
-EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 # refinement: half the specification's arc bound
 REFINE_FRACTION = 0.025
@@ -30,152 +27,6 @@ SETTLE_NS_PER_PF = 25.0
 MAX_STEP_FLOOR_S = 2e-12
 MAX_STEP_CEILING_S = 20e-12
 MAX_STEP_PER_PF = 60e-12
-
-
-class ArcError(Exception):
-    pass
-
-
-@dataclass
-class Arc:
-    cell: str
-    pin: str
-    related_pin: str
-    timing_type: str
-    timing_sense: str
-    when: str
-    kind: str
-    data_pin: str
-    slews: list
-    loads: list
-    ties: dict = field(default_factory=dict)
-    state: str = ""
-    table_names: tuple = tuple(MEASURES)
-    clock_pin: str = ""
-
-    @property
-    def name(self):
-        suffix = f" [{self.state}]" if self.state else ""
-        return f"{self.cell}/{self.related_pin}_to_{self.pin}{suffix}"
-
-    @property
-    def group(self):
-        return (self.cell, self.pin, self.related_pin, self.timing_type, self.when)
-
-    @property
-    def edges(self):
-        return tuple(edge for edge, (delay, _) in EDGE_TABLES.items() if delay in self.table_names)
-
-
-def strip_bar(name):
-    name = (name or "").strip()
-    return name[1:] if name.startswith("!") else name
-
-
-def input_pins(cell):
-    return [name for name, pin in cell.pins.items() if pin.direction == "input"]
-
-
-def assignments(names):
-    """Every level assignment of NAMES, fewest high pins first."""
-    combos = sorted(itertools.product((0, 1), repeat=len(names)), key=lambda combo: (sum(combo), combo))
-    return [dict(zip(names, combo)) for combo in combos]
-
-
-def inactive_levels(cell):
-    """Levels of the clear and preset pins at which neither is asserted."""
-    attributes = cell.sequential.attributes
-    functions = [Function(attributes[key]) for key in ("clear", "preset") if key in attributes]
-    names = sorted(set().union(*(function.names() for function in functions))) if functions else []
-    for levels in assignments(names):
-        if not any(function(levels) for function in functions):
-            return levels
-    raise ArcError(f"{cell.name}: no levels leave clear and preset inactive")
-
-
-def flop_states(cell):
-    """Side states in which Q follows one data pin: one per data pin, other pins low where free."""
-    sequential = cell.sequential
-    next_state = Function(sequential.attributes["next_state"])
-    stored, stored_bar = sequential.variables
-    clock = strip_bar(sequential.attributes.get("clocked_on"))
-    held = inactive_levels(cell)
-    others = [name for name in input_pins(cell) if name != clock and name not in held]
-    states = []
-    for data in others:
-        rest = [name for name in others if name != data]
-        for levels in assignments(rest):
-            follows = all(next_state({**levels, **held, data: value, stored: q, stored_bar: 1 - q}) == value
-                          for value in (0, 1) for q in (0, 1))
-            if follows:
-                states.append((data, {**levels, **held}))
-                break
-    if not states:
-        raise ArcError(f"{cell.name}: Q follows no input in any side state")
-    return states
-
-
-def describe_state(data, ties, single):
-    if single:
-        return ""
-    fixed = " ".join(f"{name}={level}" for name, level in sorted(ties.items()))
-    return f"{data} with {fixed}" if fixed else data
-
-
-def find_arcs(cell):
-    """Delay arcs of a cell from its Liberty groups, one per side state; grids start as each
-    table's indices."""
-    arcs = []
-    sequential = cell.sequential
-    for timing in cell.timings:
-        if timing.timing_type not in DELAY_TYPES or cell.pins[timing.pin].direction != "output":
-            continue
-        if sequential is None:
-            raise ArcError(f"{cell.name}: combinational cells are not built yet")
-        if timing.when:
-            raise ArcError(f"{cell.name}: conditional arc when {timing.when} is not built yet")
-        attributes = sequential.attributes
-        tables = tuple(name for name in MEASURES if name in timing.tables)
-        states, clock = [], ""
-        if sequential.kind == "ff" and timing.related_pin == strip_bar(attributes.get("clocked_on")):
-            kind = "clock_to_q"
-            states = flop_states(cell)
-        elif sequential.kind == "ff" and timing.timing_type == "clear":
-            kind = "clear"
-            clock = strip_bar(attributes.get("clocked_on"))
-            data, ties = next((d, ties) for d, ties in flop_states(cell))
-            states = [(data, {k: v for k, v in ties.items() if k != timing.related_pin})]
-        elif sequential.kind == "latch" and timing.related_pin == strip_bar(attributes.get("enable")):
-            kind = "gate_to_q"
-            states = [(attributes.get("data_in"), {})]
-        elif (sequential.kind == "latch" and timing.timing_type == "combinational"
-              and timing.related_pin == attributes.get("data_in")):
-            kind = "data_to_q"
-            states = [(strip_bar(attributes.get("enable")), {})]
-        elif sequential.kind == "statetable" and cell.attributes.get("clock_gating_integrated_cell"):
-            kind = "clock_gate"
-            role = {key: name for name, pin in cell.pins.items() for key in pin.attributes
-                    if key.startswith("clock_gate_") and pin.attributes[key] == "true"}
-            if timing.related_pin != role.get("clock_gate_clock_pin"):
-                raise ArcError(f"{cell.name}: arc from {timing.related_pin} is not from the gated clock")
-            states = [(role.get("clock_gate_enable_pin"), {})]
-        else:
-            raise ArcError(f"{cell.name}: arc {timing.related_pin} to {timing.pin} "
-                           f"{timing.timing_type} is not built yet")
-        table = timing.tables[tables[0]]
-        for data_pin, ties in states:
-            if data_pin not in cell.pins:
-                raise ArcError(f"{cell.name}: data pin {data_pin!r} of {kind} is not a pin")
-            driven = {timing.related_pin, data_pin, clock} - {""}
-            side = sorted(set(input_pins(cell)) - driven - set(ties))
-            if side:
-                raise ArcError(f"{cell.name}: side inputs {side} have no level")
-            arcs.append(Arc(cell.name, timing.pin, timing.related_pin, timing.timing_type,
-                            timing.timing_sense, timing.when, kind, data_pin,
-                            list(table.indices[table.axis(SLEW_VARIABLES)]),
-                            list(table.indices[table.axis(LOAD_VARIABLES)]),
-                            ties, describe_state(data_pin, ties, len(states) == 1), tables, clock))
-    return arcs
 
 
 def doubled(index):
@@ -482,7 +333,7 @@ def residual(grids, fine_slews, fine_loads, rows, columns, time_scale):
 
 @dataclass
 class ArcResult:
-    arc: Arc
+    arc: ArcState
     tables: dict
     slews: list
     loads: list

@@ -4,6 +4,7 @@ import json
 import time
 from pathlib import Path
 
+from ..arcs import arc_states
 from ..kit import CELLS, open_kit
 from ..liberty.read import read_liberty
 from ..liberty.write import CellModel, ConstraintGroup, InputPin, OutputPin, TimingArc, write_library
@@ -94,7 +95,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
     stages["kit reading"] = time.monotonic() - start
 
     start = time.monotonic()
-    arcs = [arc for name in cells for arc in delay.find_arcs(kit_cells[name])]
+    arcs = [arc for name in cells for arc in arc_states(kit_cells[name])]
     results = delay.characterise_arcs(arcs, kit_cells, header, kit, runner)
     stages["delay and slew tables"] = time.monotonic() - start
 
