@@ -9,6 +9,7 @@ from . import spice
 from .arcs import arc_states
 from .characterise import delay
 from .characterise.jobs import Runner
+from .characterise.stimulus import supplies
 from .kit import device_models, open_kit, subcircuit_ports
 from .liberty.read import read_liberty
 from .stages import reference_seconds
@@ -31,7 +32,7 @@ def model_load_seconds(runner, kit, header, cell):
     """CPU seconds of a deck that only loads the models and finds an operating point."""
     netlist = kit.cell_netlist(cell.name)
     values = {"cell": cell.name, "models": device_models(kit.models, kit.model_section, [netlist]),
-              "temperature": f"{header.temperature:g}", "supplies": delay.supplies(cell, header),
+              "temperature": f"{header.temperature:g}", "supplies": supplies(cell, header),
               "ports": " ".join(subcircuit_ports(netlist)),
               "input_ties": "\n".join(f"vtie_{name.lower()} {name} 0 0" for name, pin in cell.pins.items()
                                       if pin.direction == "input")}

@@ -4,8 +4,8 @@ import pytest
 from keffaudit import spice
 from keffaudit.arcs import ArcState, arc_states, flop_states
 from keffaudit.characterise import delay
-from keffaudit.characterise.delay import schedule, slowest_state
-from keffaudit.characterise.stimulus import Source, full_swing
+from keffaudit.characterise.delay import slowest_state
+from keffaudit.characterise.stimulus import Source, full_swing, schedule, supplies
 from keffaudit.kit import subcircuit_ports
 from keffaudit.liberty.function import Function, FunctionError
 from keffaudit.liberty.read import read_liberty
@@ -145,7 +145,7 @@ def clock_gate_extremes(header, kit, cells, gate_high, tmp_path):
     scale = header.time_scale
     text = spice.render((CASES / "decks" / "clock_gate.sp").read_text(), {
         "models": str(kit.models), "section": kit.model_section,
-        "temperature": f"{header.temperature:g}", "supplies": delay.supplies(cell, header),
+        "temperature": f"{header.temperature:g}", "supplies": supplies(cell, header),
         "clock_pwl": clock.pwl(header, header.vdd), "gate_pwl": gate.pwl(header, header.vdd),
         "ports": " ".join(subcircuit_ports(netlist)),
         "phase_from": f"{clock_rise * scale:.4e}", "phase_to": f"{(clock_fall + fast) * scale:.4e}",

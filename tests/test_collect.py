@@ -1,7 +1,7 @@
 import pytest
 
 from keffaudit.arcs import arc_states
-from keffaudit.characterise import capacitance, delay
+from keffaudit.characterise import capacitance, delay, stimulus
 from keffaudit.characterise.jobs import Runner
 
 
@@ -16,7 +16,7 @@ def results_for(arc, header, slews, loads, **values):
     found = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            plan = delay.schedule(arc, header, slew, load)
+            plan = stimulus.schedule(arc, header, slew, load)
             found[f"p{i}_{j}_last_crossing"] = (plan.fall_from + 0.5) * scale
             found[f"p{i}_{j}_end_time"] = (plan.fall_from + 0.5) * scale + 1e-12
             for measure, value in {"delay_rise": 300e-12, "delay_fall": 250e-12,
@@ -54,13 +54,13 @@ def test_transient_stopped_just_past_its_last_crossing_passes(kit_library, clock
 def test_stop_condition_waits_for_the_far_threshold_of_the_last_edge(kit_library, clock_arc, edge,
                                                                       relation):
     header, _ = kit_library
-    plan = delay.schedule(clock_arc, header, 0.01, 0.001)
-    line = delay.stop_line(header, plan, (edge,), ["q"])
+    plan = stimulus.schedule(clock_arc, header, 0.01, 0.001)
+    line = stimulus.stop_line(header, plan, (edge,), ["q"])
     start = plan.rise_from if edge == "rise" else plan.fall_from
     kind = "slew_upper" if edge == "rise" else "slew_lower"
     assert line == (f"stop when time > {start * header.time_scale:.6e} "
                     f"when v(q) {relation} {header.threshold(kind, edge) * header.vdd:.6g}")
-    both = delay.stop_line(header, plan, ("rise", "fall"), ["q", "r"])
+    both = stimulus.stop_line(header, plan, ("rise", "fall"), ["q", "r"])
     assert both.startswith(f"stop when time > {plan.fall_from * header.time_scale:.6e} when v(q) <")
     assert "when v(r) <" in both
 
@@ -110,7 +110,7 @@ def test_non_positive_value_raises(kit_library, clock_arc, measure):
 @pytest.mark.parametrize("slow", [{"slew_rise": 5e-9}, {"slew_fall": 5e-9}])
 def test_output_still_moving_on_either_edge_raises(kit_library, clock_arc, slow):
     header, _ = kit_library
-    window = delay.schedule(clock_arc, header, 0.01, 0.001).window
+    window = stimulus.schedule(clock_arc, header, 0.01, 0.001).window
     assert 2 * 5.0 > window
     results = results_for(clock_arc, header, [0.01], [0.001], **slow)
     with pytest.raises(delay.ArcError, match="still moving"):
@@ -119,7 +119,7 @@ def test_output_still_moving_on_either_edge_raises(kit_library, clock_arc, slow)
 
 def test_measured_edges_have_the_table_slew_and_others_the_fastest(kit_library, clock_arc):
     header, _ = kit_library
-    plan = delay.schedule(clock_arc, header, 0.5, 0.001)
+    plan = stimulus.schedule(clock_arc, header, 0.5, 0.001)
     measured = [edge for edge in plan.related.edges if edge[0] in (plan.rise_from, plan.fall_from)]
     others = [edge for edge in plan.related.edges if edge not in measured]
     assert [edge[2] for edge in measured] == [0.5, 0.5]

@@ -5,9 +5,8 @@ from dataclasses import dataclass, field, replace
 
 from .. import spice
 from ..arcs import ArcError, flop_states, gate_pins, input_pins, strip_bar
-from ..characterise.delay import (SETTLE_NS, driven_pins, last_crossing_line, max_step, schedule,
-                                  stop_line, supplies)
-from ..characterise.stimulus import Source, full_swing
+from ..characterise.stimulus import (SETTLE_NS, Source, driven_pins, full_swing, last_crossing_line,
+                                     max_step, schedule, stop_line, supplies)
 from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
 from ..reduce.subcircuit import pi_subcircuit, subcircuit_name

@@ -5,8 +5,7 @@ from dataclasses import dataclass
 from .. import spice
 from ..arcs import input_pins
 from ..kit import device_models, subcircuit_ports
-from .delay import supplies
-from .stimulus import Source, full_swing
+from .stimulus import Source, full_swing, supplies
 
 START_NS = 0.1
 SETTLE_NS = 2.0

@@ -12,10 +12,9 @@ from .. import spice
 from ..arcs import CHECK_TYPES, CONSTRAINT_TABLES, check_arcs, input_pins, output_pins, strip_bar
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
-from .delay import supplies
 from .jobs import Progress, worker_count
 from .session import Session
-from .stimulus import Signal, crossing_offset, full_swing
+from .stimulus import Signal, crossing_offset, full_swing, supplies
 
 RELATED = "related_pin_transition"
 CONSTRAINED = "constrained_pin_transition"

@@ -8,7 +8,7 @@ from .. import spice
 from ..arcs import EDGE_TABLES, ArcError, ArcState
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
-from .stimulus import Source, full_swing
+from .stimulus import driven_pins, last_crossing_line, max_step, schedule, stop_line, supplies
 
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
@@ -17,145 +17,11 @@ MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
 REFINE_FRACTION = 0.025
 REFINE_FLOOR_S = 1e-12
 
-# schedule: the first edge, settling after an edge, and per farad of load
-START_NS = 0.1
-MARGIN_NS = 1.0
-SETTLE_NS = 1.0
-SETTLE_NS_PER_PF = 25.0
-# ngspice 45 can end a transient early, without a message, when the maximum step is 1 ps,
-# so the floor stays at 2 ps and every point's end time is checked
-MAX_STEP_FLOOR_S = 2e-12
-MAX_STEP_CEILING_S = 20e-12
-MAX_STEP_PER_PF = 60e-12
-
 
 def doubled(index):
     index = list(index)
     mids = [(a + b) / 2 for a, b in zip(index, index[1:])]
     return sorted(index + mids)
-
-
-@dataclass
-class Schedule:
-    related: Source
-    data: Source
-    rise_from: float
-    fall_from: float
-    trigger_edges: tuple
-    stop: float
-    window: float
-    others: dict = field(default_factory=dict)
-    # the output has settled at its first level by ready, and every later edge starts there or after
-    ready: float = None
-
-
-def settle(load):
-    return SETTLE_NS + SETTLE_NS_PER_PF * load
-
-
-def schedule(arc, header, slew, load):
-    """Sources (ns) of the related, data and other driven pins; only the measured edges
-    have the table's slew, every edge that sets the state has the fastest."""
-    measured = full_swing(header, slew)
-    fast_slew = arc.slews[0]
-    fast = full_swing(header, fast_slew)
-    window = measured + settle(load)
-    a = START_NS
-    if arc.kind in ("clock_to_q", "gate_to_q"):
-        if arc.timing_type != "rising_edge":
-            raise ArcError(f"{arc.name}: {arc.timing_type} is not built yet")
-        related = Source(0).add(a, True, fast_slew)
-        fall_1 = a + fast + settle(load)
-        data_rise = fall_1 + fast + MARGIN_NS
-        rise_from = data_rise + fast + MARGIN_NS
-        fall_2 = rise_from + window
-        data_fall = fall_2 + fast + MARGIN_NS
-        fall_from = data_fall + fast + MARGIN_NS
-        related.add(fall_1, False, fast_slew).add(rise_from, True, slew)
-        related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
-        data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "rise"),
-                        fall_from + window, window, ready=fall_1)
-    if arc.kind == "data_to_q":
-        if arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
-        related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
-        data = Source(0).add(a, True, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
-    if arc.kind == "clear":
-        if arc.edges != ("fall",) or arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: only a clear that drives Q low on a falling pin is built")
-        # store a 1 with a clock cycle, then assert the clear
-        data = Source(0).add(a, True, fast_slew)
-        clock_rise = a + fast + MARGIN_NS
-        clock_fall = clock_rise + fast + settle(load)
-        clock = Source(0).add(clock_rise, True, fast_slew).add(clock_fall, False, fast_slew)
-        fall_from = clock_fall + fast + MARGIN_NS
-        related = Source(1).add(fall_from, False, slew)
-        return Schedule(related, data, None, fall_from, (None, "fall"), fall_from + window, window,
-                        {arc.clock_pin: clock}, ready=clock_fall)
-    if arc.kind == "clock_gate":
-        if arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        # the enable is captured high while the clock is low
-        data = Source(0).add(a, True, fast_slew)
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
-        related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
-    raise ArcError(f"{arc.name}: kind {arc.kind} has no schedule")
-
-
-def supplies(cell, header):
-    lines = []
-    for name, pg in sorted(cell.pg_pins.items()):
-        volts = header.voltage_map.get(pg["voltage_name"])
-        if volts is None:
-            raise ArcError(f"{cell.name}: pg_pin {name} voltage {pg['voltage_name']} not in voltage_map")
-        lines.append(f"v{name.lower()} {name} 0 {volts:g}")
-    return "\n".join(lines)
-
-
-def max_step(load):
-    return min(MAX_STEP_CEILING_S, max(MAX_STEP_FLOOR_S, MAX_STEP_PER_PF * load))
-
-
-def driven_pins(arc):
-    return [pin for pin in (arc.related_pin, arc.data_pin, arc.clock_pin) if pin]
-
-
-def last_edge(edges, plan):
-    """The measured output edge that starts last, and its start."""
-    starts = {edge: plan.rise_from if edge == "rise" else plan.fall_from for edge in edges}
-    edge = max(edges, key=lambda name: starts[name])
-    return edge, starts[edge]
-
-
-def far_threshold(header, edge):
-    """Volts of the slew threshold that an output edge crosses last."""
-    kind = "slew_upper" if edge == "rise" else "slew_lower"
-    return f"{header.threshold(kind, edge) * header.vdd:.6g}"
-
-
-def stop_line(header, plan, edges, nodes):
-    """Stops the transient at the first timepoint past the far slew threshold of the last
-    measured edge at every node. The time condition sits on that edge's own PWL corner, so
-    it adds no breakpoint of its own."""
-    edge, start = last_edge(edges, plan)
-    relation = ">" if edge == "rise" else "<"
-    conditions = " ".join(f"when v({node}) {relation} {far_threshold(header, edge)}" for node in nodes)
-    return f"stop when time > {start * header.time_scale:.6e} {conditions}"
-
-
-def last_crossing_line(header, plan, edges, node, name):
-    """The time of the last measured crossing, which the end-time check compares."""
-    edge, start = last_edge(edges, plan)
-    return (f"meas tran {name} when v({node})={far_threshold(header, edge)} "
-            f"td={start * header.time_scale:.6e} {edge}=1")
 
 
 def measure_lines(arc, header, plan, tag):
