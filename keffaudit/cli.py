@@ -60,6 +60,18 @@ def nets(arguments):
     return 0
 
 
+def arcs(arguments):
+    from .arcs import table_rows, write_table
+    from .kit import CELLS, open_kit
+    from .liberty.read import read_liberty
+
+    kit = open_kit()
+    _, cells = read_liberty(kit.liberty, list(CELLS), Path(arguments.build) / "cache" / "liberty")
+    path = write_table(table_rows(cells), arguments.output, f"the kit's {kit.corner} Liberty")
+    print(f"wrote {path}")
+    return 0
+
+
 def reduction(arguments):
     from .kit import open_kit
     from .reduce.bench import print_figures, run_bench
@@ -220,6 +232,11 @@ def main(argv=None):
     command.add_argument("--cases", action="store_true", help="write every committed case")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=nets)
+
+    command = commands.add_parser("arcs", help="write the six cells' arcs and side states as CSV")
+    command.add_argument("--output", default="tests/cases/arcs/six_cells.csv")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=arcs)
 
     command = commands.add_parser("reduction", help="pi and Elmore against sympy and OpenSTA")
     command.add_argument("--cases", default="tests/cases/nets")
