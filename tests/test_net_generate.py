@@ -3,6 +3,7 @@ import math
 import re
 
 import networkx as nx
+import numpy as np
 import pytest
 
 from keffaudit.nets.cases import open_generator
@@ -14,6 +15,7 @@ from conftest import ROOT
 
 DLCLKP = "sky130_fd_sc_hd__dlclkp_4"
 DFXTP = "sky130_fd_sc_hd__dfxtp_1"
+DFRTP = "sky130_fd_sc_hd__dfrtp_4"
 METALS = ("met1", "met2", "met3")
 METAL_LIMIT_UM = 1000.0
 STUB_LIMIT_UM = 20.0
@@ -129,6 +131,35 @@ def test_metal_and_stub_lengths(generator, kind):
             assert all(amount <= SECTION_UM * (1 + SLACK) for name, amount in pieces if name != "cut"), where
             assert all(any(ohms == pytest.approx(cut) for cut in cuts)
                        for name, ohms in pieces if name == "cut"), where
+
+
+class TopOfRange:
+    """Every draw at the top of its range, every route in three equal segments."""
+
+    def integers(self, low, high=None, size=None):
+        low, high = (0, low) if high is None else (low, high)
+        if size is None:
+            return high - 1
+        return low + np.arange(size) % (high - low)
+
+    def uniform(self, low, high):
+        return high
+
+    def dirichlet(self, alpha):
+        return np.full(len(alpha), 1.0 / len(alpha))
+
+
+@pytest.mark.parametrize("fanout", [3, 4])
+def test_branch_net_at_the_metal_limit(generator, monkeypatch, fanout):
+    # the trunk takes its largest share and each branch the rest of the limit, so the
+    # load behind the second branch point sits exactly at the limit
+    monkeypatch.setattr(np.random, "default_rng", lambda seed: TopOfRange())
+    net = generator.generate(Spec("branch", fanout, 1, driver=DFRTP, receivers=(DFXTP,) * fanout))
+
+    metal = [sum(amount for name, amount in pieces_along(net, generator.technology, load.name)
+                 if name in METALS) for load in net.loads]
+    assert max(metal) == pytest.approx(METAL_LIMIT_UM, rel=SLACK)
+    assert all(length <= METAL_LIMIT_UM * (1 + SLACK) for length in metal), metal
 
 
 @pytest.mark.parametrize("kind", FANOUTS)
