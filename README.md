@@ -164,7 +164,8 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/liberty/` | reading, tables and lookup, our writer |
 | `keffaudit/decks/` | ngspice deck templates |
 | `keffaudit/spice.py` | rendering, running, cache and result parsing |
-| `keffaudit/characterise/` | stimulus, delay and slew arcs, pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
+| `keffaudit/arcs.py` | each cell's delay arcs and checks from its timing groups and function, with the side states and pin levels of every one, and the table of them (`python -m keffaudit arcs`) |
+| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, supplies and stop lines that the audit shares (`stimulus.py`), delay and slew decks and their refinement, pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
