@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from .. import spice
+from ..arcs import input_pins
 from ..kit import device_models, subcircuit_ports
-from .delay import supplies
-from .stimulus import Source, full_swing
+from .stimulus import Source, full_swing, supplies
 
 START_NS = 0.1
 SETTLE_NS = 2.0
@@ -25,10 +25,6 @@ class PinCapacitance:
     @property
     def mean(self):
         return (self.rise + self.fall) / 2
-
-
-def input_pins(cell):
-    return [name for name, pin in cell.pins.items() if pin.direction == "input"]
 
 
 def pin_schedule(slew, header):

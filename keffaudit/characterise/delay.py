@@ -1,310 +1,27 @@
 """Delay and slew tables of clock-to-Q and latch arcs, with midpoint refinement."""
 
-import itertools
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from .. import spice
+from ..arcs import EDGE_TABLES, ArcError, ArcState
 from ..kit import device_models, subcircuit_ports
-from ..liberty.function import Function
-from ..liberty.table import LOAD_VARIABLES, SLEW_VARIABLES, Table
-from .stimulus import Source, full_swing
+from ..liberty.table import Table
+from .stimulus import driven_pins, last_crossing_line, max_step, schedule, stop_line, supplies
 
-DELAY_TYPES = ("rising_edge", "falling_edge", "combinational", "clear")
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
-EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
 
 # refinement: half the specification's arc bound
 REFINE_FRACTION = 0.025
 REFINE_FLOOR_S = 1e-12
-
-# schedule: the first edge, settling after an edge, and per farad of load
-START_NS = 0.1
-MARGIN_NS = 1.0
-SETTLE_NS = 1.0
-SETTLE_NS_PER_PF = 25.0
-# ngspice 45 can end a transient early, without a message, when the maximum step is 1 ps,
-# so the floor stays at 2 ps and every point's end time is checked
-MAX_STEP_FLOOR_S = 2e-12
-MAX_STEP_CEILING_S = 20e-12
-MAX_STEP_PER_PF = 60e-12
-
-
-class ArcError(Exception):
-    pass
-
-
-@dataclass
-class Arc:
-    cell: str
-    pin: str
-    related_pin: str
-    timing_type: str
-    timing_sense: str
-    when: str
-    kind: str
-    data_pin: str
-    slews: list
-    loads: list
-    ties: dict = field(default_factory=dict)
-    state: str = ""
-    table_names: tuple = tuple(MEASURES)
-    clock_pin: str = ""
-
-    @property
-    def name(self):
-        suffix = f" [{self.state}]" if self.state else ""
-        return f"{self.cell}/{self.related_pin}_to_{self.pin}{suffix}"
-
-    @property
-    def group(self):
-        return (self.cell, self.pin, self.related_pin, self.timing_type, self.when)
-
-    @property
-    def edges(self):
-        return tuple(edge for edge, (delay, _) in EDGE_TABLES.items() if delay in self.table_names)
-
-
-def strip_bar(name):
-    name = (name or "").strip()
-    return name[1:] if name.startswith("!") else name
-
-
-def input_pins(cell):
-    return [name for name, pin in cell.pins.items() if pin.direction == "input"]
-
-
-def assignments(names):
-    """Every level assignment of NAMES, fewest high pins first."""
-    combos = sorted(itertools.product((0, 1), repeat=len(names)), key=lambda combo: (sum(combo), combo))
-    return [dict(zip(names, combo)) for combo in combos]
-
-
-def inactive_levels(cell):
-    """Levels of the clear and preset pins at which neither is asserted."""
-    attributes = cell.sequential.attributes
-    functions = [Function(attributes[key]) for key in ("clear", "preset") if key in attributes]
-    names = sorted(set().union(*(function.names() for function in functions))) if functions else []
-    for levels in assignments(names):
-        if not any(function(levels) for function in functions):
-            return levels
-    raise ArcError(f"{cell.name}: no levels leave clear and preset inactive")
-
-
-def flop_states(cell):
-    """Side states in which Q follows one data pin: one per data pin, other pins low where free."""
-    sequential = cell.sequential
-    next_state = Function(sequential.attributes["next_state"])
-    stored, stored_bar = sequential.variables
-    clock = strip_bar(sequential.attributes.get("clocked_on"))
-    held = inactive_levels(cell)
-    others = [name for name in input_pins(cell) if name != clock and name not in held]
-    states = []
-    for data in others:
-        rest = [name for name in others if name != data]
-        for levels in assignments(rest):
-            follows = all(next_state({**levels, **held, data: value, stored: q, stored_bar: 1 - q}) == value
-                          for value in (0, 1) for q in (0, 1))
-            if follows:
-                states.append((data, {**levels, **held}))
-                break
-    if not states:
-        raise ArcError(f"{cell.name}: Q follows no input in any side state")
-    return states
-
-
-def describe_state(data, ties, single):
-    if single:
-        return ""
-    fixed = " ".join(f"{name}={level}" for name, level in sorted(ties.items()))
-    return f"{data} with {fixed}" if fixed else data
-
-
-def find_arcs(cell):
-    """Delay arcs of a cell from its Liberty groups, one per side state; grids start as each
-    table's indices."""
-    arcs = []
-    sequential = cell.sequential
-    for timing in cell.timings:
-        if timing.timing_type not in DELAY_TYPES or cell.pins[timing.pin].direction != "output":
-            continue
-        if sequential is None:
-            raise ArcError(f"{cell.name}: combinational cells are not built yet")
-        if timing.when:
-            raise ArcError(f"{cell.name}: conditional arc when {timing.when} is not built yet")
-        attributes = sequential.attributes
-        tables = tuple(name for name in MEASURES if name in timing.tables)
-        states, clock = [], ""
-        if sequential.kind == "ff" and timing.related_pin == strip_bar(attributes.get("clocked_on")):
-            kind = "clock_to_q"
-            states = flop_states(cell)
-        elif sequential.kind == "ff" and timing.timing_type == "clear":
-            kind = "clear"
-            clock = strip_bar(attributes.get("clocked_on"))
-            data, ties = next((d, ties) for d, ties in flop_states(cell))
-            states = [(data, {k: v for k, v in ties.items() if k != timing.related_pin})]
-        elif sequential.kind == "latch" and timing.related_pin == strip_bar(attributes.get("enable")):
-            kind = "gate_to_q"
-            states = [(attributes.get("data_in"), {})]
-        elif (sequential.kind == "latch" and timing.timing_type == "combinational"
-              and timing.related_pin == attributes.get("data_in")):
-            kind = "data_to_q"
-            states = [(strip_bar(attributes.get("enable")), {})]
-        elif sequential.kind == "statetable" and cell.attributes.get("clock_gating_integrated_cell"):
-            kind = "clock_gate"
-            role = {key: name for name, pin in cell.pins.items() for key in pin.attributes
-                    if key.startswith("clock_gate_") and pin.attributes[key] == "true"}
-            if timing.related_pin != role.get("clock_gate_clock_pin"):
-                raise ArcError(f"{cell.name}: arc from {timing.related_pin} is not from the gated clock")
-            states = [(role.get("clock_gate_enable_pin"), {})]
-        else:
-            raise ArcError(f"{cell.name}: arc {timing.related_pin} to {timing.pin} "
-                           f"{timing.timing_type} is not built yet")
-        table = timing.tables[tables[0]]
-        for data_pin, ties in states:
-            if data_pin not in cell.pins:
-                raise ArcError(f"{cell.name}: data pin {data_pin!r} of {kind} is not a pin")
-            driven = {timing.related_pin, data_pin, clock} - {""}
-            side = sorted(set(input_pins(cell)) - driven - set(ties))
-            if side:
-                raise ArcError(f"{cell.name}: side inputs {side} have no level")
-            arcs.append(Arc(cell.name, timing.pin, timing.related_pin, timing.timing_type,
-                            timing.timing_sense, timing.when, kind, data_pin,
-                            list(table.indices[table.axis(SLEW_VARIABLES)]),
-                            list(table.indices[table.axis(LOAD_VARIABLES)]),
-                            ties, describe_state(data_pin, ties, len(states) == 1), tables, clock))
-    return arcs
 
 
 def doubled(index):
     index = list(index)
     mids = [(a + b) / 2 for a, b in zip(index, index[1:])]
     return sorted(index + mids)
-
-
-@dataclass
-class Schedule:
-    related: Source
-    data: Source
-    rise_from: float
-    fall_from: float
-    trigger_edges: tuple
-    stop: float
-    window: float
-    others: dict = field(default_factory=dict)
-    # the output has settled at its first level by ready, and every later edge starts there or after
-    ready: float = None
-
-
-def settle(load):
-    return SETTLE_NS + SETTLE_NS_PER_PF * load
-
-
-def schedule(arc, header, slew, load):
-    """Sources (ns) of the related, data and other driven pins; only the measured edges
-    have the table's slew, every edge that sets the state has the fastest."""
-    measured = full_swing(header, slew)
-    fast_slew = arc.slews[0]
-    fast = full_swing(header, fast_slew)
-    window = measured + settle(load)
-    a = START_NS
-    if arc.kind in ("clock_to_q", "gate_to_q"):
-        if arc.timing_type != "rising_edge":
-            raise ArcError(f"{arc.name}: {arc.timing_type} is not built yet")
-        related = Source(0).add(a, True, fast_slew)
-        fall_1 = a + fast + settle(load)
-        data_rise = fall_1 + fast + MARGIN_NS
-        rise_from = data_rise + fast + MARGIN_NS
-        fall_2 = rise_from + window
-        data_fall = fall_2 + fast + MARGIN_NS
-        fall_from = data_fall + fast + MARGIN_NS
-        related.add(fall_1, False, fast_slew).add(rise_from, True, slew)
-        related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
-        data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "rise"),
-                        fall_from + window, window, ready=fall_1)
-    if arc.kind == "data_to_q":
-        if arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
-        related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
-        data = Source(0).add(a, True, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
-    if arc.kind == "clear":
-        if arc.edges != ("fall",) or arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: only a clear that drives Q low on a falling pin is built")
-        # store a 1 with a clock cycle, then assert the clear
-        data = Source(0).add(a, True, fast_slew)
-        clock_rise = a + fast + MARGIN_NS
-        clock_fall = clock_rise + fast + settle(load)
-        clock = Source(0).add(clock_rise, True, fast_slew).add(clock_fall, False, fast_slew)
-        fall_from = clock_fall + fast + MARGIN_NS
-        related = Source(1).add(fall_from, False, slew)
-        return Schedule(related, data, None, fall_from, (None, "fall"), fall_from + window, window,
-                        {arc.clock_pin: clock}, ready=clock_fall)
-    if arc.kind == "clock_gate":
-        if arc.timing_sense != "positive_unate":
-            raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        # the enable is captured high while the clock is low
-        data = Source(0).add(a, True, fast_slew)
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
-        related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
-    raise ArcError(f"{arc.name}: kind {arc.kind} has no schedule")
-
-
-def supplies(cell, header):
-    lines = []
-    for name, pg in sorted(cell.pg_pins.items()):
-        volts = header.voltage_map.get(pg["voltage_name"])
-        if volts is None:
-            raise ArcError(f"{cell.name}: pg_pin {name} voltage {pg['voltage_name']} not in voltage_map")
-        lines.append(f"v{name.lower()} {name} 0 {volts:g}")
-    return "\n".join(lines)
-
-
-def max_step(load):
-    return min(MAX_STEP_CEILING_S, max(MAX_STEP_FLOOR_S, MAX_STEP_PER_PF * load))
-
-
-def driven_pins(arc):
-    return [pin for pin in (arc.related_pin, arc.data_pin, arc.clock_pin) if pin]
-
-
-def last_edge(edges, plan):
-    """The measured output edge that starts last, and its start."""
-    starts = {edge: plan.rise_from if edge == "rise" else plan.fall_from for edge in edges}
-    edge = max(edges, key=lambda name: starts[name])
-    return edge, starts[edge]
-
-
-def far_threshold(header, edge):
-    """Volts of the slew threshold that an output edge crosses last."""
-    kind = "slew_upper" if edge == "rise" else "slew_lower"
-    return f"{header.threshold(kind, edge) * header.vdd:.6g}"
-
-
-def stop_line(header, plan, edges, nodes):
-    """Stops the transient at the first timepoint past the far slew threshold of the last
-    measured edge at every node. The time condition sits on that edge's own PWL corner, so
-    it adds no breakpoint of its own."""
-    edge, start = last_edge(edges, plan)
-    relation = ">" if edge == "rise" else "<"
-    conditions = " ".join(f"when v({node}) {relation} {far_threshold(header, edge)}" for node in nodes)
-    return f"stop when time > {start * header.time_scale:.6e} {conditions}"
-
-
-def last_crossing_line(header, plan, edges, node, name):
-    """The time of the last measured crossing, which the end-time check compares."""
-    edge, start = last_edge(edges, plan)
-    return (f"meas tran {name} when v({node})={far_threshold(header, edge)} "
-            f"td={start * header.time_scale:.6e} {edge}=1")
 
 
 def measure_lines(arc, header, plan, tag):
@@ -482,7 +199,7 @@ def residual(grids, fine_slews, fine_loads, rows, columns, time_scale):
 
 @dataclass
 class ArcResult:
-    arc: Arc
+    arc: ArcState
     tables: dict
     slews: list
     loads: list
