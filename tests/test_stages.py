@@ -43,7 +43,8 @@ def test_grandchild_cpu_is_counted(tmp_path):
     assert status == 0
     [entry] = records(record)
     assert entry["cpu_s"] >= float(spent.read_text()) > 0
-    assert entry["reference_decks"] == pytest.approx(entry["cpu_s"] / 0.5, abs=1e-3)
+    # cpu_s is recorded to 1 ms, which moves the ratio by up to 1e-3 against a 0.5 s unit
+    assert entry["reference_decks"] == pytest.approx(entry["cpu_s"] / 0.5, abs=2e-3)
 
 
 @pytest.mark.parametrize("content", [None, "{\"arc_deck_cpu_s\": ", "{\"arc_deck_cpu_s\": 0}",
