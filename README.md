@@ -24,7 +24,7 @@ The grid starts as the kit's index values. We simulate the doubled grid (every i
 
 The clock gate is written with the kit's `clock_gating_integrated_cell`, statetable, internal pin and clock-gate pin attributes. max_capacitance and max_transition of each output are the largest load and input slew of our own tables. A cell whose written model fails signoff's arcs or liberty check is left out of the written library by a `keffaudit:liberty:CELL/tt/present` row in `signoff/pending`, and `python -m keffaudit misses` prints those rows, with the worst measured error, from signoff's report.json.
 
-A delay and slew point reads only threshold crossings, so it saves only the related input and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint, and a cold run of the whole library with the stop wrote the committed Liberty again byte for byte. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
+A delay and slew point reads only threshold crossings, so it saves only the related input and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint, and a cold `python -m keffaudit characterise` with the stop wrote the committed Liberty again byte for byte, as signoff's rebuilt check also found in CI. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
 
 Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version, together with the CPU seconds of that ngspice process alone. A failed run, a failed `.measure`, an unparsed result line or a transient that ends before its last crossing or window raises an error and is never cached.
 
@@ -196,14 +196,17 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit 1bcd404), limited to 2 cores with taskset on an otherwise idle host and with an empty HOME, took 2621 s wall against the 45-minute (2700 s) limit, so the margin is thin. An earlier run of nearly the same work took 2758 s while another characterisation kept the host's other six cores busy. The stages of the last run, beside the architecture's budget in CPU seconds (about twice the wall time here):
+The last run of `.ci/run` on a clean clone (commit fc7e585), limited to 2 cores with taskset and with an empty HOME, took 2121 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS. A second clean-clone run of the same work without issue 25's refactor ran on two other cores of the host for the first 20 minutes of it and took 2108 s. The stages of the last run, from the table that `make ci` prints, stand beside the architecture's budget in CPU seconds:
 
-| stage | wall s on 2 cores | budget, CPU s |
-|---|---|---|
-| install and unit tests (687 tests in 106 s) | about 170 | 180 |
-| delay and slew tables of the six cells, 12 arc states of 169 points, and pin capacitance | 1159 | 1250 and 120 |
-| constraints of the CI sample, 5 side states on the doubled grid | 157 | 1300 |
-| audit, 224 points in 21 decks | 930 | 1000 |
-| signoff with its benches and four fault runs | 161 | 900 |
+| stage | wall s on 2 cores | CPU s | reference decks | budget, CPU s |
+|---|---|---|---|---|
+| install and unit tests (736 tests in 171 s) | about 240 | | | 180 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 32 | 54 | 1.06 | |
+| characterise: delay and slew tables (10 arc states in 130 decks, 857 s), pin capacitance (18 s), constraints of the CI sample (153 s) | 1030 | 2033 | 39.9 | 2000, 120 and 450 |
+| audit, 224 points in 168 decks | 637 | 1263 | 24.8 | 1000 |
+| signoff with its benches and four fault runs | 165 | 295 | 5.8 | 500 |
+| Yosys mapping, Ceff and report | 10 | 10 | 0.2 | 120 |
 
-The tables take about 2300 CPU s and the audit about 1850, both past their budget rows, because of the doubled grid (169 points where the plan counted 49 and 30% more), the three side states of sdfxtp_2, and the lumped copies and transistor receivers of the ground-truth decks. The same stages took 958 s and 855 s on this host in an earlier session, so the host's speed moves the total by a few hundred seconds. Loading only the cells' device models took about 7 s off every deck, which paid for part of the constraint sample. That sample is smaller than the plan's (dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D), because the doubled grid costs about three times the plan's 9 points per table, and four of its tables are left out, so only 5 side states are searched in CI.
+The same CI before one deck per net and the early stop (commit 1bcd404) took 2621 s, with 1159 s of tables and pin capacitance, 930 s of audit and 161 s of signoff, so the tables now take about three quarters of their former wall time and the audit about two thirds. The audit stays past its budget row, because the per-net time step costs more than the batching that it replaced saved (see Ground truth and playback). The reference unit moved from 44.4 to 54.0 CPU s between the two runs above, so a stage's reference decks compare across hosts only to about 20%.
+
+A cold `make` on 8 cores of the same host (commit 4c6698b, a fresh clone with an empty HOME, venv install included) took 740 s wall, against a goal of 10 minutes: 342 s of characterisation, 215 s of audit, 89 s of signoff and about 90 s of install.
