@@ -59,7 +59,7 @@ class Point:
         return self.values[name]
 
 
-def collect(arc, slews, copies_by_variant, results, header, stops=None):
+def collect(arc, slews, copies_by_variant, results, header, stops):
     """Points keyed by net, slew and edge, with each copy's values in library time units.
     A deck with held receivers must run to STOPS (seconds per slew), the others past their
     last crossing."""
