@@ -207,6 +207,6 @@ The last run of `.ci/run` on a clean clone (commit fc7e585), limited to 2 cores 
 | signoff with its benches and four fault runs | 165 | 295 | 5.8 | 500 |
 | Yosys mapping, Ceff and report | 10 | 10 | 0.2 | 120 |
 
-The same CI before one deck per net and the early stop (commit 1bcd404) took 2621 s, with 1159 s of tables and pin capacitance, 930 s of audit and 161 s of signoff, so the tables now take about three quarters of their former wall time and the audit about two thirds. The audit stays past its budget row, because the per-net time step costs more than the batching that it replaced saved (see Ground truth and playback). The reference unit moved from 44.4 to 54.0 CPU s between the two runs above, so a stage's reference decks compare across hosts only to about 20%.
+The same CI before one deck per net and the early stop (commit 1bcd404) took 2621 s, with 1159 s of tables and pin capacitance, 930 s of audit and 161 s of signoff, so the tables now take about three quarters of their former wall time and the audit about two thirds. The audit stays past its budget row, because the per-net time step costs more than the batching that it replaced saved (see Ground truth and playback). A third run, of commit 8cc2936 on an otherwise idle host, took 2330 s (tables and pin capacitance 948 s, audit 729 s, signoff 185 s) with the reference at 64.4 CPU s. The reference unit moved from 44.4 to 64.4 CPU s over these three runs on one host, so a stage's reference decks compare across hosts only to about 20 to 30%, and the host's speed moves the total by about 200 s.
 
 A cold `make` on 8 cores of the same host (commit 4c6698b, a fresh clone with an empty HOME, venv install included) took 740 s wall, against a goal of 10 minutes: 342 s of characterisation, 215 s of audit, 89 s of signoff and about 90 s of install.
