@@ -24,7 +24,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 characterise: $(VENV)/installed
-	$(call STAGE,$(PY) -m keffaudit characterise --build $(BUILD),characterise)
+	$(call STAGE,$(PY) -m keffaudit characterise --build $(BUILD) $(if $(STAGE_REFERENCE),--reference $(STAGE_REFERENCE)),characterise)
 
 map: $(BUILT)
 	$(call STAGE,$(PY) -m keffaudit.sta.mapping $(LIBRARY),yosys mapping)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, and V1, V2 and V4 come from the review of the change to one net per deck, held receivers and the budget. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1, V2 and V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -107,3 +107,13 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - medium
      - Each receiver stores the driver's settled level with its own clock pulse, with side inputs set from its function, latch-type receivers are opaque while the driver moves, and the held output is judged from the first driver edge after the capture against its level there.
      - ``python -m keffaudit audit`` gives every ground truth a capture slot. ``tests/test_audit.py`` runs the seed-47005 case (``tests/cases/nets/line1_s47005.spef``), fails a receiver clocked during the measured edges and a dlclkp_4 receiver whose latch flips in the window, and starts an edfxtp_1 receiver from the opposite stored value, which its pulse replaces with the driver's level.
+   * - X4
+     - The rows of today in the budget added up to 4,130 CPU s (2,065 s wall on 2 cores) against 2,326 s measured, because the reference deck and the install and unit-test stage, which runs mostly on one core, stood in no row. Adding the same 261 s to the budget rows gave 48.7 minutes.
+     - medium
+     - The reference deck and the install and test stage have rows at their measured wall time, and the new rows are cut so that the total stays under 45 minutes.
+     - The README's CI table sets every stage that ``make ci`` and ``.ci/run`` print (install and unit tests, reference, tables and pin capacitance, constraints, audit, signoff, mapping, Ceff and report) beside its budget row, from the clean-clone run on 2 cores recorded there.
+   * - T1
+     - The dlxtp_1 D-to-Q rise into the fixed-list net fanout3_s20007 at input slew 0.0531 ns has a 1.38 ns slew at the driver and is still 15 mV below the rail when D falls 4.08 ns after it. Given 12 ns instead, a separately written deck put the fall delay 6.5 ps later (1.8%), and the characterisation's check of delay plus twice the slew let the same kind of wait through.
+     - high
+     - Every wait after an edge that can move the output lasts until the output's delay threshold plus three of its slews, sized from bound decks before the tables and from our Liberty's lookup in the audit. Each point is judged afterwards on its own measured delay and slew, at every measured node in the audit, and runs again with twice its waits, at most twice, before it is an error.
+     - ``tests/test_settling.py`` fails the old wait of that case on the measured ground truth, holds the new wait's fall delay within 0.1 ps or 0.1% of a run given 12 ns more, fails a point whose output settles one step after its next edge and passes one that settles a step before, and ends a point far past max_capacitance after two reruns with no value written. ``python -m keffaudit settling`` judges the rule against waits 10 ns longer on the corners of every arc state (README, Settling and time step).

@@ -8,6 +8,7 @@ from pathlib import Path
 
 def characterise(arguments):
     from .characterise.library import build
+    from .stages import reference_seconds
     from .pending import check_file, left_out_cells, left_out_constraints
 
     start = time.monotonic()
@@ -15,8 +16,15 @@ def characterise(arguments):
     path, summary = build(arguments.build, workers=arguments.workers,
                           leave_out=left_out_cells(rows), constraints=arguments.constraints,
                           output=arguments.output, left_out_tables=left_out_constraints(rows))
+    unit = reference_seconds(arguments.reference) if arguments.reference else None
     for stage, seconds in summary["stages_s"].items():
-        print(f"stage {stage}: {seconds:.1f} s")
+        line = f"stage {stage}: {seconds:.1f} s"
+        cpu = summary["stages_ngspice_cpu_s"].get(stage)
+        if cpu is not None:
+            line += f", {cpu:.1f} CPU s of ngspice"
+            if unit:
+                line += f", {cpu / unit:.2f} reference decks"
+        print(line)
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
     return 0
 
@@ -162,6 +170,54 @@ def constraint_bound(arguments):
     return 0
 
 
+def study_inputs(arguments):
+    from .characterise.jobs import Runner
+    from .kit import CELLS, open_kit
+    from .liberty.read import read_liberty
+
+    kit = open_kit()
+    header, cells = read_liberty(kit.liberty, list(CELLS), Path(arguments.build) / "cache" / "liberty")
+    return kit, header, cells, Runner(Path(arguments.build), arguments.workers)
+
+
+def settling(arguments):
+    from dataclasses import replace
+
+    from .characterise.settling import default_rules, print_rows, settling_study, write_rows
+    from .characterise.stimulus import RULE
+
+    kit, header, cells, runner = study_inputs(arguments)
+    rules = [replace(RULE, tail_slews=tail, gap=gap, setup=setup)
+             for tail, gap, setup in arguments.rule] if arguments.rule else default_rules()
+    rows = settling_study(cells, header, kit, runner, rules)
+    print_rows(rows, header.time_scale)
+    print(f"# wrote {write_rows(rows, arguments.output, header.time_scale)}")
+    print(f"settling_worst_ratio = {rows[0][1]:.4f}")
+    print(f"# ngspice CPU s: {sum(runner.cpu.values()):.1f}")
+    return 0 if rows[0][1] <= 1 else 1
+
+
+def convergence(arguments):
+    from .characterise.settling import convergence as tables_convergence
+
+    kit, header, cells, runner = study_inputs(arguments)
+    if arguments.stage == "tables":
+        ratio, where, found, points = tables_convergence(cells, header, kit, runner)
+    else:
+        from .audit.run import audit_convergence
+        ratio, where, found, points = audit_convergence(arguments, kit, header, cells, runner)
+    scale = header.time_scale
+    print(f"points = {points}")
+    print(f"past_limit = {len(found)}")
+    for name, before, after, over in found[:10]:
+        print(f"#   {name}: {after * scale * 1e12:.3f} ps at the step, {before * scale * 1e12:.3f} ps "
+              f"at half ({over:.2f} of the limit)")
+    print(f"convergence_worst_ratio = {ratio:.4f}")
+    print(f"# worst at {where}")
+    print(f"# ngspice CPU s: {sum(runner.cpu.values()):.1f}")
+    return 0 if not found else 1
+
+
 def benchmark(arguments):
     from .benchmark import (arc_deck_benchmark, audit_benchmark, ceff_benchmark, net_benchmark,
                             reduction_benchmark)
@@ -188,6 +244,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="keffaudit")
     commands = parser.add_subparsers(dest="command", required=True)
 
+    command = commands.add_parser("settling", help="the settling rule against longer waits")
+    command.add_argument("--rule", type=float, nargs=3, action="append",
+                         metavar=("TAIL_SLEWS", "GAP", "SETUP"),
+                         help="a rule to judge; default: the rule in use and each part shortened")
+    command.add_argument("--output", default="build/reports/settling.csv")
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.set_defaults(handler=settling)
+
+    command = commands.add_parser("convergence", help="the time step against half of it")
+    command.add_argument("stage", choices=("tables", "audit"))
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")
+    command.set_defaults(handler=convergence)
+
     command = commands.add_parser("characterise", help="run ngspice and write our Liberty")
     command.add_argument("--build", default="build")
     command.add_argument("--workers", type=int, default=0, help="default: usable cores")
@@ -197,6 +269,7 @@ def main(argv=None):
     command.add_argument("--constraints", choices=("sample", "all", "none"), default="sample",
                          help="constrained pins: the CI sample (default), every pin, or none")
     command.add_argument("--output", help="the Liberty; default BUILD/lib/keffaudit_plain_tt.lib")
+    command.add_argument("--reference", help="the reference deck's record; prints stage CPU in its units")
     command.set_defaults(handler=characterise)
 
     command = commands.add_parser("constraint-bound",

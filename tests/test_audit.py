@@ -4,7 +4,7 @@ import pytest
 
 from keffaudit import spice
 from keffaudit.arcs import arc_states
-from keffaudit.audit.decks import (AuditError, Copy, Load, audit_deck, capture_schedule, heaviest,
+from keffaudit.audit.decks import (AuditError, Copy, Load, audit_deck, capture_schedule, first_bound,
                                    held_lines, receiver_setup, stop_times, tree_lines)
 from keffaudit.audit.run import (Point, audited_arcs, collect, ended_at, held, judge, make_load,
                                  run_arc)
@@ -165,8 +165,9 @@ def test_receiver_on_a_pin_that_is_not_its_data_fails(library):
 def test_capture_sits_after_the_driver_settles_and_before_it_moves(library):
     header, cells = library
     for arc in audited_arcs(cells):
-        slew, load = arc.slews[2], 0.01
-        capture = capture_schedule(arc, header, slew, load)
+        slew = arc.slews[2]
+        load = make_load(one_segment(500.0, 10e-15, driver=arc.cell), cells, header.capacitance_scale)
+        capture = capture_schedule(arc, header, slew, first_bound(arc, cells, header, slew, load))
         plan = capture.plan
         pulse = capture.pulse[1].edges
         moving = [start for source in (plan.related, plan.data, *plan.others.values())
@@ -192,17 +193,19 @@ def run_held(arc, load, slews, header, kit, cells, directory, edit=None):
     if edit:
         deck.text = edit(deck.text)
     found = spice.run(deck, directory)
-    stops = stop_times(arc, header, slews, heaviest([load], header))
+    stops = stop_times(arc, header, slews, [first_bound(arc, cells, header, slew, load)
+                                            for slew in slews])
     return found, lambda: collect(arc, slews, {"ground_truth": copies}, {"ground_truth": found},
                                   header, stops)
 
 
 def pulse_in_window(text, node, header, capture, level):
     """Adds a second capture pulse while the net is high after the measured rise."""
-    plan = capture.plan
-    middle = plan.rise_from + plan.window / 2
+    wait = next(settle for settle in capture.plan.settles if settle.edges == ("rise",))
+    length = wait.next_start - wait.start
+    middle = wait.start + 0.6 * length
     source = capture.pulse[level]
-    source.add(middle, bool(level), 0.01).add(middle + 0.5, not level, 0.01)
+    source.add(middle, bool(level), 0.01).add(middle + 0.3 * length, not level, 0.01)
     return re.sub(rf"alter @v{node}\[pwl\] = \[ [^]]* \]",
                   f"alter @v{node}[pwl] = [ {source.pwl(header, header.vdd)} ]", text)
 
@@ -221,7 +224,7 @@ def test_receiver_clocked_during_the_measured_edges_fails(library, kit, ngspice,
     header, cells = library
     arc, load = held_case(cells, header, FLOP, "D")
     slew = arc.slews[2]
-    capture = capture_schedule(arc, header, slew, heaviest([load], header))
+    capture = capture_schedule(arc, header, slew, first_bound(arc, cells, header, slew, load))
     _, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "pulsed",
                          lambda text: pulse_in_window(text, "capture_high", header, capture, 1))
     with pytest.raises(AuditError, match="held receiver output p0_gt_segment_u1q"):
@@ -255,7 +258,7 @@ def test_clock_gate_receiver_whose_latch_flips_in_the_window_fails(library, kit,
     slew = arc.slews[2]
     found, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "held")
     judged()
-    capture = capture_schedule(arc, header, slew, heaviest([load], header))
+    capture = capture_schedule(arc, header, slew, first_bound(arc, cells, header, slew, load))
     _, judged = run_held(arc, load, [slew], header, kit, cells, tmp_path / "flipped",
                          lambda text: pulse_in_window(text, "capture_low", header, capture, 0))
     with pytest.raises(AuditError, match="held receiver output p0_gt_segment_u1gclk"):
@@ -296,9 +299,11 @@ def test_net_alone_equals_its_value_in_a_batched_deck(library, kit, ngspice, tmp
     loads = [make_load(net, cells, header.capacitance_scale) for net in nets]
     arc = audited_arcs({FLOP: cells[FLOP]})[0]
     slews = [arc.slews[2]]
-    batched, _ = audit_deck("ground_truth", arc, loads, slews, header, kit, cells)
+    heavier = max(loads, key=lambda load: load.total("rise"))
+    responses = [first_bound(arc, cells, header, slew, heavier) for slew in slews]
+    batched, _ = audit_deck("ground_truth", arc, loads, slews, header, kit, cells, responses=responses)
     alone, _ = audit_deck("ground_truth", arc, loads[:1], slews, header, kit, cells,
-                          timing_load=heaviest(loads, header))
+                          responses=responses)
     both = Runner(tmp_path).run_all([batched, alone])
     compared = 0
     for name, value in both[1].items():
@@ -365,3 +370,77 @@ def test_pin_capacitance_for_a_pin_not_on_the_net_fails():
         tree_lines(Copy("linear", "segment", ("rise",), "", {}), net, {"u1:D": 1e-15, "u7:D": 1e-15})
     with pytest.raises(AuditError, match="u1:D"):
         tree_lines(Copy("linear", "segment", ("rise",), "", {}), net, {})
+
+
+# settling of the driver and its loads
+
+def settle_case(cells, header, kit):
+    arc, load = held_case(cells, header, FLOP, "D")
+    slews = [arc.slews[2]]
+    responses = [first_bound(arc, cells, header, slews[0], load)]
+    deck, copies = audit_deck("linear", arc, [load], slews, header, kit, cells, responses=responses)
+    wait = next(settle for settle in capture_schedule(arc, header, slews[0], responses[0]).plan.settles
+                if settle.edges == ("rise",))
+    return arc, load, slews, responses, deck, copies, wait
+
+
+def linear_results(deck, header, wait, late_by):
+    """Every value the deck prints; the driver's rise settles LATE_BY (library unit) after the
+    next edge starts."""
+    from keffaudit.characterise.stimulus import settled_at
+
+    scale = header.time_scale
+    slew = 0.05
+    rise_delay = wait.next_start + late_by - settled_at(header, wait.start, wait.slew, wait.rising,
+                                                        0.0, slew)
+    found = {}
+    for name in deck.expected:
+        if name.endswith("_delay_rise"):
+            found[name] = (rise_delay if "_drv_" in name else 0.3) * scale
+        elif "_slew_" in name:
+            found[name] = slew * scale
+        elif "_delay_" in name:
+            found[name] = 0.3 * scale
+        else:
+            found[name] = 40e-9
+    return found
+
+
+@pytest.mark.parametrize("late_by, settled", [(0.002, False), (-0.002, True)])
+def test_driver_settling_just_after_the_next_edge_is_named(library, kit, late_by, settled):
+    from keffaudit.audit.run import NetRun, unsettled_node
+
+    header, cells = library
+    arc, load, slews, responses, deck, copies, wait = settle_case(cells, header, kit)
+    net = NetRun(arc, load, slews, responses, {"linear": copies},
+                 {"linear": linear_results(deck, header, wait, late_by)})
+    problem = unsettled_node(net, header)
+    if settled:
+        assert problem is None
+    else:
+        assert "lin_segment_drv" in problem and "rise edge" in problem
+
+
+def test_unsettled_net_runs_again_with_twice_its_waits_then_fails(library, kit, tmp_path):
+    from keffaudit.audit.run import NetRun, run_nets
+
+    header, cells = library
+    arc, load, slews, responses, deck, copies, wait = settle_case(cells, header, kit)
+
+    net = NetRun(arc, load, slews, list(responses))
+
+    class Late(Runner):
+        decks = []
+
+        def run_all(self, decks, stage=None):
+            self.decks.append(decks)
+            plan = capture_schedule(arc, header, slews[0], net.responses[0]).plan
+            now = next(settle for settle in plan.settles if settle.edges == ("rise",))
+            return [linear_results(deck, header, now, 0.002) for deck in decks]
+
+    runner = Late(tmp_path)
+    with pytest.raises(AuditError, match="not settled after 1 reruns"):
+        run_nets([net], header, kit, cells, runner, ("linear",), max_reruns=1)
+    assert len(runner.decks) == 2
+    assert net.responses[0] == responses[0].scaled(2.0)
+    assert "rerun1." in runner.decks[1][0].name

@@ -5,6 +5,7 @@ from keffaudit import spice
 from keffaudit.arcs import ArcState, arc_states, flop_states
 from keffaudit.characterise import delay
 from keffaudit.characterise.delay import slowest_state
+from keffaudit.characterise.jobs import Runner
 from keffaudit.characterise.stimulus import Source, full_swing, schedule, supplies
 from keffaudit.kit import subcircuit_ports
 from keffaudit.liberty.function import Function, FunctionError
@@ -96,7 +97,7 @@ def test_clear_stores_a_one_and_measures_the_reset(six):
     header, cells = six
     arc = next(a for a in arc_states(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
     assert arc.edges == ("fall",) and arc.clock_pin == "CLK"
-    plan = schedule(arc, header, 0.5, 0.05)
+    plan = schedule(arc, header, 0.5, delay.first_guess(header, 0.05, 0.551))
     clock = plan.others["CLK"]
     assert plan.related.start_level == 1
     assert [(edge[0], edge[1]) for edge in plan.related.edges] == [(plan.fall_from, False)]
@@ -109,9 +110,12 @@ def test_clear_stores_a_one_and_measures_the_reset(six):
 def test_clear_arc_simulates_one_point(six, kit, ngspice, tmp_path):
     header, cells = six
     arc = next(a for a in arc_states(cells["sky130_fd_sc_hd__dfrtp_4"]) if a.kind == "clear")
-    decks = delay.arc_decks(arc, cells[arc.cell], header, kit, [0.05], [0.02])
-    grids = delay.collect([spice.run(decks[0], tmp_path)], arc, header, [0.05], [0.02])
+    sweeps = delay.measure([arc], cells, header, kit, Runner(tmp_path),
+                           grid=lambda arc: ([0.05], [0.02]))
+    grids = delay.grids_of(sweeps[0], header)
     assert set(grids) == {"cell_fall", "fall_transition"}
+    # the cycle that stores the 1 is measured too, so its wait is judged
+    assert set(sweeps[0].measured[0, 0]) == {"fall", "state_rise"}
     assert 0.05 < grids["cell_fall"][0, 0] < 2.0
 
 

@@ -11,24 +11,39 @@ def clock_arc(kit_library):
     return arc_states(cells["sky130_fd_sc_hd__dfxtp_1"])[0]
 
 
+def guess(header, load=0.001):
+    return delay.first_guess(header, load, 0.162)
+
+
 def results_for(arc, header, slews, loads, **values):
     scale = header.time_scale
     found = {}
     for i, slew in enumerate(slews):
         for j, load in enumerate(loads):
-            plan = stimulus.schedule(arc, header, slew, load)
+            plan = stimulus.schedule(arc, header, slew, guess(header, load))
             found[f"p{i}_{j}_last_crossing"] = (plan.fall_from + 0.5) * scale
             found[f"p{i}_{j}_end_time"] = (plan.fall_from + 0.5) * scale + 1e-12
             for measure, value in {"delay_rise": 300e-12, "delay_fall": 250e-12,
-                                   "slew_rise": 40e-12, "slew_fall": 30e-12, **values}.items():
+                                   "slew_rise": 40e-12, "slew_fall": 30e-12,
+                                   "state_cross_fall": (0.1 + 0.2) * scale,
+                                   "state_first_fall": (0.1 + 0.19) * scale,
+                                   "state_last_fall": (0.1 + 0.22) * scale,
+                                   **values}.items():
                 found[f"p{i}_{j}_{measure}"] = value
     return found
 
 
+def one_point(arc, header, results, slew=0.01, load=0.001):
+    sweep = delay.Sweep(arc, None, [slew], [load], {(0, 0): guess(header, load)})
+    plan = stimulus.schedule(arc, header, slew, sweep.responses[0, 0])
+    sweep.measured[0, 0] = delay.point_response(results, arc, header, "p0_0", sweep.where(0, 0), plan)
+    return sweep
+
+
 def test_collect_converts_to_library_units(kit_library, clock_arc):
     header, _ = kit_library
-    grids = delay.collect([results_for(clock_arc, header, [0.01], [0.001])], clock_arc, header,
-                          [0.01], [0.001])
+    sweep = one_point(clock_arc, header, results_for(clock_arc, header, [0.01], [0.001]))
+    grids = delay.grids_of(sweep, header)
     assert grids["cell_rise"][0, 0] == pytest.approx(0.300)
     assert grids["cell_fall"][0, 0] == pytest.approx(0.250)
     assert grids["rise_transition"][0, 0] == pytest.approx(0.040 / header.slew_derate)
@@ -40,21 +55,21 @@ def test_transient_that_ended_before_its_last_crossing_raises(kit_library, clock
     results = results_for(clock_arc, header, [0.01], [0.001])
     results["p0_0_end_time"] = results["p0_0_last_crossing"] - 1e-13
     with pytest.raises(delay.ArcError, match="before its last crossing"):
-        delay.collect([results], clock_arc, header, [0.01], [0.001])
+        one_point(clock_arc, header, results)
 
 
 def test_transient_stopped_just_past_its_last_crossing_passes(kit_library, clock_arc):
     header, _ = kit_library
     results = results_for(clock_arc, header, [0.01], [0.001])
     results["p0_0_end_time"] = results["p0_0_last_crossing"] + 1e-13
-    delay.collect([results], clock_arc, header, [0.01], [0.001])
+    one_point(clock_arc, header, results)
 
 
 @pytest.mark.parametrize("edge, relation", [("rise", ">"), ("fall", "<")])
 def test_stop_condition_waits_for_the_far_threshold_of_the_last_edge(kit_library, clock_arc, edge,
                                                                       relation):
     header, _ = kit_library
-    plan = stimulus.schedule(clock_arc, header, 0.01, 0.001)
+    plan = stimulus.schedule(clock_arc, header, 0.01, guess(header))
     line = stimulus.stop_line(header, plan, (edge,), ["q"])
     start = plan.rise_from if edge == "rise" else plan.fall_from
     kind = "slew_upper" if edge == "rise" else "slew_lower"
@@ -70,7 +85,7 @@ def test_missing_last_crossing_fails(kit_library, clock_arc):
     results = results_for(clock_arc, header, [0.01], [0.001])
     del results["p0_0_last_crossing"]
     with pytest.raises(KeyError):
-        delay.collect([results], clock_arc, header, [0.01], [0.001])
+        one_point(clock_arc, header, results)
 
 
 def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, clock_arc, kit):
@@ -96,7 +111,15 @@ def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, cl
         with pytest.raises(Stop):
             delay.characterise_arcs([clock_arc], cells, header, kit, Recording("unused", workers))
     assert seen[2] == seen[8]
-    assert len(seen[2]) == 13
+    # the bound decks come first, the fastest and slowest slew at every other load in one deck
+    assert len(seen[2]) == 1
+    assert seen[2][0][1].count("\ntran ") == 2 * 7
+
+    responses = {(i, j): guess(header, loads[j]) for i in range(13) for j in range(13)}
+    decks = delay.arc_decks(clock_arc, cells[clock_arc.cell], header, kit, slews, loads,
+                            responses=responses)
+    assert len(decks) == 13
+    assert all(deck.text.count("\ntran ") == 13 for deck in decks)
 
 
 @pytest.mark.parametrize("measure", ["delay_rise", "slew_fall"])
@@ -104,22 +127,24 @@ def test_non_positive_value_raises(kit_library, clock_arc, measure):
     header, _ = kit_library
     results = results_for(clock_arc, header, [0.01], [0.001], **{measure: -1e-12})
     with pytest.raises(delay.ArcError, match="not positive"):
-        delay.collect([results], clock_arc, header, [0.01], [0.001])
+        one_point(clock_arc, header, results)
 
 
-@pytest.mark.parametrize("slow", [{"slew_rise": 5e-9}, {"slew_fall": 5e-9}])
+# the measured fall is the last edge, so a fall is judged where the state-setting edge drives it
+@pytest.mark.parametrize("slow", [{"slew_rise": 5e-9}, {"state_last_fall": 5.4e-9}])
 def test_output_still_moving_on_either_edge_raises(kit_library, clock_arc, slow):
     header, _ = kit_library
-    window = stimulus.schedule(clock_arc, header, 0.01, 0.001).window
-    assert 2 * 5.0 > window
-    results = results_for(clock_arc, header, [0.01], [0.001], **slow)
-    with pytest.raises(delay.ArcError, match="still moving"):
-        delay.collect([results], clock_arc, header, [0.01], [0.001])
+    sweep = one_point(clock_arc, header, results_for(clock_arc, header, [0.01], [0.001], **slow))
+    assert sweep.slews[0] == clock_arc.slews[0]
+    failures = delay.settle_failures(sweep, header)
+    assert list(failures) == [(0, 0)]
+    settled = one_point(clock_arc, header, results_for(clock_arc, header, [0.01], [0.001]))
+    assert delay.settle_failures(settled, header) == {}
 
 
 def test_measured_edges_have_the_table_slew_and_others_the_fastest(kit_library, clock_arc):
     header, _ = kit_library
-    plan = stimulus.schedule(clock_arc, header, 0.5, 0.001)
+    plan = stimulus.schedule(clock_arc, header, 0.5, guess(header))
     measured = [edge for edge in plan.related.edges if edge[0] in (plan.rise_from, plan.fall_from)]
     others = [edge for edge in plan.related.edges if edge not in measured]
     assert [edge[2] for edge in measured] == [0.5, 0.5]

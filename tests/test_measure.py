@@ -52,8 +52,12 @@ def test_rc_delay_and_slew_match_the_analytic_ramp_response(kit, kit_library, tm
     arc = ArcState("rc_cell", "Q", "D", "combinational", "positive_unate", None, "data_to_q",
                    "GATE", [0.01, slew], [load])
     netlist = RC_CELL.format(resistance=resistance)
-    decks = delay.arc_decks(arc, cell, header, kit, [slew], [load], netlist=netlist)
-    grids = delay.collect(Runner(tmp_path).run_all(decks), arc, header, [slew], [load])
+    runner = Runner(tmp_path)
+    sweeps = delay.measure([arc], {"rc_cell": cell}, header, kit, runner,
+                           grid=lambda arc: ([slew], [load]), netlists={"rc_cell": netlist})
+    grids = delay.grids_of(sweeps[0], header)
+    assert set(runner.cpu) == {"delay and slew tables, bounds", "delay and slew tables"}
+    assert all(seconds > 0 for seconds in runner.cpu.values())
 
     ramp = full_swing(header, slew) * header.time_scale
     tau = resistance * load * header.capacitance_scale

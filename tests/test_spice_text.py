@@ -1,3 +1,5 @@
+import re
+
 import pytest
 
 import keffaudit.spice as spice
@@ -199,3 +201,74 @@ def test_key_follows_ngspice_version(deck, monkeypatch):
     monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-46")
 
     assert deck.key() != before
+
+
+# a stop at a PWL corner
+
+CORNER_DECK = """* corners
+alter @vsrc_clk[pwl] = [ 0.000000e+00 0 1.000000e-10 0 1.083333e-10 1.8 1.036085e-08 1.8 ]
+alter @vsrc_d[pwl] = [ 0.000000e+00 0 2.060252e-08 0 2.061085e-08 1.8 ]
+stop when time > 1.036085e-08 when v(q) < 0.36
+stop when time > 2.060252e-08 when v(q) < 0.36
+"""
+CORNER_LOG = ('doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 2.5e-24: '
+              'trouble with node "vsrc_d#branch"\n')
+
+
+@pytest.mark.parametrize("time, corner", [("2.06025e-08", 2.060252e-08), ("1.03608e-08", 1.036085e-08),
+                                          ("2.06045e-08", None), ("0", None)])
+def test_stop_counts_only_at_a_pwl_corner(time, corner):
+    found = spice.stopped_at_corner(CORNER_LOG.format(time=time), CORNER_DECK)
+    assert found == (None if corner is None else pytest.approx(float(time)))
+
+
+def test_other_log_is_no_stop_at_a_corner():
+    assert spice.stopped_at_corner("Error: singular matrix\n", CORNER_DECK) is None
+
+
+@pytest.mark.parametrize("nudge", spice.NUDGES_S)
+def test_nudge_moves_the_corners_and_stop_times_from_the_stop_on(nudge):
+    text = spice.nudged(CORNER_DECK, 2.06025e-08, nudge)
+    corners = spice.pwl_corners(text)
+    before = spice.pwl_corners(CORNER_DECK)
+    moved = [after - old for old, after in zip(before, corners)]
+    assert moved[:5] == [0, 0, 0, 0, 0]
+    assert moved[5] == pytest.approx(nudge, rel=1e-6)
+    assert moved[6] == pytest.approx(nudge, rel=1e-6)
+    assert text.count("[pwl]") == 2
+    stops = [float(value) for value in re.findall(r"^stop when time > (\S+)", text, re.MULTILINE)]
+    assert stops[0] == 1.036085e-08
+    assert stops[1] == pytest.approx(2.060252e-08 + nudge, rel=1e-9)
+
+
+FAKE_NGSPICE = """#!/bin/sh
+# stands in for ngspice: the deck stops at a corner, the nudged deck {nudged}
+if [ "$2" = "deck.sp" ]; then
+    echo 'doAnalyses: TRAN:  Timestep too small; time = {time}, timestep = 2.5e-24'
+    exit 1
+fi
+{reply}
+"""
+
+
+@pytest.mark.parametrize("time, nudged_ok, passes", [("2.06025e-08", True, True),
+                                                     ("2.06025e-08", False, False),
+                                                     ("2.06045e-08", True, False)])
+def test_deck_stopped_at_a_corner_runs_once_nudged(tmp_path, time, nudged_ok, passes):
+    reply = ('echo "p0_delay = 1e-10" > results.txt' if nudged_ok
+             else "echo 'doAnalyses: TRAN:  Timestep too small; time = 2.06025e-08'; exit 1")
+    fake = tmp_path / "fake_ngspice"
+    fake.write_text(FAKE_NGSPICE.format(time=time, reply=reply,
+                                        nudged="passes" if nudged_ok else "stops again"))
+    fake.chmod(0o755)
+    deck = Deck("corner", CORNER_DECK, {}, ["p0_delay"])
+    cache = tmp_path / "cache"
+    if not passes:
+        with pytest.raises(SpiceError, match="corner"):
+            spice.run(deck, tmp_path / "run", cache, executable=str(fake))
+        assert not list(cache.glob("*/*.json"))
+        return
+    assert spice.run(deck, tmp_path / "run", cache, executable=str(fake)) == {"p0_delay": 1e-10}
+    nudged = (tmp_path / "run" / "nudged.sp").read_text()
+    assert spice.pwl_corners(nudged)[5] == pytest.approx(2.060252e-08 + spice.NUDGES_S[0], rel=1e-9)
+    assert spice.run(deck, tmp_path / "other", cache, executable="no_such_ngspice") == {"p0_delay": 1e-10}

@@ -81,3 +81,15 @@ def test_table_rejects_a_garbled_record(tmp_path, capsys):
     assert stages.main(["--record", str(record), "--table"]) == 1
     assert f"{record} line 2" in capsys.readouterr().err
     assert stages.main(["--record", str(tmp_path / "absent.jsonl"), "--table"]) == 1
+
+
+def test_stage_cpu_takes_its_bounds_and_reruns_and_no_other_stage():
+    from types import SimpleNamespace
+
+    from keffaudit.characterise.library import ngspice_cpu
+
+    runner = SimpleNamespace(cpu={"delay and slew tables": 10.0, "delay and slew tables, bounds": 2.5,
+                                  "delay and slew tables, rerun 1": 0.25, "pin capacitance": 4.0,
+                                  "delay and slew tablesx": 100.0})
+    found = ngspice_cpu(runner, ("delay and slew tables", "pin capacitance"))
+    assert found == {"delay and slew tables": 12.8, "pin capacitance": 4.0}

@@ -5,8 +5,8 @@ from dataclasses import dataclass, field, replace
 
 from .. import spice
 from ..arcs import ArcError, flop_states, gate_pins, input_pins, strip_bar
-from ..characterise.stimulus import (SETTLE_NS, Source, driven_pins, full_swing, last_crossing_line,
-                                     max_step, schedule, stop_line, supplies)
+from ..characterise.stimulus import (RULE, Response, Settle, Source, driven_pins, full_swing,
+                                     last_crossing_line, max_step, schedule, stop_line, supplies)
 from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
 from ..reduce.subcircuit import pi_subcircuit, subcircuit_name
@@ -42,7 +42,11 @@ def node_name(prefix, name):
 
 # the receivers' own capture: clock pulse width, then settling before the driver moves again
 CAPTURE_PULSE_NS = 1.0
+CAPTURE_SETTLE_NS = 1.0
 CAPTURE_NODES = {1: "capture_high", 0: "capture_low"}
+# The first bound of a net's waits is our Liberty's lookup at its total capacitance, with the
+# largest Elmore delay of its loads added to the delay and twice that to the slew, and a margin.
+BOUND_MARGIN = 1.2
 
 
 def receiver_setup(cell, pin):
@@ -93,32 +97,67 @@ class Capture:
     hold_from: float
 
 
-def capture_schedule(arc, header, slew, load):
+def capture_schedule(arc, header, slew, response, rule=RULE):
     """Every driver edge from the plan's ready time on moves later by a capture slot, in
     which each receiver's own clock pulse stores the driver's settled first level."""
-    plan = schedule(arc, header, slew, load)
+    plan = schedule(arc, header, slew, response, rule)
     if plan.ready is None:
         raise AuditError(f"{arc.name}: the schedule has no settled first level to capture")
     fast_slew = arc.slews[0]
     fast = full_swing(header, fast_slew)
-    slot = 2 * fast + CAPTURE_PULSE_NS + SETTLE_NS
-
-    def moved(source):
-        edges = [(start + slot if start >= plan.ready else start, rising, edge_slew)
-                 for start, rising, edge_slew in source.edges]
-        return Source(source.start_level, edges)
+    slot = 2 * fast + CAPTURE_PULSE_NS + CAPTURE_SETTLE_NS
 
     def later(time):
-        return None if time is None else time + slot
+        return time if time is None or time < plan.ready else time + slot
 
+    def moved(source):
+        edges = [(later(start), rising, edge_slew) for start, rising, edge_slew in source.edges]
+        return Source(source.start_level, edges)
+
+    settles = [replace(settle, start=later(settle.start), next_start=later(settle.next_start))
+               for settle in plan.settles]
     shifted = replace(plan, related=moved(plan.related), data=moved(plan.data),
                       others={pin: moved(source) for pin, source in plan.others.items()},
                       rise_from=later(plan.rise_from), fall_from=later(plan.fall_from),
-                      stop=plan.stop + slot)
+                      stop=plan.stop + slot, settles=settles)
     end = plan.ready + fast + CAPTURE_PULSE_NS
     pulse = {1: Source(0).add(plan.ready, True, fast_slew).add(end, False, fast_slew),
              0: Source(1).add(plan.ready, False, fast_slew).add(end, True, fast_slew)}
     return Capture(shifted, pulse, plan.ready + slot)
+
+
+def first_bound(arc, cells, header, slew, load):
+    """The response that sizes the waits of one net at one slew, from the driver arc's
+    tables in CELLS at the net's total capacitance of each edge."""
+    from ..ceff import lookup
+    from ..liberty.read import LibertyError
+
+    try:
+        timing = cells[arc.cell].timing(arc.pin, arc.related_pin, arc.timing_type)
+    except (KeyError, LibertyError) as error:
+        raise AuditError(f"{arc.name}: no tables to bound the waits with: {error}") from None
+    scale = header.time_scale
+    elmore = max((max(reduction.elmore.values(), default=0.0) for reduction in load.reductions.values()),
+                 default=0.0) / scale
+
+    def values(at_slew):
+        found = {}
+        for edge in arc.edges:
+            load_units = load.total(edge) / header.capacitance_scale
+            delay = lookup(timing.tables[f"cell_{edge}"], at_slew, load_units).value
+            output_slew = lookup(timing.tables[f"{edge}_transition"], at_slew, load_units).value
+            found[edge] = (delay, output_slew)
+        return found
+
+    measured = {edge: (BOUND_MARGIN * (delay + elmore), BOUND_MARGIN * (output_slew + 2 * elmore))
+                for edge, (delay, output_slew) in values(slew).items()}
+    fast = values(arc.slews[0])
+    either = max(delay for delay, _ in fast.values()), max(output_slew for _, output_slew in fast.values())
+    fast_either = {edge: (BOUND_MARGIN * (either[0] + elmore), BOUND_MARGIN * (either[1] + 2 * elmore))
+                   for edge in ("rise", "fall")}
+    # shielding makes the driver pin's slew faster than the lumped load's, so the step takes half
+    return Response(measured, fast_either, 0.5 * min(output_slew for _, output_slew in fast.values()),
+                    min(delay for delay, _ in fast.values()))
 
 
 def instance(name, cell_name, ports, nodes):
@@ -276,11 +315,6 @@ def body_lines(variant, loads, arc, cell, cells, netlists, ports):
     return lines, copies
 
 
-def heaviest(loads, header):
-    """The largest total capacitance of LOADS over both edges, in library units."""
-    return max(load.total(edge) for load in loads for edge in ("rise", "fall")) / header.capacitance_scale
-
-
 def measured_nodes(copies, edge):
     """Every node whose crossings a deck measures on an output edge."""
     nodes = []
@@ -292,10 +326,11 @@ def measured_nodes(copies, edge):
     return nodes
 
 
-def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=None, timing_load=None):
-    """One deck of VARIANT for ARC over LOADS, a point per input slew. Time step and settling
-    follow TIMING_LOAD (pF), by default the heaviest load's total capacitance; NETLISTS
-    replaces the kit's subcircuits by cell name."""
+def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=None, responses=None,
+               step_scale=1.0, label="", rule=RULE):
+    """One deck of VARIANT for ARC over LOADS, a point per input slew. RESPONSES gives each
+    slew's waits, by default the first bound from CELLS on the first load; NETLISTS replaces
+    the kit's subcircuits by cell name."""
     if variant not in VARIANTS:
         raise AuditError(f"variant {variant!r}; known: {', '.join(VARIANTS)}")
     if not loads:
@@ -307,19 +342,19 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
     ports = subcircuit_ports(netlists[arc.cell])
     body, copies = body_lines(variant, loads, arc, cell, cells, netlists, ports)
 
-    if timing_load is None:
-        timing_load = heaviest(loads, header)
-    step = max_step(timing_load)
+    if responses is None:
+        responses = [first_bound(arc, cells, header, slew, loads[0]) for slew in slews]
     held = variant == "ground_truth"
     saves = sorted({f"v(in_{pin.lower()})" for pin in driven_pins(arc)}
                    | {f"v({node})" for edge in ("rise", "fall") for node in measured_nodes(copies, edge)}
                    | {f"v({node})" for copy in copies for node in copy.outputs.values()})
     points, expected, cost = [], [], 0.0
-    for position, slew in enumerate(slews):
+    for position, (slew, response) in enumerate(zip(slews, responses)):
         try:
-            capture = capture_schedule(arc, header, slew, timing_load)
+            capture = capture_schedule(arc, header, slew, response, rule)
         except ArcError as error:
             raise AuditError(str(error)) from None
+        step = max_step(response, header.time_scale, step_scale)
         plan = capture.plan
         sources = {arc.related_pin: plan.related, arc.data_pin: plan.data, **plan.others}
         tag = f"p{position}"
@@ -367,12 +402,13 @@ def audit_deck(variant, arc, loads, slews, header, kit, cells, seed=1, netlists=
         "body": "\n".join(body),
     }
     text = spice.render(spice.template("audit.sp"), values, points)
-    name = f"audit.{variant}.{arc.cell}.{arc.related_pin}_{arc.pin}.{loads[0].net.name}.{len(loads)}n{len(slews)}s"
+    name = (f"audit.{variant}.{arc.cell}.{arc.related_pin}_{arc.pin}.{loads[0].net.name}."
+            f"{label}{len(loads)}n{len(slews)}s")
     deck = spice.Deck(name, text, includes, expected, str(kit.models), kit.model_section, cost)
     return deck, copies
 
 
-def stop_times(arc, header, slews, timing_load):
+def stop_times(arc, header, slews, responses):
     """The stop time of each point, in seconds, for the end-time check."""
-    return [capture_schedule(arc, header, slew, timing_load).plan.stop * header.time_scale
-            for slew in slews]
+    return [capture_schedule(arc, header, slew, response).plan.stop * header.time_scale
+            for slew, response in zip(slews, responses)]

@@ -7,7 +7,9 @@ from pathlib import Path
 from ..arcs import AUDITED_TYPES, delay_arcs
 from ..nets.generate import FANOUTS, Spec
 from ..reduce.moments import EDGES, pin_capacitances, reduce_net
-from .decks import VARIANTS, AuditError, Load, audit_deck, heaviest, stop_times
+from ..characterise.delay import either_edge
+from ..characterise.stimulus import unsettled
+from .decks import VARIANTS, AuditError, Load, audit_deck, capture_schedule, first_bound, stop_times
 
 # The gate's fixed list: seeds that no development test or benchmark draws, and the kit's third
 # and sixth input slew index of each arc.
@@ -18,6 +20,8 @@ KINDS = ("line", "branch", "fanout", "tap")
 # allowed error: 5% or 2 ps, whichever is larger (the specification's)
 BOUND_FRACTION = 0.05
 BOUND_S = 2e-12
+# a net whose driver or loads had not settled runs again with twice its waits, at most this often
+MAX_RERUNS = 2
 
 
 def audited_arcs(cells):
@@ -115,28 +119,111 @@ def held(found, base, header, where):
                          f"and moved between {low:.3f} V and {high:.3f} V")
 
 
-def run_arcs(plans, header, kit, cells, runner, variants=VARIANTS, netlists=None):
+@dataclass
+class NetRun:
+    """One net of one arc: its slews, the response that sizes each slew's waits, and the
+    copies and results of each variant."""
+
+    arc: object
+    load: Load
+    slews: list
+    responses: list
+    copies: dict = field(default_factory=dict)
+    results: dict = field(default_factory=dict)
+
+
+def settle_values(copies, found, position, time_scale):
+    """Measured delay and slew of each edge (library time unit) at every measured node of one
+    slew, the copies of one variant and net taken together."""
+    values = {}
+    tag = f"p{position}_"
+    for copy in copies:
+        base = copy.prefix[:-2] if len(copy.edges) == 1 else copy.prefix
+        for name, value in found.items():
+            if not name.startswith(tag + copy.prefix + "_") or "_delay_" not in name:
+                continue
+            place, edge = name[len(tag + copy.prefix) + 1:].rsplit("_delay_", 1)
+            if edge not in copy.edges:
+                continue
+            slew = found[f"{tag}{copy.prefix}_{place}_slew_{edge}"]
+            values.setdefault(f"{base}_{place}", {})[edge] = (value / time_scale, slew / time_scale)
+    return values
+
+
+def unsettled_node(net, header):
+    """The first node of NET that had not settled by a later edge, as a message, or None."""
+    for variant, copies in net.copies.items():
+        for position, (slew, response) in enumerate(zip(net.slews, net.responses)):
+            plan = capture_schedule(net.arc, header, slew, response).plan
+            for node, measured in sorted(settle_values(copies, net.results[variant], position,
+                                                       header.time_scale).items()):
+                missing = sorted(set(net.arc.edges) - set(measured))
+                if missing:
+                    raise AuditError(f"{net.arc.name} {node} slew {slew:g}: no {missing} edge to "
+                                     f"judge its settling by")
+                found = unsettled(header, plan, measured, either_edge(measured))
+                if found:
+                    edge, done, start = found
+                    return (f"{net.arc.name} {node} slew {slew:g}: the {edge} edge settles at "
+                            f"{done:.4f}, the next edge starts at {start:.4f}")
+    return None
+
+
+def run_arcs(plans, header, kit, cells, runner, variants=VARIANTS, netlists=None, tables=None,
+             step_scale=1.0, max_reruns=MAX_RERUNS, runs=None):
     """One deck per net and variant for every (arc, loads, slews) plan, in one batch, and
-    their points."""
-    decks, made = [], []
+    their points. The waits start from the first bound on the driver arc's tables in TABLES
+    (by default CELLS); a net whose driver or loads had not settled by a later edge runs
+    again with twice its waits, up to MAX_RERUNS times, and is then an error."""
+    tables = tables or cells
+    runs = runs if runs is not None else []
     for arc, loads, slews in plans:
         for load in loads:
-            copies = {}
+            runs.append(NetRun(arc, load, slews,
+                               [first_bound(arc, tables, header, slew, load) for slew in slews]))
+    return run_nets(runs, header, kit, cells, runner, variants, netlists, step_scale, max_reruns)
+
+
+def run_nets(runs, header, kit, cells, runner, variants=VARIANTS, netlists=None, step_scale=1.0,
+             max_reruns=MAX_RERUNS, label=""):
+    """The decks of RUNS, with reruns of the nets that had not settled, and their points."""
+    pending = list(runs)
+    for attempt in range(max_reruns + 1):
+        decks, owners = [], []
+        name = label + (f"rerun{attempt}." if attempt else "")
+        for net in pending:
             for variant in variants:
-                deck, copies[variant] = audit_deck(variant, arc, [load], slews, header, kit, cells,
-                                                   netlists=netlists)
+                deck, net.copies[variant] = audit_deck(variant, net.arc, [net.load], net.slews, header,
+                                                       kit, cells, netlists=netlists,
+                                                       responses=net.responses,
+                                                       step_scale=step_scale, label=name)
                 decks.append(deck)
-            made.append((arc, slews, copies, stop_times(arc, header, slews, heaviest([load], header))))
-    results = iter(runner.run_all(decks, stage="audit"))
+                owners.append((net, variant))
+        results = runner.run_all(decks, stage="audit" + (f", rerun {attempt}" if attempt else ""))
+        for (net, variant), result in zip(owners, results):
+            net.results[variant] = result
+        failed = []
+        for net in pending:
+            problem = unsettled_node(net, header)
+            if problem and attempt == max_reruns:
+                raise AuditError(f"{net.load.net.name}: output not settled after {max_reruns} "
+                                 f"reruns: {problem}")
+            if problem:
+                net.responses = [response.scaled(2.0) for response in net.responses]
+                failed.append(net)
+        pending = failed
+        if not pending:
+            break
     points = []
-    for arc, slews, copies, stops in made:
-        found = {variant: next(results) for variant in variants}
-        points += collect(arc, slews, copies, found, header, stops)
+    for net in runs:
+        points += collect(net.arc, net.slews, net.copies, net.results, header,
+                          stop_times(net.arc, header, net.slews, net.responses))
     return points
 
 
-def run_arc(arc, loads, slews, header, kit, cells, runner, variants=VARIANTS, netlists=None):
-    return run_arcs([(arc, loads, slews)], header, kit, cells, runner, variants, netlists)
+def run_arc(arc, loads, slews, header, kit, cells, runner, variants=VARIANTS, netlists=None,
+            tables=None):
+    return run_arcs([(arc, loads, slews)], header, kit, cells, runner, variants, netlists, tables)
 
 
 def playback_error(point, quantity, time_scale):
@@ -186,46 +273,79 @@ def write_points(points, path):
     return path
 
 
-def run_audit(arguments):
-    """Decks for every audited arc over its fixed nets, or one committed case; gate figures."""
-    from ..characterise.jobs import Runner
-    from ..kit import open_kit
+def point_values(points):
+    """Every value of POINTS by name, for the convergence run."""
+    return {f"{point.arc} {point.net} slew {point.slew:g} {point.edge} {name}": value
+            for point in points for name, value in point.values.items()}
+
+
+def audit_convergence(arguments, kit, header, kit_cells, runner):
+    """The fixed list at the audit's step and at half of it, with the same waits.
+    Returns (worst ratio, where, moves over the limit, points)."""
+    from ..characterise.settling import moves, worst_ratio
+
+    batches, ours, _ = fixed_batches(arguments, kit, kit_cells, header, runner.build)
+    runs = []
+    points = run_arcs(batches, header, kit, kit_cells, runner, VARIANTS, tables=ours, runs=runs)
+    halved = [NetRun(net.arc, net.load, net.slews, list(net.responses)) for net in runs]
+    fine = run_nets(halved, header, kit, kit_cells, runner, VARIANTS, step_scale=0.5, max_reruns=0,
+                    label="half.")
+    reference, values = point_values(fine), point_values(points)
+    ratio, where = worst_ratio(reference, values, header.time_scale)
+    return ratio, where, moves(reference, values, header.time_scale), len(points)
+
+
+def fixed_batches(arguments, kit, kit_cells, header, build, case=None, seeds=None, positions=SLEW_POSITIONS,
+                  wanted=None, nets=None):
+    """(arc, loads, slews) of the fixed list, or of one committed case, our Liberty's cells,
+    and its header."""
     from ..liberty.read import cell_names_in, read_liberty
     from ..nets.cases import CASES_DIR, open_generator
     from ..nets.generate import CELLS
     from ..nets.spef import read_spef_file
 
-    build = Path(arguments.build)
-    kit = open_kit()
-    cache = build / "cache" / "liberty"
-    header, kit_cells = read_liberty(kit.liberty, list(CELLS), cache)
+    cache = Path(build) / "cache" / "liberty"
     present = [cell for cell in CELLS if cell in cell_names_in(arguments.our_liberty)]
     our_header, ours = read_liberty(arguments.our_liberty, present, cache)
-    runner = Runner(build, arguments.workers)
-    first, last = arguments.seeds or (SEEDS[0], SEEDS[-1])
-    seeds = range(first, last + 1)
-    positions = tuple(arguments.slew_positions or SLEW_POSITIONS)
-
-    if arguments.case:
-        net = read_spef_file(CASES_DIR / f"{arguments.case}.spef")[arguments.case]
+    seeds = seeds or SEEDS
+    if case:
+        net = read_spef_file(CASES_DIR / f"{case}.spef")[case]
         plans = [(arc, [net], fixed_slews(arc, positions))
                  for arc in audited_arcs({net.driver.cell: kit_cells[net.driver.cell]})
                  if arc.pin == net.driver.pin]
     else:
         generator, _ = open_generator(build)
-        wanted = arguments.arcs or present
         plans = []
-        for arc in audited_arcs({name: kit_cells[name] for name in wanted}):
-            specs = fixed_specs(arc.cell, seeds)[:arguments.nets]
+        for arc in audited_arcs({name: kit_cells[name] for name in (wanted or present)}):
+            specs = fixed_specs(arc.cell, seeds)[:nets]
             plans.append((arc, [generator.generate(spec) for spec in specs], fixed_slews(arc, positions)))
-
     batches = []
-    for arc, nets, slews in plans:
-        missing = {pin.cell for net in nets for pin in net.loads} - set(ours)
+    for arc, nets_of_arc, slews in plans:
+        missing = {pin.cell for net in nets_of_arc for pin in net.loads} - set(ours)
         if missing:
             raise AuditError(f"{arc.name}: receivers {sorted(missing)} are not in our Liberty")
-        batches.append((arc, [make_load(net, ours, our_header.capacitance_scale) for net in nets], slews))
-    points = run_arcs(batches, header, kit, kit_cells, runner, tuple(arguments.variants))
+        batches.append((arc, [make_load(net, ours, our_header.capacitance_scale) for net in nets_of_arc],
+                        slews))
+    return batches, ours, our_header
+
+
+def run_audit(arguments):
+    """Decks for every audited arc over its fixed nets, or one committed case; gate figures."""
+    from ..characterise.jobs import Runner
+    from ..kit import open_kit
+    from ..liberty.read import read_liberty
+    from ..nets.generate import CELLS
+
+    build = Path(arguments.build)
+    kit = open_kit()
+    header, kit_cells = read_liberty(kit.liberty, list(CELLS), build / "cache" / "liberty")
+    runner = Runner(build, arguments.workers)
+    first, last = arguments.seeds or (SEEDS[0], SEEDS[-1])
+    batches, ours, _ = fixed_batches(arguments, kit, kit_cells, header, build, arguments.case,
+                                     range(first, last + 1),
+                                     tuple(arguments.slew_positions or SLEW_POSITIONS),
+                                     arguments.arcs, arguments.nets)
+    points = run_arcs(batches, header, kit, kit_cells, runner, tuple(arguments.variants), tables=ours)
     write_points(points, arguments.output)
 
     print(f"points = {len(points)}")

@@ -4,7 +4,7 @@ import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import spice
@@ -47,6 +47,8 @@ class Runner:
     workers: int = 0
     timeout: int = 3600
     stage: str = "ngspice"
+    # CPU seconds of fresh ngspice runs per stage name
+    cpu: dict = field(default_factory=dict)
 
     @property
     def cache_dir(self):
@@ -63,11 +65,17 @@ class Runner:
         names = [deck.name for deck in decks]
         if len(set(names)) != len(names):
             raise spice.SpiceError("two decks share a run folder name")
-        progress = Progress(stage or self.stage, len(decks))
+        stage = stage or self.stage
+        progress = Progress(stage, len(decks))
+        lock = threading.Lock()
 
         def run(deck):
             try:
-                return spice.run(deck, self.run_root / deck.name, self.cache_dir, self.timeout)
+                results, seconds = spice.run_timed(deck, self.run_root / deck.name, self.cache_dir,
+                                                   self.timeout)
+                with lock:
+                    self.cpu[stage] = self.cpu.get(stage, 0.0) + seconds
+                return results
             finally:
                 progress.step()
 

@@ -82,6 +82,13 @@ def constraint_pins(scope, cells):
     raise LibraryError(f"constraint scope {scope!r} is not sample, all or none")
 
 
+def ngspice_cpu(runner, stages):
+    """CPU seconds of fresh ngspice runs per stage, its bound decks and reruns included."""
+    return {stage: round(sum(seconds for name, seconds in runner.cpu.items()
+                             if name == stage or name.startswith(stage + ",")), 1)
+            for stage in stages}
+
+
 def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample", output=None,
           left_out_tables=()):
     """Characterise every cell; those in leave_out are measured but not written, and the
@@ -135,6 +142,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
         "left_out": list(leave_out),
         "workers": runner.workers or worker_count(),
         "stages_s": {k: round(v, 1) for k, v in stages.items()},
+        "stages_ngspice_cpu_s": ngspice_cpu(runner, ("delay and slew tables", "pin capacitance")),
         "arcs": [{
             "arc": f"{r.arc.cell}/{r.arc.related_pin}_to_{r.arc.pin}", "timing_type": r.arc.timing_type,
             "slowest_state_points": r.states,

@@ -1,21 +1,27 @@
 """Input edges from the normalized driver waveform, and the schedule of a delay arc."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from ..arcs import ArcError
 
-# schedule: the first edge, settling after an edge, and per farad of load
+# schedule: the first edge, the gap after an edge that moves no measured output, and the
+# longer gap between a data edge and the clock or gate edge that captures it
 START_NS = 0.1
-MARGIN_NS = 1.0
-SETTLE_NS = 1.0
-SETTLE_NS_PER_PF = 25.0
+GAP_NS = 0.2
+SETUP_NS = 0.5
+# an output has settled TAIL_SLEWS of its own slews after its delay threshold; the three
+# constants come from `python -m keffaudit settling`
+TAIL_SLEWS = 3.0
 # ngspice 45 can end a transient early, without a message, when the maximum step is 1 ps,
 # so the floor stays at 2 ps and every point's end time is checked
 MAX_STEP_FLOOR_S = 2e-12
-MAX_STEP_CEILING_S = 20e-12
-MAX_STEP_PER_PF = 60e-12
+MAX_STEP_CEILING_S = 10e-12
+# maximum step as a share of the fastest output slew and of the smallest delay, from
+# `python -m keffaudit convergence tables`
+MAX_STEP_PER_SLEW = 1 / 30
+MAX_STEP_PER_DELAY = 1 / 90
 
 
 class StimulusError(Exception):
@@ -145,6 +151,36 @@ class Signal(Source):
 
 
 # schedule of a delay arc
+@dataclass(frozen=True)
+class Response:
+    """Output delay and slew (library time unit) of each output edge, at the table slew
+    (measured) and at the fast slew of the edges that set the state (fast), that size the
+    waits, and the smallest output slew and delay expected, that set the time step."""
+
+    measured: dict
+    fast: dict
+    step_slew: float
+    step_delay: float = None
+
+    def scaled(self, factor):
+        """Every wait FACTOR times longer, at the same time step."""
+        def scale(values):
+            return {edge: (delay * factor, slew * factor) for edge, (delay, slew) in values.items()}
+        return replace(self, measured=scale(self.measured), fast=scale(self.fast))
+
+
+@dataclass(frozen=True)
+class Settle:
+    """An input edge that may move the output, and the start of the edge after it."""
+
+    start: float
+    slew: float
+    rising: bool
+    edges: tuple
+    kind: str
+    next_start: float
+
+
 @dataclass
 class Schedule:
     related: Source
@@ -153,71 +189,145 @@ class Schedule:
     fall_from: float
     trigger_edges: tuple
     stop: float
-    window: float
+    settles: list = field(default_factory=list)
     others: dict = field(default_factory=dict)
     # the output has settled at its first level by ready, and every later edge starts there or after
     ready: float = None
+    # (pin, start, rising, output edge) of the edge that sets the state, which moves the output
+    # that way or, where the operating point already holds that level, not at all
+    state: tuple = None
 
 
-def settle(load):
-    return SETTLE_NS + SETTLE_NS_PER_PF * load
+def settled_at(header, start, slew, rising, delay, output_slew, tail_slews=TAIL_SLEWS):
+    """When an output moved by an input edge at START has settled."""
+    return start + crossing_offset(header, slew, rising) + delay + tail_slews * output_slew
 
 
-def schedule(arc, header, slew, load):
+@dataclass(frozen=True)
+class Rule:
+    """How long each wait lasts; EXTRA (library time unit) lengthens every wait, for the
+    settling study."""
+
+    tail_slews: float = TAIL_SLEWS
+    gap: float = GAP_NS
+    setup: float = SETUP_NS
+    extra: float = 0.0
+
+
+RULE = Rule()
+
+
+class Waits:
+    """Start times of the edges of one schedule, each after the one before has settled."""
+
+    def __init__(self, header, response, rule=RULE):
+        self.header = header
+        self.response = response
+        self.rule = rule
+        self.settles = []
+
+    def after(self, start, slew, rising, edges=(), kind="measured", setup=False):
+        """The earliest start of the next edge: past this edge's ramp and the gap (the setup
+        gap where the next edge captures this one), and past the settling of every output
+        edge in EDGES."""
+        gap = self.rule.setup if setup else self.rule.gap
+        times = [start + full_swing(self.header, slew) + gap]
+        values = getattr(self.response, kind)
+        for edge in edges:
+            # the state-setting edges may move no output
+            if kind == "fast" and edge not in values:
+                continue
+            delay, output_slew = values[edge]
+            times.append(settled_at(self.header, start, slew, rising, delay, output_slew,
+                                    self.rule.tail_slews))
+        next_start = max(times) + self.rule.extra
+        if edges:
+            self.settles.append(Settle(start, slew, rising, tuple(edges), kind, next_start))
+        return next_start
+
+
+def schedule(arc, header, slew, response, rule=RULE):
     """Sources (ns) of the related, data and other driven pins; only the measured edges
-    have the table's slew, every edge that sets the state has the fastest."""
-    measured = full_swing(header, slew)
+    have the table's slew, every edge that sets the state has the fastest. Each wait after
+    an edge that moves the output follows RESPONSE."""
     fast_slew = arc.slews[0]
-    fast = full_swing(header, fast_slew)
-    window = measured + settle(load)
+    waits = Waits(header, response, rule)
+    either = ("rise", "fall")
     a = START_NS
     if arc.kind in ("clock_to_q", "gate_to_q"):
         if arc.timing_type != "rising_edge":
             raise ArcError(f"{arc.name}: {arc.timing_type} is not built yet")
         related = Source(0).add(a, True, fast_slew)
-        fall_1 = a + fast + settle(load)
-        data_rise = fall_1 + fast + MARGIN_NS
-        rise_from = data_rise + fast + MARGIN_NS
-        fall_2 = rise_from + window
-        data_fall = fall_2 + fast + MARGIN_NS
-        fall_from = data_fall + fast + MARGIN_NS
+        fall_1 = waits.after(a, fast_slew, True, either, "fast")
+        # a flop's D may move as its clock falls, which a latch's D may not
+        if arc.kind == "clock_to_q":
+            data_rise = fall_1
+        else:
+            data_rise = waits.after(fall_1, fast_slew, False)
+        rise_from = waits.after(data_rise, fast_slew, True, setup=True)
+        fall_2 = waits.after(rise_from, slew, True, ("rise",))
+        data_fall = fall_2 if arc.kind == "clock_to_q" else waits.after(fall_2, fast_slew, False)
+        fall_from = waits.after(data_fall, fast_slew, False, setup=True)
+        stop = waits.after(fall_from, slew, True, ("fall",))
         related.add(fall_1, False, fast_slew).add(rise_from, True, slew)
         related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
         data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "rise"),
-                        fall_from + window, window, ready=fall_1)
+        return Schedule(related, data, rise_from, fall_from, ("rise", "rise"), stop,
+                        waits.settles, ready=fall_1, state=(arc.related_pin, a, True, "fall"))
     if arc.kind == "data_to_q":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
+        rise_from = waits.after(a, fast_slew, True, either, "fast")
+        fall_from = waits.after(rise_from, slew, True, ("rise",))
+        stop = waits.after(fall_from, slew, False, ("fall",))
         related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
         data = Source(0).add(a, True, fast_slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
+        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"), stop,
+                        waits.settles, ready=rise_from, state=(arc.data_pin, a, True, "fall"))
     if arc.kind == "clear":
         if arc.edges != ("fall",) or arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: only a clear that drives Q low on a falling pin is built")
         # store a 1 with a clock cycle, then assert the clear
         data = Source(0).add(a, True, fast_slew)
-        clock_rise = a + fast + MARGIN_NS
-        clock_fall = clock_rise + fast + settle(load)
+        clock_rise = waits.after(a, fast_slew, True, setup=True)
+        clock_fall = waits.after(clock_rise, fast_slew, True, either, "fast")
+        fall_from = waits.after(clock_fall, fast_slew, False)
+        stop = waits.after(fall_from, slew, False, ("fall",))
         clock = Source(0).add(clock_rise, True, fast_slew).add(clock_fall, False, fast_slew)
-        fall_from = clock_fall + fast + MARGIN_NS
         related = Source(1).add(fall_from, False, slew)
-        return Schedule(related, data, None, fall_from, (None, "fall"), fall_from + window, window,
-                        {arc.clock_pin: clock}, ready=clock_fall)
+        return Schedule(related, data, None, fall_from, (None, "fall"), stop, waits.settles,
+                        {arc.clock_pin: clock}, ready=clock_fall,
+                        state=(arc.clock_pin, clock_rise, True, "rise"))
     if arc.kind == "clock_gate":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
-        # the enable is captured high while the clock is low
+        # the enable is captured high while the clock is low, which leaves the output low
         data = Source(0).add(a, True, fast_slew)
-        rise_from = a + fast + settle(load)
-        fall_from = rise_from + window
+        rise_from = waits.after(a, fast_slew, True, setup=True)
+        fall_from = waits.after(rise_from, slew, True, ("rise",))
+        stop = waits.after(fall_from, slew, False, ("fall",))
         related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
-        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"),
-                        fall_from + window, window, ready=rise_from)
+        return Schedule(related, data, rise_from, fall_from, ("rise", "fall"), stop,
+                        waits.settles, ready=rise_from)
     raise ArcError(f"{arc.name}: kind {arc.kind} has no schedule")
+
+
+def unsettled(header, plan, measured, fast, tail_slews=TAIL_SLEWS):
+    """The first wait of PLAN that ends before the output settled, judged on the measured
+    delay and slew of each output edge ({edge: (delay, slew)} at the table slew, and at the fast
+    slew where the state-setting edges moved the output), as (edge, settled time, next start),
+    or None. The last wait only sets the stop time."""
+    values = {"measured": measured, "fast": fast}
+    for settle in plan.settles[:-1]:
+        for edge in settle.edges:
+            if settle.kind == "fast" and edge not in fast:
+                continue
+            delay, output_slew = values[settle.kind][edge]
+            done = settled_at(header, settle.start, settle.slew, settle.rising, delay, output_slew,
+                              tail_slews)
+            if settle.next_start < done:
+                return edge, done, settle.next_start
+    return None
 
 
 def supplies(cell, header):
@@ -230,8 +340,13 @@ def supplies(cell, header):
     return "\n".join(lines)
 
 
-def max_step(load):
-    return min(MAX_STEP_CEILING_S, max(MAX_STEP_FLOOR_S, MAX_STEP_PER_PF * load))
+def max_step(response, time_scale, scale=1.0):
+    """Maximum time step (seconds) from the fastest expected output slew and the smallest
+    delay; SCALE halves it for the convergence run."""
+    step = MAX_STEP_PER_SLEW * response.step_slew * time_scale
+    if response.step_delay is not None:
+        step = min(step, MAX_STEP_PER_DELAY * response.step_delay * time_scale)
+    return scale * min(MAX_STEP_CEILING_S, max(MAX_STEP_FLOOR_S, step))
 
 
 def driven_pins(arc):

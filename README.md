@@ -24,11 +24,36 @@ The grid starts as the kit's index values. We simulate the doubled grid (every i
 
 The clock gate is written with the kit's `clock_gating_integrated_cell`, statetable, internal pin and clock-gate pin attributes. max_capacitance and max_transition of each output are the largest load and input slew of our own tables. A cell whose written model fails signoff's arcs or liberty check is left out of the written library by a `keffaudit:liberty:CELL/tt/present` row in `signoff/pending`, and `python -m keffaudit misses` prints those rows, with the worst measured error, from signoff's report.json.
 
-A delay and slew point reads only threshold crossings, so it saves only the related input and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint, and a cold `python -m keffaudit characterise` with the stop wrote the committed Liberty again byte for byte, as signoff's rebuilt check also found in CI. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
+A point's waits follow its output's own delay and slew. After an edge that can move the output, the next edge waits until the output has settled, which we take as its delay threshold plus three of its slews, counted from the input's threshold crossing. Every other edge waits out its own ramp and 0.2 ns, and a data edge waits 0.5 ns before the clock or gate edge that captures it. A flop's D moves together with its clock's falling edge, because nothing is captured there, but a latch's D waits for its gate to close.
 
-Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version, together with the CPU seconds of that ngspice process alone. A failed run, a failed `.measure`, an unparsed result line or a transient that ends before its last crossing or window raises an error and is never cached.
+The delay and slew that size the waits come from bound decks that run before the tables, one deck per arc state with the fastest and the slowest slew at every other load of the doubled grid. They start from a guess of 1 ns of delay and 0.1 ns of slew plus 2 ns of each at the largest load, and run at twice the time step. A table point takes the slowest slew's delay and slew plus 10%, interpolated between the bound loads, because delay and slew grow with the input slew. The edge that sets the state moves the output only where the operating point holds the other level (dfxtp_1, dlxtp_1 and the clear arc here), and only then does its wait follow the output.
+
+After the run each point is judged on what it measured itself, the state-setting edge included, which is measured up to the first measured edge. A wait that ended before the output settled, or a measurement that found no crossing, sends the point through ngspice again with twice its waits. After two such reruns the point is an error that names the arc, slew and load, and no value is ever written for it. Tables with the old windows fail this check: the dlxtp_1 D-to-Q rise into the fixed-list net fanout3_s20007 (1.38 ns slew at the driver) settles 5.15 ns after its input starts (0.95 ns of delay and three slews), and the old schedule started the fall after 4.08 ns.
+
+The maximum time step of a point is the smaller of a thirtieth of the fastest output slew and a ninetieth of the smallest delay that the bound deck measured at the fastest slew, kept between 2 ps and 10 ps. ngspice 45 can end a transient early without a message at 1 ps, so the floor stays at 2 ps and every point checks its end time.
+
+A delay and slew point reads only threshold crossings, so it saves only the driven inputs and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint of its own. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
+
+ngspice 45 can stop with "Timestep too small" exactly at a PWL corner, whatever the solver options. In the final settling study it happened in 13 of the decks whose waits were 10 ns longer, each time at the first corner after more than 10 ns at the maximum step, and in none of the table decks. Moving that corner, every later one and any stop time there by a fraction of a step clears it, so such a deck runs again with them 10 fs, 0.37 ps and then 1.3 ps later, and its results are kept under the deck's own key with a note of the nudge. A stop anywhere else, or after the third nudge, is an error.
+
+Parsed results are cached under `build/cache/` with a key made from the rendered deck, its included netlist, the model section with every file it includes, and the ngspice version, together with the CPU seconds of that ngspice process alone. A failed run, an unparsed result line or a transient that ends before its last crossing or window raises an error and is never cached. A failed `.measure` raises too, except in a delay and slew deck, where it prints -1 for that point and the point runs again as above.
 
 Every deck loads the files of the model library's `tt` section that define the devices its netlists use (nfet_01v8, pfet_01v8_hvt and special_nfet_01v8), with the section's parameter and option files, in the section's order. That cut the model load from 7.7 s to 0.3 s per deck, and the Liberty written before and after the change was the same byte for byte. The bipolar, diode, resistor and capacitor models are the ones left out.
+
+### Settling and time step
+
+`python -m keffaudit settling` judges the waits. It builds the fastest and slowest slew at the smallest, a middle and the largest kit load of every arc state (60 points, 240 values), then runs the same points with every wait 10 ns longer and lists each delay or slew that moved by more than 0.1 ps or 0.1%, whichever is larger. It does the same for the rule with each of its three parts shortened by a quarter, and writes every listed value to `build/reports/settling.csv`.
+
+| rule (run of `python -m keffaudit settling --workers 6`, 1203 CPU s of ngspice) | values past the limit | worst, over the limit |
+|---|---|---|
+| in use: three slews, 0.2 ns gap, 0.5 ns setup gap | 29 of 240 | 10.2 (dlxtp_1 D to Q, rise delay at 0.01 ns and 0.5 fF, 208.14 against 210.28 ps) |
+| 2.25 slews | 32 | 10.9 |
+| 0.15 ns gap | 29 | 11.2 |
+| 0.375 ns setup gap | 35 | 10.2, and sdfxtp_2 falls up to 0.5 ps early from the scan mux's setup |
+
+The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but six moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns: the dlxtp_1 D-to-Q rise delay at 0.5 fF moved 0.12 to 0.14 ps for each doubling of the wait after GATE opens, from 0.5 ns to 32 ns (209.66 to 210.52 ps at half the step), while starting the same schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study, so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs; at 0.375 ns its D and SCD falls land up to 0.5 ps early.
+
+`python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 6`, 2418 CPU s of ngspice for both steps, the bound decks included) 48 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Every point whose step lay above the floor stayed within it. The shares of a thirtieth of the slew and a ninetieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 48 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
 
 ## Constraints
 
@@ -115,7 +140,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Ground truth and playback
 
-`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and the deck's maximum time step and settling times follow the characterisation's rule for that net's own total capacitance.
+`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 8`, 2427 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.55 of the limit (dlxtp_1 D to Q into fanout3_s20003, ground-truth fall delay at the driver). The first run of the audit with these waits needed no rerun and took 1445 CPU s of ngspice.
 
 | deck | load on the driver | measured |
 |---|---|---|
@@ -136,7 +161,7 @@ A held receiver must not switch while the driver moves. Its output is sampled at
 
 A deck without held receivers (the linear tree and the playback) stops at the first timepoint past the far slew threshold of its last measured edge at every measured node. The ground truth runs to the end of its held window. Every point also measures the time of its last crossing and the time its transient ended, and a transient that ends before that crossing, or a ground truth that ends before its window does, is an error.
 
-We gave up the batching of all eight nets of an arc into one deck per variant, because netlist expansion grows faster than the netlist and a shared deck runs every net at the time step of the heaviest one. On the fixed list the last batched code took 1405 CPU s (user and system time of the whole command, 2 workers). One deck per net at the batch's time step and settling took 857 CPU s of ngspice, and the per-net step and settling that the decks now use take 1427 CPU s, because small nets get a maximum step of 2 ps instead of the batch's 6 to 20 ps. The step alone moved a value by at most 0.6 ps (dlxtp_1 D to Q into fanout3_s20007, linear tree at 2 ps against 7.2 ps). The per-net settling moved the same point's fall delay by 5.1 ps, because its rise at the driver (1.38 ns slew) is still settling when the next edge starts. The CPU seconds of ngspice are each process's own, read with wait4, and were measured on 2026-12-20 in runs of `python -m keffaudit audit --workers 6` and of copies of its decks.
+We gave up the batching of all eight nets of an arc into one deck per variant, because netlist expansion grows faster than the netlist and a shared deck runs every net at the time step of the heaviest one. On the fixed list the last batched code took 1405 CPU s (user and system time of the whole command, 2 workers). One deck per net at the batch's time step and settling took 857 CPU s of ngspice, and the per-net step and settling by load that followed took 1427 CPU s, because small nets got a maximum step of 2 ps instead of the batch's 6 to 20 ps. The step alone moved a value by at most 0.6 ps (dlxtp_1 D to Q into fanout3_s20007, linear tree at 2 ps against 7.2 ps). The per-net settling moved the same point's fall delay by 5.1 ps, because its rise at the driver (1.38 ns slew) was still settling when the next edge started, which the settling rule above now catches. The CPU seconds of ngspice are each process's own, read with wait4, and were measured on 2026-12-20 in runs of `python -m keffaudit audit --workers 6` and of copies of its decks.
 
 The fixed list is eight nets per arc from the generator with seeds 20001 to 20008, which no test or benchmark draws, at the third and sixth input slew index of the kit's table. The same list is the CI sample, so the 224 points (7 arcs, 8 nets, 2 slews, 2 edges) are built on a cold cache in every CI run. The playback gate takes the worst of |playback − linear| over the allowed error, the larger of 5% of the linear-tree value and 2 ps, for delay and slew at the driver pin, and the spec row `playback` holds it to at most 1. `build/reports/audit.csv` holds every point's values in the library's time unit with the receiver-model difference (ground truth against linear tree at the driver) in its own column.
 
@@ -163,7 +188,7 @@ make          # characterise, write the models, sign off and write the report
 make test     # unit tests
 ```
 
-`make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
+`make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. The characterisation also prints the ngspice CPU of its delay and slew tables (bound decks and reruns included) and of its pin capacitance in the same units. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
 
 ## Sign-off
 
@@ -180,7 +205,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/decks/` | ngspice deck templates |
 | `keffaudit/spice.py` | rendering, running, cache and result parsing |
 | `keffaudit/arcs.py` | each cell's delay arcs and checks from its timing groups and function, with the side states and pin levels of every one, and the table of them (`python -m keffaudit arcs`) |
-| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, supplies and stop lines that the audit shares (`stimulus.py`), delay and slew decks and their refinement, pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
+| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, waits, settling check, time step, supplies and stop lines that the audit shares (`stimulus.py`), bound and table decks with their reruns and refinement (`delay.py`), the settling study and the convergence run (`settling.py`), pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
