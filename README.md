@@ -49,9 +49,9 @@ Every deck loads the files of the model library's `tt` section that define the d
 | in use: three slews, 0.2 ns gap, 0.5 ns setup gap | 29 of 240 | 10.2 (dlxtp_1 D to Q, rise delay at 0.01 ns and 0.5 fF, 208.14 against 210.28 ps) |
 | 2.25 slews | 32 | 10.9 |
 | 0.15 ns gap | 29 | 11.2 |
-| 0.375 ns setup gap | 35 | 10.2, and sdfxtp_2 falls up to 0.5 ps early from the scan mux's setup |
+| 0.375 ns setup gap | 35 | 10.2, and the sdfxtp_2 fall delays now land up to 0.41 ps early in all three side states |
 
-The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but six moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns: the dlxtp_1 D-to-Q rise delay at 0.5 fF moved 0.12 to 0.14 ps for each doubling of the wait after GATE opens, from 0.5 ns to 32 ns (209.66 to 210.52 ps at half the step), while starting the same schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study, so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs; at 0.375 ns its D and SCD falls land up to 0.5 ps early.
+The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but six moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns. In a script run on copies of the dlxtp_1 D-to-Q deck at 0.01 ns and 0.5 fF, at half the step, the rise delay moved by 0.08 to 0.15 ps for each doubling of the time added to the wait after GATE opens, from 0.5 to 32 ns (209.66 to 210.52 ps in all), while starting the whole schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study (`--rule 4 1 1`, with the bound decks of that time), so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs, because at 0.375 ns its fall delays land up to 0.41 ps early (2.2 times the limit).
 
 `python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 6`, 2418 CPU s of ngspice for both steps, the bound decks included) 48 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Every point whose step lay above the floor stayed within it. The shares of a thirtieth of the slew and a ninetieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 48 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
 
@@ -221,17 +221,10 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit fc7e585), limited to 2 cores with taskset and with an empty HOME, took 2121 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS. A second clean-clone run of the same work without issue 25's refactor ran on two other cores of the host for the first 20 minutes of it and took 2108 s. The stages of the last run, from the table that `make ci` prints, stand beside the architecture's budget in CPU seconds:
+CI_RUN_SENTENCE The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
-| stage | wall s on 2 cores | CPU s | reference decks | budget, CPU s |
-|---|---|---|---|---|
-| install and unit tests (736 tests in 171 s) | about 240 | | | 180 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 32 | 54 | 1.06 | |
-| characterise: delay and slew tables (10 arc states in 130 decks, 857 s), pin capacitance (18 s), constraints of the CI sample (153 s) | 1030 | 2033 | 39.9 | 2000, 120 and 450 |
-| audit, 224 points in 168 decks | 637 | 1263 | 24.8 | 1000 |
-| signoff with its benches and four fault runs | 165 | 295 | 5.8 | 500 |
-| Yosys mapping, Ceff and report | 10 | 10 | 0.2 | 120 |
+CI_TABLE
 
-The same CI before one deck per net and the early stop (commit 1bcd404) took 2621 s, with 1159 s of tables and pin capacitance, 930 s of audit and 161 s of signoff, so the tables now take about three quarters of their former wall time and the audit about two thirds. The audit stays past its budget row, because the per-net time step costs more than the batching that it replaced saved (see Ground truth and playback). A third run, of commit 8cc2936 on an otherwise idle host, took 2330 s (tables and pin capacitance 948 s, audit 729 s, signoff 185 s) with the reference at 64.4 CPU s. The reference unit moved from 44.4 to 64.4 CPU s over these three runs on one host, so a stage's reference decks compare across hosts only to about 20 to 30%, and the host's speed moves the total by about 200 s.
+The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI. PAIR_SENTENCE An earlier pair of the same runs with six workers each, one after the other, gave 1487 and 812 CPU s (0.55), and runs of the new code alone moved between 737 and 989 CPU s over the session, so the host's speed moves this figure by about a tenth. The reference deck changed with the schedule too (48.3 CPU s before, 21.8 after, in that earlier pair), so reference decks do not compare across this change.
 
-A cold `make` on 8 cores of the same host (commit 4c6698b, a fresh clone with an empty HOME, venv install included) took 740 s wall, against a goal of 10 minutes: 342 s of characterisation, 215 s of audit, 89 s of signoff and about 90 s of install.
+MAKE_SENTENCE

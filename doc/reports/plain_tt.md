@@ -9,17 +9,17 @@ Made by `make sample`, which runs `python -m keffaudit characterise` and `signof
 | kit_median_error_tt_constraints_pct | 30.4% | none, signoff does not judge constraints against the kit |
 | kit_median_error_tt_plain_pct | 19.4% | 25% (the specification's, plain view) |
 
-signoff: tt/plain pass: 19.39 % (at most 25), the median of 1544 entries; sky130_fd_sc_hd__dfxtp_1 is furthest, at 24.7%
+signoff: tt/plain pass: 19.44 % (at most 25), the median of 1544 entries; sky130_fd_sc_hd__dfxtp_1 is furthest, at 24.7%
 
-Per cell, as the median of |own/kit - 1| over the entries of signoff's reference.tt.csv, which gives the library median of 19.39% over 1544 entries again.
+Per cell, as the median of |own/kit - 1| over the entries of signoff's reference.tt.csv, which gives the library median of 19.44% over 1544 entries again.
 
 | cell | entries | median |
 |---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | 340 | 19.5% |
+| sky130_fd_sc_hd__dfrtp_4 | 340 | 19.6% |
 | sky130_fd_sc_hd__dfxtp_1 | 196 | 24.7% |
 | sky130_fd_sc_hd__dlclkp_4 | 224 | 14.4% |
-| sky130_fd_sc_hd__dlxtp_1 | 392 | 19.3% |
-| sky130_fd_sc_hd__edfxtp_1 | 196 | 23.0% |
+| sky130_fd_sc_hd__dlxtp_1 | 392 | 19.4% |
+| sky130_fd_sc_hd__edfxtp_1 | 196 | 23.1% |
 | sky130_fd_sc_hd__sdfxtp_2 | 196 | 22.6% |
 
 ## Our tables against ngspice
@@ -28,22 +28,22 @@ Worst error of signoff's re-simulation over its grid, between-point and bend ite
 
 | cell | arc | kind | worst error | in ps | where | status |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | delay | -0.71% | -5.32 | fall between | pass |
-| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | slew | +0.64% | +2.59 | fall between | pass |
-| sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | delay | +0.93% | +3.00 | fall between | pass |
-| sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | slew | -1.31% | -1.10 | fall between | pass |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-Q | delay | -1.06% | -2.16 | fall between | pass |
-| sky130_fd_sc_hd__dfxtp_1 | CLK-Q | slew | +0.60% | +0.06 | fall grid | pass |
-| sky130_fd_sc_hd__dlclkp_4 | CLK-GCLK | delay | -1.54% | -4.40 | rise between | pass |
-| sky130_fd_sc_hd__dlclkp_4 | CLK-GCLK | slew | -1.56% | -1.05 | rise between | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D-Q | delay | -1.74% | -4.96 | fall between | pass |
-| sky130_fd_sc_hd__dlxtp_1 | D-Q | slew | -0.55% | -0.07 | fall between | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE-Q | delay | -0.59% | -1.63 | rise between | pass |
-| sky130_fd_sc_hd__dlxtp_1 | GATE-Q | slew | -0.32% | -0.14 | fall grid | pass |
-| sky130_fd_sc_hd__edfxtp_1 | CLK-Q | delay | -1.69% | -5.87 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | delay | -0.84% | -6.31 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | slew | +0.62% | +2.52 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | delay | +0.79% | +2.54 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | slew | -1.39% | -1.16 | fall between | pass |
+| sky130_fd_sc_hd__dfxtp_1 | CLK-Q | delay | -1.07% | -2.17 | fall between | pass |
+| sky130_fd_sc_hd__dfxtp_1 | CLK-Q | slew | +0.46% | +0.05 | fall grid | pass |
+| sky130_fd_sc_hd__dlclkp_4 | CLK-GCLK | delay | -1.58% | -4.53 | rise between | pass |
+| sky130_fd_sc_hd__dlclkp_4 | CLK-GCLK | slew | -1.53% | -1.03 | rise between | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D-Q | delay | -1.80% | -5.12 | fall between | pass |
+| sky130_fd_sc_hd__dlxtp_1 | D-Q | slew | -0.56% | -0.07 | fall between | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-Q | delay | -0.55% | -1.53 | rise between | pass |
+| sky130_fd_sc_hd__dlxtp_1 | GATE-Q | slew | -0.32% | -0.15 | fall grid | pass |
+| sky130_fd_sc_hd__edfxtp_1 | CLK-Q | delay | -1.70% | -5.90 | fall between | pass |
 | sky130_fd_sc_hd__edfxtp_1 | CLK-Q | slew | -1.30% | -0.66 | fall between | pass |
 | sky130_fd_sc_hd__sdfxtp_2 | CLK-Q | delay | -2.11% | -6.17 | fall between | pass |
-| sky130_fd_sc_hd__sdfxtp_2 | CLK-Q | slew | -0.70% | -0.21 | fall between | pass |
+| sky130_fd_sc_hd__sdfxtp_2 | CLK-Q | slew | -0.73% | -0.22 | fall between | pass |
 
 ## Grid refinement
 
@@ -56,17 +56,17 @@ Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and 
 | sky130_fd_sc_hd__dfrtp_4/RESET_B_to_Q | 0.466527 | 0.0108828, 0.112419 | 2.64% |
 | sky130_fd_sc_hd__sdfxtp_2/CLK_to_Q | none | none | 2.13% |
 | sky130_fd_sc_hd__edfxtp_1/CLK_to_Q | none | none | 2.27% |
-| sky130_fd_sc_hd__dlxtp_1/D_to_Q | none | none | 1.40% |
-| sky130_fd_sc_hd__dlxtp_1/GATE_to_Q | none | none | 2.21% |
+| sky130_fd_sc_hd__dlxtp_1/D_to_Q | none | none | 1.41% |
+| sky130_fd_sc_hd__dlxtp_1/GATE_to_Q | none | none | 2.20% |
 | sky130_fd_sc_hd__dlclkp_4/CLK_to_GCLK | 1.07537 | none | 2.46% |
 
 ## Stage times
 
-Wall time with 2 ngspice workers; a cached deck takes no time.
+Wall time with 4 ngspice workers; a cached deck takes no time.
 
 | stage | wall s |
 |---|---|
-| kit reading | 1.2 |
-| delay and slew tables | 1003.6 |
-| pin capacitance | 10.3 |
-| constraints | 130.8 |
+| kit reading | 1.1 |
+| delay and slew tables | 220.5 |
+| pin capacitance | 8.6 |
+| constraints | 75.0 |
