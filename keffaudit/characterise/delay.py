@@ -31,7 +31,7 @@ GUESS_DELAY_NS = 1.0
 GUESS_SLEW_NS = 0.1
 GUESS_NS_AT_LARGEST = 2.0
 BOUND_STEP_SCALE = 2.0
-BOUND_MARGIN = 1.1
+BOUND_MARGIN = 1.05
 # an unsettled point runs again with twice its response's waits, at most this often
 MAX_RERUNS = 2
 

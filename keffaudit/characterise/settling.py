@@ -19,18 +19,17 @@ def same_names(reference, values):
         raise ValueError(f"the two runs measured different values: {missing[:5]}")
 
 
+def over_limit(before, after, time_scale):
+    return abs(after - before) / max(LIMIT_S / time_scale, LIMIT_FRACTION * abs(before))
+
+
 def moves(reference, values, time_scale):
     """Entries of VALUES that moved from REFERENCE by more than the limit, largest first, as
     (name, reference, value, move over the limit). Both must hold the same names."""
     same_names(reference, values)
-    found = []
-    for name, before in reference.items():
-        after = values[name]
-        allowed = max(LIMIT_S / time_scale, LIMIT_FRACTION * abs(before))
-        ratio = abs(after - before) / allowed
-        if ratio > 1:
-            found.append((name, before, after, ratio))
-    return sorted(found, key=lambda entry: -entry[3])
+    found = [(name, before, values[name], over_limit(before, values[name], time_scale))
+             for name, before in reference.items()]
+    return sorted((entry for entry in found if entry[3] > 1), key=lambda entry: -entry[3])
 
 
 def worst_ratio(reference, values, time_scale):
@@ -38,8 +37,7 @@ def worst_ratio(reference, values, time_scale):
     same_names(reference, values)
     worst = (0.0, None)
     for name, before in reference.items():
-        allowed = max(LIMIT_S / time_scale, LIMIT_FRACTION * abs(before))
-        ratio = abs(values[name] - before) / allowed
+        ratio = over_limit(before, values[name], time_scale)
         if ratio > worst[0]:
             worst = (ratio, name)
     return worst

@@ -21,7 +21,7 @@ MAX_STEP_CEILING_S = 10e-12
 # maximum step as a share of the fastest output slew and of the smallest delay, from
 # `python -m keffaudit convergence tables`
 MAX_STEP_PER_SLEW = 1 / 30
-MAX_STEP_PER_DELAY = 1 / 90
+MAX_STEP_PER_DELAY = 1 / 80
 
 
 class StimulusError(Exception):

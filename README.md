@@ -26,11 +26,11 @@ The clock gate is written with the kit's `clock_gating_integrated_cell`, stateta
 
 A point's waits follow its output's own delay and slew. After an edge that can move the output, the next edge waits until the output has settled, which we take as its delay threshold plus three of its slews, counted from the input's threshold crossing. Every other edge waits out its own ramp and 0.2 ns, and a data edge waits 0.5 ns before the clock or gate edge that captures it. A flop's D moves together with its clock's falling edge, because nothing is captured there, but a latch's D waits for its gate to close.
 
-The delay and slew that size the waits come from bound decks that run before the tables, one deck per arc state with the fastest and the slowest slew at every other load of the doubled grid. They start from a guess of 1 ns of delay and 0.1 ns of slew plus 2 ns of each at the largest load, and run at twice the time step. A table point takes the slowest slew's delay and slew plus 10%, interpolated between the bound loads, because delay and slew grow with the input slew. The edge that sets the state moves the output only where the operating point holds the other level (dfxtp_1, dlxtp_1 and the clear arc here), and only then does its wait follow the output.
+The delay and slew that size the waits come from bound decks that run before the tables, one deck per arc state with the fastest and the slowest slew at every other load of the doubled grid. They start from a guess of 1 ns of delay and 0.1 ns of slew plus 2 ns of each at the largest load, and run at twice the time step. A table point takes the slowest slew's delay and slew plus 5%, interpolated between the bound loads, because delay and slew grow with the input slew. The edge that sets the state moves the output only where the operating point holds the other level (dfxtp_1, dlxtp_1 and the clear arc here), and only then does its wait follow the output.
 
 After the run each point is judged on what it measured itself, the state-setting edge included, which is measured up to the first measured edge. A wait that ended before the output settled, or a measurement that found no crossing, sends the point through ngspice again with twice its waits. After two such reruns the point is an error that names the arc, slew and load, and no value is ever written for it. Tables with the old windows fail this check: the dlxtp_1 D-to-Q rise into the fixed-list net fanout3_s20007 (1.38 ns slew at the driver) settles 5.15 ns after its input starts (0.95 ns of delay and three slews), and the old schedule started the fall after 4.08 ns.
 
-The maximum time step of a point is the smaller of a thirtieth of the fastest output slew and a ninetieth of the smallest delay that the bound deck measured at the fastest slew, kept between 2 ps and 10 ps. ngspice 45 can end a transient early without a message at 1 ps, so the floor stays at 2 ps and every point checks its end time.
+The maximum time step of a point is the smaller of a thirtieth of the fastest output slew and an eightieth of the smallest delay that the bound deck measured at the fastest slew, kept between 2 ps and 10 ps. ngspice 45 can end a transient early without a message at 1 ps, so the floor stays at 2 ps and every point checks its end time.
 
 A delay and slew point reads only threshold crossings, so it saves only the driven inputs and the output and stops at the first timepoint past the far slew threshold of its last measured edge (`stop when time > T when v(Q) < X`, with T the start of that edge's input ramp). T is a corner of the input's PWL, so the stop adds no breakpoint of its own. The point also measures the time of its last crossing, and a transient that ends before it is an error. Points that judge or integrate over a window still run to its end: pin capacitance (charge over the whole edge), every constraint probe and the ground truth with its held receivers.
 
@@ -44,16 +44,16 @@ Every deck loads the files of the model library's `tt` section that define the d
 
 `python -m keffaudit settling` judges the waits. It builds the fastest and slowest slew at the smallest, a middle and the largest kit load of every arc state (60 points, 240 values), then runs the same points with every wait 10 ns longer and lists each delay or slew that moved by more than 0.1 ps or 0.1%, whichever is larger. It does the same for the rule with each of its three parts shortened by a quarter, and writes every listed value to `build/reports/settling.csv`.
 
-| rule (run of `python -m keffaudit settling --workers 6`, 1203 CPU s of ngspice) | values past the limit | worst, over the limit |
+| rule (run of `python -m keffaudit settling --workers 4`, 1237 CPU s of ngspice) | values past the limit | worst, over the limit |
 |---|---|---|
-| in use: three slews, 0.2 ns gap, 0.5 ns setup gap | 29 of 240 | 10.2 (dlxtp_1 D to Q, rise delay at 0.01 ns and 0.5 fF, 208.14 against 210.28 ps) |
-| 2.25 slews | 32 | 10.9 |
-| 0.15 ns gap | 29 | 11.2 |
-| 0.375 ns setup gap | 35 | 10.2, and the sdfxtp_2 fall delays now land up to 0.41 ps early in all three side states |
+| in use: three slews, 0.2 ns gap, 0.5 ns setup gap | 29 of 240 | 11.0 (dlxtp_1 D to Q, fall delay at 0.01 ns and 0.5 fF, 137.11 against 138.64 ps) |
+| 2.25 slews | 35 | 13.2 |
+| 0.15 ns gap | 29 | 13.2 |
+| 0.375 ns setup gap | 35 | 11.0, and the sdfxtp_2 fall delays now land up to 0.41 ps early in all three side states |
 
-The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but six moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns. In a script run on copies of the dlxtp_1 D-to-Q deck at 0.01 ns and 0.5 fF, at half the step, the rise delay moved by 0.08 to 0.15 ps for each doubling of the time added to the wait after GATE opens, from 0.5 to 32 ns (209.66 to 210.52 ps in all), while starting the whole schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study (`--rule 4 1 1`, with the bound decks of that time), so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs, because at 0.375 ns its fall delays land up to 0.41 ps early (2.2 times the limit).
+The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but seven moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns. In a script run on copies of the dlxtp_1 D-to-Q deck at 0.01 ns and 0.5 fF, at half the step, the rise delay moved by 0.08 to 0.15 ps for each doubling of the time added to the wait after GATE opens, from 0.5 to 32 ns (209.66 to 210.52 ps in all), while starting the whole schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study (`--rule 4 1 1`, with the bound decks of that time), so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs, because at 0.375 ns its fall delays land up to 0.41 ps early (2.2 times the limit).
 
-`python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 6`, 2418 CPU s of ngspice for both steps, the bound decks included) 48 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Every point whose step lay above the floor stayed within it. The shares of a thirtieth of the slew and a ninetieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 48 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
+`python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 4`, 2206 CPU s of ngspice for both steps, the bound decks included) 49 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Above the floor the worst moved 0.64 of the limit (dfrtp_4 CLK to Q, fall delay at 0.01 ns and 0.551 pF). The shares of a thirtieth of the slew and an eightieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 49 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
 
 ## Constraints
 
@@ -140,7 +140,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Ground truth and playback
 
-`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 8`, 2427 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.55 of the limit (dlxtp_1 D to Q into fanout3_s20003, ground-truth fall delay at the driver). The first run of the audit with these waits needed no rerun and took 1445 CPU s of ngspice.
+`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 4`, 3157 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.73 of the limit (dlxtp_1 D to Q into fanout3_s20003, playback fall delay at the driver). The audit at the step in use needed no rerun there and took 1242 CPU s of ngspice.
 
 | deck | load on the driver | measured |
 |---|---|---|
@@ -225,6 +225,14 @@ CI_RUN_SENTENCE The stages, from the table that `make ci` prints, stand beside t
 
 CI_TABLE
 
-The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI. PAIR_SENTENCE An earlier pair of the same runs with six workers each, one after the other, gave 1487 and 812 CPU s (0.55), and runs of the new code alone moved between 737 and 989 CPU s over the session, so the host's speed moves this figure by about a tenth. The reference deck changed with the schedule too (48.3 CPU s before, 21.8 after, in that earlier pair), so reference decks do not compare across this change.
+The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI.
+
+| run of `python -m keffaudit characterise --constraints none --workers 2` | before | after | after over before |
+|---|---|---|---|
+| delay and slew tables, CPU s of ngspice (bound decks included) | 1584.9 | 819.2 | 0.517 |
+| delay and slew tables, wall s | 825.1 | 457.3 | 0.554 |
+| pin capacitance, CPU s of ngspice (unchanged decks) | 21.6 | 26.4 | |
+
+The repair's goal of at most half is missed by a few percent and stands in `signoff/pending` as `unbuilt:characterise:tables_cost`. At the smallest loads a deck now takes about a third of its former timepoints, at the middle loads about 0.4, and at the largest about 0.9, because the settling rule's waits there are longer than the old windows that left the fall early. An earlier pair of the code before the last two constants of the step and the bound margin took 1623.3 and 828.1 CPU s (0.510), and one after the other with six workers 1487 and 812 CPU s (0.55), so the host moves this ratio by a few hundredths. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on this host), so reference decks do not compare across this change.
 
 MAKE_SENTENCE

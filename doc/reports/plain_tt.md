@@ -28,8 +28,8 @@ Worst error of signoff's re-simulation over its grid, between-point and bend ite
 
 | cell | arc | kind | worst error | in ps | where | status |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | delay | -0.84% | -6.31 | fall between | pass |
-| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | slew | +0.62% | +2.52 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | delay | -0.82% | -6.16 | fall between | pass |
+| sky130_fd_sc_hd__dfrtp_4 | CLK-Q | slew | +0.62% | +2.54 | fall between | pass |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | delay | +0.79% | +2.54 | fall between | pass |
 | sky130_fd_sc_hd__dfrtp_4 | RESET_B-Q | slew | -1.39% | -1.16 | fall between | pass |
 | sky130_fd_sc_hd__dfxtp_1 | CLK-Q | delay | -1.07% | -2.17 | fall between | pass |
@@ -66,7 +66,7 @@ Wall time with 4 ngspice workers; a cached deck takes no time.
 
 | stage | wall s |
 |---|---|
-| kit reading | 1.1 |
-| delay and slew tables | 220.5 |
-| pin capacitance | 8.6 |
-| constraints | 75.0 |
+| kit reading | 1.0 |
+| delay and slew tables | 184.1 |
+| pin capacitance | 7.2 |
+| constraints | 76.1 |
