@@ -221,9 +221,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-CI_RUN_SENTENCE The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit 80762da), limited to 2 cores with taskset and with an empty HOME, took 1344 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 783 tests passed. The same CI before this change (commit 354c142) took 2326 s on the same host in an earlier session. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
-CI_TABLE
+| stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
+|---|---|---|---|---|
+| install and unit tests (783 tests in 135 s) | about 220 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 12 | 20 | 1.16 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 130 table decks, 653 CPU s of ngspice) and pin capacitance (25 CPU s) | 352 | | 39.8 | 450 |
+| constraints of the CI sample | 119 | | | 300 |
+| characterise as a whole (the three rows above) | 472 | 921 | 54.2 | |
+| audit, 224 points in 168 decks | 500 | 992 | 58.3 | 500 |
+| signoff with its benches and four fault runs | 131 | 221 | 13.0 | 250 |
+| Yosys mapping, Ceff and report | 10 | 10 | 0.6 | 80 |
+| leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
+| total | 1344 | | | 2668 |
+
+The reference deck of this run took 17.0 CPU s of ngspice, so its reference decks are not those of the CI runs before this change (44.4 to 64.4 CPU s). The tables took 338 s of wall time here against 857 s in the CI run of commit fc7e585, but that run was in another session, on a host whose speed moved by a third between runs, so the side-by-side pair below is the figure we hold the repair to.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI.
 
@@ -233,6 +246,6 @@ The tables stage was compared with the code before the windows repair (commit 35
 | delay and slew tables, wall s | 825.1 | 457.3 | 0.554 |
 | pin capacitance, CPU s of ngspice (unchanged decks) | 21.6 | 26.4 | |
 
-The repair's goal of at most half is missed by a few percent and stands in `signoff/pending` as `unbuilt:characterise:tables_cost`. At the smallest loads a deck now takes about a third of its former timepoints, at the middle loads about 0.4, and at the largest about 0.9, because the settling rule's waits there are longer than the old windows that left the fall early. An earlier pair of the code before the last two constants of the step and the bound margin took 1623.3 and 828.1 CPU s (0.510), and one after the other with six workers 1487 and 812 CPU s (0.55), so the host moves this ratio by a few hundredths. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on this host), so reference decks do not compare across this change.
+The repair's goal of at most half is missed by a few percent and stands in `signoff/pending` as `unbuilt:characterise:tables_cost`. Counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks of that pair, the smallest load now takes 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. An earlier pair of the code before the last two constants of the step and the bound margin took 1623.3 and 828.1 CPU s (0.510), and one after the other with six workers 1487 and 812 CPU s (0.55), so the host moves this ratio by a few hundredths. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on this host), so reference decks do not compare across this change.
 
-MAKE_SENTENCE
+A cold `make` on 8 cores of the same host (commit 80762da, a fresh clone with an empty HOME, venv install included) took 542 s wall against a goal of 10 minutes: 198 s of characterisation (121 s of them the tables), 163 s of audit, 87 s of signoff and about 84 s of install. Before this change (commit 4c6698b) it took 740 s.
