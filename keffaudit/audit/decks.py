@@ -130,6 +130,7 @@ def first_bound(arc, cells, header, slew, load):
     """The response that sizes the waits of one net at one slew, from the driver arc's
     tables in CELLS at the net's total capacitance of each edge."""
     from ..ceff import lookup
+    from ..characterise.delay import either_edge
     from ..liberty.read import LibertyError
 
     try:
@@ -152,9 +153,8 @@ def first_bound(arc, cells, header, slew, load):
     measured = {edge: (BOUND_MARGIN * (delay + elmore), BOUND_MARGIN * (output_slew + 2 * elmore))
                 for edge, (delay, output_slew) in values(slew).items()}
     fast = values(arc.slews[0])
-    either = max(delay for delay, _ in fast.values()), max(output_slew for _, output_slew in fast.values())
-    fast_either = {edge: (BOUND_MARGIN * (either[0] + elmore), BOUND_MARGIN * (either[1] + 2 * elmore))
-                   for edge in ("rise", "fall")}
+    fast_either = either_edge({edge: (delay + elmore, output_slew + 2 * elmore)
+                               for edge, (delay, output_slew) in fast.items()}, BOUND_MARGIN)
     # shielding makes the driver pin's slew faster than the lumped load's, so the step takes half
     return Response(measured, fast_either, 0.5 * min(output_slew for _, output_slew in fast.values()),
                     min(delay for delay, _ in fast.values()))

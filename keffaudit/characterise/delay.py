@@ -9,7 +9,7 @@ from ..arcs import EDGE_TABLES, ArcError, ArcState
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
 from .stimulus import (RULE, Response, crossing_offset, driven_pins, last_crossing_line, max_step,
-                       schedule, stop_line, supplies, unsettled)
+                       schedule, state_edge, stop_line, supplies, unsettled)
 
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
@@ -98,11 +98,6 @@ def measure_lines(arc, header, plan, tag):
               last_crossing_line(header, plan, arc.edges, arc.pin, "last_crossing"),
               f'echo "{tag}_last_crossing = $&last_crossing" >> results.txt']
     return "\n".join(lines)
-
-
-def state_edge(arc):
-    """The output edge that the state-setting cycle drives, if any."""
-    return {"clear": "rise", "clock_gate": None}.get(arc.kind, "fall")
 
 
 def point_values(arc, header, slew, load, tag, response, step_scale=1.0, rule=RULE):

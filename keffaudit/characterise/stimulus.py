@@ -246,6 +246,12 @@ class Waits:
         return next_start
 
 
+def state_edge(arc):
+    """The output edge that the state-setting cycle drives, if any: a flop or latch stores
+    the 0 that D holds, a clear arc's cycle stores a 1, and a clock gate's leaves GCLK low."""
+    return {"clear": "rise", "clock_gate": None}.get(arc.kind, "fall")
+
+
 def schedule(arc, header, slew, response, rule=RULE):
     """Sources (ns) of the related, data and other driven pins; only the measured edges
     have the table's slew, every edge that sets the state has the fastest. Each wait after
@@ -273,7 +279,7 @@ def schedule(arc, header, slew, response, rule=RULE):
         related.add(fall_2, False, fast_slew).add(fall_from, True, slew)
         data = Source(0).add(data_rise, True, fast_slew).add(data_fall, False, fast_slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "rise"), stop,
-                        waits.settles, ready=fall_1, state=(arc.related_pin, a, True, "fall"))
+                        waits.settles, ready=fall_1, state=(arc.related_pin, a, True, state_edge(arc)))
     if arc.kind == "data_to_q":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
@@ -283,7 +289,7 @@ def schedule(arc, header, slew, response, rule=RULE):
         related = Source(0).add(rise_from, True, slew).add(fall_from, False, slew)
         data = Source(0).add(a, True, fast_slew)
         return Schedule(related, data, rise_from, fall_from, ("rise", "fall"), stop,
-                        waits.settles, ready=rise_from, state=(arc.data_pin, a, True, "fall"))
+                        waits.settles, ready=rise_from, state=(arc.data_pin, a, True, state_edge(arc)))
     if arc.kind == "clear":
         if arc.edges != ("fall",) or arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: only a clear that drives Q low on a falling pin is built")
@@ -297,7 +303,7 @@ def schedule(arc, header, slew, response, rule=RULE):
         related = Source(1).add(fall_from, False, slew)
         return Schedule(related, data, None, fall_from, (None, "fall"), stop, waits.settles,
                         {arc.clock_pin: clock}, ready=clock_fall,
-                        state=(arc.clock_pin, clock_rise, True, "rise"))
+                        state=(arc.clock_pin, clock_rise, True, state_edge(arc)))
     if arc.kind == "clock_gate":
         if arc.timing_sense != "positive_unate":
             raise ArcError(f"{arc.name}: {arc.timing_sense} is not built yet")
