@@ -165,11 +165,12 @@ We gave up the batching of all eight nets of an arc into one deck per variant, b
 
 The fixed list is eight nets per arc from the generator with seeds 20001 to 20008, which no test or benchmark draws, at the third and sixth input slew index of the kit's table. The same list is the CI sample, so the 224 points (7 arcs, 8 nets, 2 slews, 2 edges) are built on a cold cache in every CI run. The playback gate takes the worst of |playback − linear| over the allowed error, the larger of 5% of the linear-tree value and 2 ps, for delay and slew at the driver pin, and the spec row `playback` holds it to at most 1. `build/reports/audit.csv` holds every point's values in the library's time unit with the receiver-model difference (ground truth against linear tree at the driver) in its own column.
 
-| figure (run of `python -m keffaudit audit --workers 6`, 4.2 min wall, 1427 CPU s of ngspice) | value |
+| figure (the audit of the cold `make` on 8 cores of commit 80762da, 163 s wall, 1215 CPU s) | value |
 |---|---|
-| worst playback error over the allowed error, spec row `playback` | 0.095 (dlclkp_4 CLK to GCLK, fanout3_s20007, fall slew, 0.38 ps on 80.0 ps) |
+| worst playback error over the allowed error, spec row `playback` | 0.096 (dlclkp_4 CLK to GCLK, fanout3_s20007, fall slew, 0.38 ps on 79.7 ps) |
 | largest ground-truth delay shift against the lumped run | 46.9% |
-| largest move of any audit value against the batched decks | 8.2 ps (edfxtp_1 CLK to Q, tap2_s20004, ground-truth rise slew at the driver, 798.6 to 806.8 ps, whose edfxtp_1 receivers now hold DE high) |
+
+When the batched decks gave way to one deck per net (an earlier change), the largest move of any audit value was 8.2 ps (edfxtp_1 CLK to Q, tap2_s20004, ground-truth rise slew at the driver, 798.6 to 806.8 ps), because its edfxtp_1 receivers then began to hold DE high.
 
 The committed case line1_s1 shields: the ground truth moves the driver delay 11.0% away from the lumped run, and its playback passes the gate (spec rows `playback_shielded_shift` and `playback_shielded`). The fault `c1_c2_swap` puts C1 at the driver in the pi subcircuit writer, which gave a playback error of 2.41 times the allowed error on that net in a patched copy, and the spec row `playback_shielded` catches it. `python -m keffaudit benchmark audit` prints the CPU seconds of one uncached ground-truth point (the transistor-receiver copy and its two lumped copies) at fan-out 1 and 4 and the share of the model load.
 
