@@ -120,6 +120,12 @@ def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, cl
                             responses=responses)
     assert len(decks) == 13
     assert all(deck.text.count("\ntran ") == 13 for deck in decks)
+    # the tables load the models once per arc state
+    sweep = delay.Sweep(clock_arc, cells[clock_arc.cell], slews, loads, responses)
+    tables = delay.arc_decks(clock_arc, cells[clock_arc.cell], header, kit, slews, loads,
+                             responses=responses, split=sweep.split)
+    assert len(tables) == 1
+    assert tables[0].text.count("\ntran ") == 169
 
 
 @pytest.mark.parametrize("measure", ["delay_rise", "slew_fall"])

@@ -129,7 +129,8 @@ def expected_names(arc, tag):
 
 def split_points(slews, loads, split="load"):
     """One deck per load index, or one for every point, so the split never depends on the
-    worker count."""
+    worker count. The tables run one deck per arc state, which loads the models once; the
+    benchmark keeps one per load index, so that its unit stays the same workload."""
     if split == "all":
         return [[(i, j) for j in range(len(loads)) for i in range(len(slews))]]
     return [[(i, j) for i in range(len(slews))] for j in range(len(loads))]
@@ -238,7 +239,7 @@ class Sweep:
     responses: dict
     label: str = ""
     netlist: str = None
-    split: str = "load"
+    split: str = "all"
     step_scale: float = 1.0
     measured: dict = field(default_factory=dict)
 

@@ -7,8 +7,9 @@ import numpy as np
 from ..arcs import ArcError
 
 # schedule: the first edge, the gap after an edge that moves no measured output, and the
-# longer gap between a data edge and the clock or gate edge that captures it
-START_NS = 0.1
+# longer gap between a data edge and the clock or gate edge that captures it. The operating
+# point holds at time zero, so the first edge needs no more than a few steps before it.
+START_NS = 0.02
 GAP_NS = 0.2
 SETUP_NS = 0.5
 # an output has settled TAIL_SLEWS of its own slews after its delay threshold; the three

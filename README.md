@@ -6,7 +6,7 @@ Six parts are built: our plain-view Liberty of all six cells with every delay ar
 
 ## How a table is made
 
-We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc state becomes one ngspice deck per load index, rendered from templates in `keffaudit/decks/`, and each deck runs every input slew of that load in a `.control` loop. The split depends only on the grid, never on the worker count, so a cache key stays the same on any machine, and the doubled 13 by 13 grid gives 13 decks per arc state. The decks with the most simulated time start first, and every stage prints its decks done of the total while it runs. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
+We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc state becomes one ngspice deck, rendered from templates in `keffaudit/decks/`, that runs all 169 points of the doubled 13 by 13 grid in a `.control` loop, so the models load once per arc state (0.37 CPU s, timed on a copy of a table deck with its points taken out). The split depends only on the grid, never on the worker count, so a cache key stays the same on any machine. The decks with the most simulated time start first, and every stage prints its decks done of the total while it runs. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
 
 | cell | arc (Liberty group) | stimulus before the measured edges |
 |---|---|---|
@@ -24,7 +24,7 @@ The grid starts as the kit's index values. We simulate the doubled grid (every i
 
 The clock gate is written with the kit's `clock_gating_integrated_cell`, statetable, internal pin and clock-gate pin attributes. max_capacitance and max_transition of each output are the largest load and input slew of our own tables. A cell whose written model fails signoff's arcs or liberty check is left out of the written library by a `keffaudit:liberty:CELL/tt/present` row in `signoff/pending`, and `python -m keffaudit misses` prints those rows, with the worst measured error, from signoff's report.json.
 
-A point's waits follow its output's own delay and slew. After an edge that can move the output, the next edge waits until the output has settled, which we take as its delay threshold plus three of its slews, counted from the input's threshold crossing. Every other edge waits out its own ramp and 0.2 ns, and a data edge waits 0.5 ns before the clock or gate edge that captures it. A flop's D moves together with its clock's falling edge, because nothing is captured there, but a latch's D waits for its gate to close.
+A point's waits follow its output's own delay and slew. After an edge that can move the output, the next edge waits until the output has settled, which we take as its delay threshold plus three of its slews, counted from the input's threshold crossing. Every other edge waits out its own ramp and 0.2 ns, and a data edge waits 0.5 ns before the clock or gate edge that captures it. The first edge starts at 0.02 ns, because the operating point holds from time zero. A flop's D moves together with its clock's falling edge, because nothing is captured there, but a latch's D waits for its gate to close.
 
 The delay and slew that size the waits come from bound decks that run before the tables, one deck per arc state with the fastest and the slowest slew at every other load of the doubled grid. They start from a guess of 1 ns of delay and 0.1 ns of slew plus 2 ns of each at the largest load, and run at twice the time step. A table point takes the slowest slew's delay and slew plus 5%, interpolated between the bound loads, because delay and slew grow with the input slew. The edge that sets the state moves the output only where the operating point holds the other level (dfxtp_1, dlxtp_1 and the clear arc here), and only then does its wait follow the output.
 
@@ -44,7 +44,7 @@ Every deck loads the files of the model library's `tt` section that define the d
 
 `python -m keffaudit settling` judges the waits. It builds the fastest and slowest slew at the smallest, a middle and the largest kit load of every arc state (60 points, 240 values), then runs the same points with every wait 10 ns longer and lists each delay or slew that moved by more than 0.1 ps or 0.1%, whichever is larger. It does the same for the rule with each of its three parts shortened by a quarter, and writes every listed value to `build/reports/settling.csv`.
 
-| rule (run of `python -m keffaudit settling --workers 4`, 1237 CPU s of ngspice) | values past the limit | worst, over the limit |
+| rule (run of `python -m keffaudit settling --workers 8`, 1339 CPU s of ngspice) | values past the limit | worst, over the limit |
 |---|---|---|
 | in use: three slews, 0.2 ns gap, 0.5 ns setup gap | 29 of 240 | 11.0 (dlxtp_1 D to Q, fall delay at 0.01 ns and 0.5 fF, 137.11 against 138.64 ps) |
 | 2.25 slews | 35 | 13.2 |
@@ -53,7 +53,14 @@ Every deck loads the files of the model library's `tt` section that define the d
 
 The rule in use leaves 29 values past the limit, listed in `signoff/pending` as `unbuilt:characterise:slow_drift`. 18 of them are dlxtp_1 and dlclkp_4, all but one lie at the smallest or the middle load, and all but seven moved by less than 1 ps. They do not come from the output's tail, which the slews bound. They come from a drift with no settled value in tens of ns. In a script run on copies of the dlxtp_1 D-to-Q deck at 0.01 ns and 0.5 fF, at half the step, the rise delay moved by 0.08 to 0.15 ps for each doubling of the time added to the wait after GATE opens, from 0.5 to 32 ns (209.66 to 210.52 ps in all), while starting the whole schedule 10 or 30 ns later moved nothing. Lengthening every gap to 1 ns still left 21 values past the limit in an earlier run of the study (`--rule 4 1 1`, with the bound decks of that time), so no gap that we could afford removes them. The setup gap of 0.5 ns is what the scan mux of sdfxtp_2 needs, because at 0.375 ns its fall delays land up to 0.41 ps early (2.2 times the limit).
 
-`python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 4`, 2206 CPU s of ngspice for both steps, the bound decks included) 49 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Above the floor the worst moved 0.64 of the limit (dfrtp_4 CLK to Q, fall delay at 0.01 ns and 0.551 pF). The shares of a thirtieth of the slew and an eightieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 49 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
+Two cheaper schedules were tried in the session that finished the repair and dropped, because they move values that the rule in use holds:
+
+| schedule tried | simulated timepoints (sum of stop over step) | what moved |
+|---|---|---|
+| setup gap ended at the capturing edge's threshold crossing, or at its lower slew threshold, never below the 0.2 ns gap | 0.94 and 0.96 of the rule in use | in the settling study four more values passed the limit, all at 1.5 ns and 0.5 fF, where the data edge now ends 0.2 ns before the clock starts: the sdfxtp_2 rise delays of all three side states (297.36 against 297.66 ps, 1.02 times the limit) and the dlxtp_1 GATE-to-Q fall delay (218.44 against 218.67 ps, 1.04 times) |
+| waits from a third bound slew in the middle of the grid, each point taking the next bound slew up | 0.94 | the fall delays of dlclkp_4 and dlxtp_1 at the fastest slews moved by up to 0.97 ps, and the dlxtp_1 D-to-Q fall delay at 0.01 ns and 0.5 fF went from 137.11 to 136.15 ps, further from the 138.64 ps of waits 10 ns longer |
+
+`python -m keffaudit convergence tables` judges the time step. It builds the whole CI sample (1690 points of the ten arc states on the doubled grid), then runs the same points at half the maximum step with the same waits and lists each delay or slew that moved by more than 0.1 ps or 0.1%. In its run (`python -m keffaudit convergence tables --workers 4`, 2129 CPU s of ngspice for both steps, the bound decks included) 49 of the 13,520 values moved past the limit, all of them at the 2 ps floor, and the worst moved 0.13 ps (1.31 times the limit, the dlxtp_1 D-to-Q fall slew of 10.54 ps at 0.282 ns and 0.5 fF). Above the floor the worst moved 0.64 of the limit (dfrtp_4 CLK to Q, fall delay at 0.01 ns and 0.551 pF), read from the run's decks and results with a script outside the project. The shares of a thirtieth of the slew and an eightieth of the delay come from an earlier run of the same command with a twentieth of the slew alone, which put 52 values past the limit at steps of 7 to 10 ps, none of them with a step below a sixty-sixth of its own delay or a twentieth of its own slew. The floor stays at 2 ps because ngspice can end a transient early at 1 ps, and the 49 values stand in `signoff/pending` as `unbuilt:characterise:step_floor`.
 
 ## Constraints
 
@@ -239,14 +246,14 @@ The last run of `.ci/run` on a clean clone (commit 80762da), limited to 2 cores 
 
 The reference deck of this run took 17.0 CPU s of ngspice, so its reference decks are not those of the CI runs before this change (44.4 to 64.4 CPU s). The tables took 338 s of wall time here against 857 s in the CI run of commit fc7e585, but that run was in another session, on a host whose speed moved by a third between runs, so the side-by-side pair below is the figure we hold the repair to.
 
-The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI.
+The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `python -m keffaudit convergence tables` used the other four cores.
 
 | run of `python -m keffaudit characterise --constraints none --workers 2` | before | after | after over before |
 |---|---|---|---|
-| delay and slew tables, CPU s of ngspice (bound decks included) | 1584.9 | 819.2 | 0.517 |
-| delay and slew tables, wall s | 825.1 | 457.3 | 0.554 |
-| pin capacitance, CPU s of ngspice (unchanged decks) | 21.6 | 26.4 | |
+| delay and slew tables, CPU s of ngspice (bound decks included) | 1739.6 | 758.8 | 0.436 |
+| delay and slew tables, wall s | 906.6 | 435.0 | 0.480 |
+| pin capacitance, CPU s of ngspice (unchanged decks) | 22.0 | 26.2 | |
 
-The repair's goal of at most half is missed by a few percent and stands in `signoff/pending` as `unbuilt:characterise:tables_cost`. Counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks of that pair, the smallest load now takes 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. An earlier pair of the code before the last two constants of the step and the bound margin took 1623.3 and 828.1 CPU s (0.510), and one after the other with six workers 1487 and 812 CPU s (0.55), so the host moves this ratio by a few hundredths. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on this host), so reference decks do not compare across this change.
+An earlier pair in the same session, with the commit before the last two changes of the repair on two more cores, took 1657.1 CPU s before, 783.7 s for that commit (0.473) and 735.7 s after (0.444). The two changes are worth about 6% of the stage: the tables run one deck per arc state instead of one per load index, so the models load once instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of that pair's Liberty by more than 0.001 ps. The code before took 1458.9 to 1739.6 CPU s in three runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
 
 A cold `make` on 8 cores of the same host (commit 80762da, a fresh clone with an empty HOME, venv install included) took 542 s wall against a goal of 10 minutes: 198 s of characterisation (121 s of them the tables), 163 s of audit, 87 s of signoff and about 84 s of install. Before this change (commit 4c6698b) it took 740 s.
