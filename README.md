@@ -147,7 +147,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Ground truth and playback
 
-`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 4`, 3157 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.73 of the limit (dlxtp_1 D to Q into fanout3_s20003, playback fall delay at the driver). The audit at the step in use needed no rerun there and took 1242 CPU s of ngspice.
+`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 4`, 3379 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.73 of the limit (dlxtp_1 D to Q into fanout3_s20003, playback fall delay at the driver). The audit at the step in use needed no rerun there and took 1325 CPU s of ngspice.
 
 | deck | load on the driver | measured |
 |---|---|---|
