@@ -46,7 +46,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - CI took 69 to 72 min on 2 cores: tables 14.8 min with one library load per row, constraints 5.7 min, audit 20.6 min, other stages 10 min, and fault runs 17.5 to 20.5 min because the C1 and C2 swap replayed all 168 playback points.
      - high
      - One library load serves many points of an arc, audit decks are batched, each fault build remakes only what its patch touches, the budget is kept in CPU seconds from measured constants (about 41 min on 2 cores), and CI prints each stage's time.
-     - A deck loads only the cells' device models, each arc state's doubled grid runs in one deck, which loads the models once, the audit runs one deck per net and variant, and ``make ci`` prints each stage's wall and CPU seconds (V2). The C1 and C2 swap fault replays one net (the bench ``playback_shielded``), and the dfrtp_4 fault only writes the Liberty again from the cache. The remaining fault builds are not built yet (``unbuilt:fault:*`` rows).
+     - A deck loads only the cells' device models, each arc state's doubled grid runs in two decks of alternate input slews, the audit runs one deck per net and variant, and ``make ci`` prints each stage's wall and CPU seconds (V2). The C1 and C2 swap fault replays one net (the bench ``playback_shielded``), and the dfrtp_4 fault only writes the Liberty again from the cache. The remaining fault builds are not built yet (``unbuilt:fault:*`` rows).
    * - R8
      - dfrtp_4 RESET_B to Q fall_transition at 16.6 fF is flat at 86 to 87 ps up to 0.651 ns and reaches 115.4 ps at 1.5 ns. With the knee at 1.0 ns, bilinear lookup at 1.075 ns is off by 10.8%, and 13 of the kit's 1080 intervals bend this much.
      - medium

@@ -120,12 +120,20 @@ def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, cl
                             responses=responses)
     assert len(decks) == 13
     assert all(deck.text.count("\ntran ") == 13 for deck in decks)
-    # the tables load the models once per arc state
+    # the tables load the models twice per arc state
     sweep = delay.Sweep(clock_arc, cells[clock_arc.cell], slews, loads, responses)
     tables = delay.arc_decks(clock_arc, cells[clock_arc.cell], header, kit, slews, loads,
                              responses=responses, split=sweep.split)
-    assert len(tables) == 1
-    assert tables[0].text.count("\ntran ") == 169
+    assert [deck.text.count("\ntran ") for deck in tables] == [7 * 13, 6 * 13]
+    assert len({deck.name for deck in tables}) == 2
+    halves = delay.split_points(slews, loads, "alternate")
+    assert sorted(point for half in halves for point in half) == sorted(points)
+    assert {i % 2 for i, _ in halves[0]} == {0} and {i % 2 for i, _ in halves[1]} == {1}
+
+
+def test_unknown_deck_split_raises(kit_library, clock_arc):
+    with pytest.raises(delay.ArcError, match="deck split"):
+        delay.split_points([0.01, 0.5], [0.001], "slew")
 
 
 @pytest.mark.parametrize("measure", ["delay_rise", "slew_fall"])

@@ -128,11 +128,18 @@ def expected_names(arc, tag):
 
 
 def split_points(slews, loads, split="load"):
-    """One deck per load index, or one for every point, so the split never depends on the
-    worker count. The tables run one deck per arc state, which loads the models once; the
-    benchmark keeps one per load index, so that its unit stays the same workload."""
+    """Points per deck: one deck per load index, one for every point, or two of alternate
+    slew indices with every load, which cost about the same. The split never depends on the
+    worker count. The tables take two decks per arc state, so the models load twice and the
+    ten arc states still give two jobs per worker on 8 cores; the benchmark keeps one deck
+    per load index, so that its unit stays the same workload."""
     if split == "all":
         return [[(i, j) for j in range(len(loads)) for i in range(len(slews))]]
+    if split == "alternate":
+        return [[(i, j) for j in range(len(loads)) for i in range(first, len(slews), 2)]
+                for first in (0, 1)]
+    if split != "load":
+        raise ArcError(f"deck split {split!r} is not load, all or alternate")
     return [[(i, j) for i in range(len(slews))] for j in range(len(loads))]
 
 
@@ -165,7 +172,7 @@ def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None, respon
     state = f".{arc.state.split()[0]}" if arc.state else ""
     wanted = None if points is None else set(points)
     decks = []
-    for mine in split_points(slews, loads, split):
+    for number, mine in enumerate(split_points(slews, loads, split)):
         mine = [point for point in mine if wanted is None or point in wanted]
         if not mine:
             continue
@@ -177,7 +184,7 @@ def arc_decks(arc, cell, header, kit, slews, loads, seed=1, netlist=None, respon
                           rule)
              for i, j in mine])
         expected = [name for i, j in mine for name in expected_names(arc, f"p{i}_{j}")]
-        where = f"load{mine[0][1]}" if len({j for _, j in mine}) == 1 else "loads"
+        where = {"load": f"load{mine[0][1]}", "all": "loads", "alternate": f"slews{number}"}[split]
         name = f"{cell.name}.{arc.related_pin}_{arc.pin}{state}.{label}{len(slews)}x{len(loads)}.{where}"
         cost = sum(schedule(arc, header, slews[i], chosen[i, j], rule).stop for i, j in mine)
         decks.append(spice.Deck(name, rendered, {"cell.sp": netlist}, expected,
@@ -239,7 +246,7 @@ class Sweep:
     responses: dict
     label: str = ""
     netlist: str = None
-    split: str = "all"
+    split: str = "alternate"
     step_scale: float = 1.0
     measured: dict = field(default_factory=dict)
 

@@ -6,7 +6,7 @@ Six parts are built: our plain-view Liberty of all six cells with every delay ar
 
 ## How a table is made
 
-We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc state becomes one ngspice deck, rendered from templates in `keffaudit/decks/`, that runs all 169 points of the doubled 13 by 13 grid in a `.control` loop, so the models load once per arc state (0.37 CPU s, timed on a copy of a table deck with its points taken out). The split depends only on the grid, never on the worker count, so a cache key stays the same on any machine. The decks with the most simulated time start first, and every stage prints its decks done of the total while it runs. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
+We read the kit's typical Liberty header (units, thresholds, slew derate, operating conditions, voltage map and the normalized driver waveform) and the cells' pins, ff, latch or statetable groups and timing groups. None of these values is typed into code or decks. Each arc state becomes two ngspice decks, rendered from templates in `keffaudit/decks/`, that run the alternate input slews of the doubled 13 by 13 grid at every load in a `.control` loop. The models load twice per arc state (0.37 CPU s each, timed on a copy of a table deck with its points taken out), and the ten arc states give two jobs per worker on 8 cores. The split depends only on the grid, never on the worker count, so a cache key stays the same on any machine. The decks with the most simulated time start first, and every stage prints its decks done of the total while it runs. Before each measured edge the state is set by a preceding clock, gate or data edge, and only the measured edges have the table's input slew.
 
 | cell | arc (Liberty group) | stimulus before the measured edges |
 |---|---|---|
@@ -229,31 +229,31 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit 80762da), limited to 2 cores with taskset and with an empty HOME, took 1344 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 783 tests passed. The same CI before this change (commit 354c142) took 2326 s on the same host in an earlier session. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit bc3346b), limited to 2 cores with taskset and with an empty HOME, took 1587 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 783 tests passed. The same CI took 1344 s for commit 80762da in the session before and 2326 s before the windows repair (commit 354c142) in an earlier one. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
 | stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
 |---|---|---|---|---|
-| install and unit tests (783 tests in 135 s) | about 220 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 12 | 20 | 1.16 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 130 table decks, 653 CPU s of ngspice) and pin capacitance (25 CPU s) | 352 | | 39.8 | 450 |
-| constraints of the CI sample | 119 | | | 300 |
-| characterise as a whole (the three rows above) | 472 | 921 | 54.2 | |
-| audit, 224 points in 168 decks | 500 | 992 | 58.3 | 500 |
-| signoff with its benches and four fault runs | 131 | 221 | 13.0 | 250 |
-| Yosys mapping, Ceff and report | 10 | 10 | 0.6 | 80 |
+| install and unit tests (783 tests in 140 s) | about 205 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 14 | 24 | 1.14 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 10 table decks, 768 CPU s of ngspice) and pin capacitance (24 CPU s) | 430 | | 37.7 | 450 |
+| constraints of the CI sample | 130 | | | 300 |
+| characterise as a whole (the three rows above) | 562 | 1059 | 50.4 | |
+| audit, 224 points in 168 decks | 602 | 1191 | 56.7 | 500 |
+| signoff with its benches and four fault runs | 190 | 306 | 14.6 | 250 |
+| Yosys mapping, Ceff and report | 13 | 13 | 0.6 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 1344 | | | 2668 |
+| total | 1587 | | | 2668 |
 
-The reference deck of this run took 17.0 CPU s of ngspice, so its reference decks are not those of the CI runs before this change (44.4 to 64.4 CPU s). The tables took 338 s of wall time here against 857 s in the CI run of commit fc7e585, but that run was in another session, on a host whose speed moved by a third between runs, so the side-by-side pair below is the figure we hold the repair to.
+The host ran about a fifth slower in this run than in the run of 80762da: the same reference deck took 24.0 CPU s against 20.0 there. The audit, whose decks changed only by the earlier first edge, took 602 s here against 500 s there, which puts it over its 500 s budget row on this host, while in reference decks it took 56.7 against 58.3. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change.
 
-The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `python -m keffaudit convergence tables` used the other four cores.
+The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
 | run of `python -m keffaudit characterise --constraints none --workers 2` | before | after | after over before |
 |---|---|---|---|
-| delay and slew tables, CPU s of ngspice (bound decks included) | 1739.6 | 758.8 | 0.436 |
-| delay and slew tables, wall s | 906.6 | 435.0 | 0.480 |
-| pin capacitance, CPU s of ngspice (unchanged decks) | 22.0 | 26.2 | |
+| delay and slew tables, CPU s of ngspice (bound decks included) | 1789.9 | 765.9 | 0.428 |
+| delay and slew tables, wall s | 913.2 | 411.2 | 0.450 |
+| pin capacitance, CPU s of ngspice (unchanged decks) | 26.5 | 28.2 | |
 
-An earlier pair in the same session, with the commit before the last two changes of the repair on two more cores, took 1657.1 CPU s before, 783.7 s for that commit (0.473) and 735.7 s after (0.444). The two changes are worth about 6% of the stage: the tables run one deck per arc state instead of one per load index, so the models load once instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of that pair's Liberty by more than 0.001 ps. The code before took 1458.9 to 1739.6 CPU s in three runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
+Two earlier pairs in the same session gave 0.436 (1739.6 and 758.8 CPU s, one deck per arc state) and 0.444 (1657.1 and 735.7 s, the same code), and the commit before the last changes of the repair took 783.7 s beside the second (0.473). Those changes are worth about 6% of the stage: the tables run two decks per arc state instead of one per load index, so the models load twice instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of the Liberty by more than 0.001 ps, and the change from one deck to two moved none at all. The code before took 1458.9 to 1789.9 CPU s in four runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
 
 A cold `make` on 8 cores of the same host (commit 80762da, a fresh clone with an empty HOME, venv install included) took 542 s wall against a goal of 10 minutes: 198 s of characterisation (121 s of them the tables), 163 s of audit, 87 s of signoff and about 84 s of install. Before this change (commit 4c6698b) it took 740 s.

@@ -66,7 +66,7 @@ Wall time with 4 ngspice workers; a cached deck takes no time.
 
 | stage | wall s |
 |---|---|
-| kit reading | 0.6 |
-| delay and slew tables | 198.5 |
-| pin capacitance | 7.5 |
-| constraints | 89.2 |
+| kit reading | 1.0 |
+| delay and slew tables | 217.5 |
+| pin capacitance | 9.0 |
+| constraints | 89.9 |
