@@ -229,22 +229,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit bc3346b), limited to 2 cores with taskset and with an empty HOME, took 1587 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 783 tests passed. The same CI took 1344 s for commit 80762da in the session before and 2326 s before the windows repair (commit 354c142) in an earlier one. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit 30f1016), limited to 2 cores with taskset and with an empty HOME, took 1654 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 784 tests passed. The same CI took 1587 s for commit bc3346b earlier in the same session, 1344 s for commit 80762da in the session before and 2326 s before the windows repair (commit 354c142) in an earlier one. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
 | stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
 |---|---|---|---|---|
-| install and unit tests (783 tests in 140 s) | about 205 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 14 | 24 | 1.14 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 10 table decks, 768 CPU s of ngspice) and pin capacitance (24 CPU s) | 430 | | 37.7 | 450 |
-| constraints of the CI sample | 130 | | | 300 |
-| characterise as a whole (the three rows above) | 562 | 1059 | 50.4 | |
-| audit, 224 points in 168 decks | 602 | 1191 | 56.7 | 500 |
-| signoff with its benches and four fault runs | 190 | 306 | 14.6 | 250 |
-| Yosys mapping, Ceff and report | 13 | 13 | 0.6 | 80 |
+| install and unit tests (784 tests in 137 s) | about 220 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 14 | 23 | 1.15 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 726 CPU s of ngspice) and pin capacitance (26 CPU s) | 396 | | 37.9 | 450 |
+| constraints of the CI sample | 151 | | | 300 |
+| characterise as a whole (the three rows above) | 549 | 1054 | 53.1 | |
+| audit, 224 points in 168 decks | 692 | 1360 | 68.6 | 500 |
+| signoff with its benches and four fault runs | 170 | 284 | 14.3 | 250 |
+| Yosys mapping, Ceff and report | 9 | 9 | 0.5 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 1587 | | | 2668 |
+| total | 1654 | | | 2668 |
 
-The host ran about a fifth slower in this run than in the run of 80762da: the same reference deck took 24.0 CPU s against 20.0 there. The audit, whose decks changed only by the earlier first edge, took 602 s here against 500 s there, which puts it over its 500 s budget row on this host, while in reference decks it took 56.7 against 58.3. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change.
+The audit stands over its 500 s budget row in this run. Its decks are those of 80762da but for the earlier first edge, yet it took 992 CPU s there (500 s wall), 1191 CPU s in the run of bc3346b (602 s) and 1360 CPU s here (692 s), while the reference deck took 20.0, 24.0 and 22.7 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
@@ -256,4 +256,4 @@ The tables stage was compared with the code before the windows repair (commit 35
 
 Two earlier pairs in the same session gave 0.436 (1739.6 and 758.8 CPU s, one deck per arc state) and 0.444 (1657.1 and 735.7 s, the same code), and the commit before the last changes of the repair took 783.7 s beside the second (0.473). Those changes are worth about 6% of the stage: the tables run two decks per arc state instead of one per load index, so the models load twice instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of the Liberty by more than 0.001 ps, and the change from one deck to two moved none at all. The code before took 1458.9 to 1789.9 CPU s in four runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
 
-A cold `make` on 8 cores of the same host (commit 80762da, a fresh clone with an empty HOME, venv install included) took 542 s wall against a goal of 10 minutes: 198 s of characterisation (121 s of them the tables), 163 s of audit, 87 s of signoff and about 84 s of install. Before this change (commit 4c6698b) it took 740 s.
+A cold `make` on 8 cores of the same host (commit 30f1016, a fresh clone with an empty HOME, venv install included) took 609 s wall and ended SIGNOFF PASS: 185 s of characterisation (108 s of them the tables), 215 s of audit, 125 s of signoff and about 72 s of install. That is 9 s past the goal of under 10 minutes, and it stands in `signoff/pending` as `unbuilt:make:time`. The same make took 683 s for commit bc3346b earlier in this session, when the tables ran as one deck per arc state (150 s, because ten decks left 8 workers idle at the end), 542 s for commit 80762da in the session before and 740 s before the windows repair (commit 4c6698b).
