@@ -244,7 +244,7 @@ The last run of `.ci/run` on a clean clone (commit 30f1016), limited to 2 cores 
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
 | total | 1654 | | | 2668 |
 
-The audit stands over its 500 s budget row in this run. Its decks are those of 80762da but for the earlier first edge, yet it took 992 CPU s there (500 s wall), 1191 CPU s in the run of bc3346b (602 s) and 1360 CPU s here (692 s), while the reference deck took 20.0, 24.0 and 22.7 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+The audit stands over its 500 s budget row in this run, listed in `signoff/pending` as `unbuilt:ci:audit_budget`. Its decks are those of 80762da but for the earlier first edge, yet it took 992 CPU s there (500 s wall), 1191 CPU s in the run of bc3346b (602 s) and 1360 CPU s here (692 s), while the reference deck took 20.0, 24.0 and 22.7 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
