@@ -131,7 +131,7 @@ def test_deck_split_covers_every_point_once_whatever_the_workers(kit_library, cl
     assert {i % 2 for i, _ in halves[0]} == {0} and {i % 2 for i, _ in halves[1]} == {1}
 
 
-def test_unknown_deck_split_raises(kit_library, clock_arc):
+def test_unknown_deck_split_raises():
     with pytest.raises(delay.ArcError, match="deck split"):
         delay.split_points([0.01, 0.5], [0.001], "slew")
 
