@@ -6,7 +6,7 @@ BUILD := build
 LIBRARY := $(BUILD)/lib/keffaudit_plain_tt.lib
 # every constraint of the six cells, judged outside CI
 FULL := $(BUILD)/full/keffaudit_plain_tt.lib
-FULL_SIGNOFF = signoff run signoff/keffaudit.toml -D library=$(FULL) -D committed=liberty/full/keffaudit_plain_tt.lib -D scope=all
+FULL_SIGNOFF = signoff run signoff/keffaudit.toml -D library=$(FULL) -D characterised=$(FULL:.lib=.json) -D committed=liberty/full/keffaudit_plain_tt.lib -D scope=all
 # what the models wait for; make sample sets it to the venv after its own characterisation
 BUILT ?= characterise
 # wall and CPU seconds of each stage, and with STAGE_REFERENCE set also in reference decks

@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1, V2 and V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1 to V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +102,11 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - high
      - CI times a reference deck at its start and prints each stage in its units, and the rows are restated from recorded stage times.
      - ``make ci`` first runs the benchmark's dfxtp_1 CLK-to-Q decks and prints every stage's wall seconds, CPU seconds and CPU in units of that reference (``keffaudit/stages.py``, ``tests/test_stages.py``). The README's CI table gives a clean-clone run on 2 cores beside the budget rows. The extracted view is not built yet (``unbuilt:extracted_view``).
+   * - V3
+     - The plan still said 10% while the code and S2 stop bisection at 1%. At 1% or 1 ps a hold near zero can be refined or not depending on where its brackets ended, and every level of refinement adds a row of searches.
+     - medium
+     - A midpoint is kept only where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the three points involved, and the number of levels is capped by a count.
+     - ``keffaudit/characterise/levels.py`` judges every midpoint on each axis where it is one, against its two kept neighbours, with that allowance, and searches the two halves of each kept interval at the next level up to ``LEVELS``. ``tests/test_levels.py`` keeps a miss just past the allowance and not one just inside, does not keep a miss within the three widths alone, needs exactly two levels for a knee in the first interval and reports the table with its error when one level short. A table that still misses at the last level is not written and ``python -m keffaudit characterise`` fails until it has a ``left_out:constraint:`` row.
    * - V4
      - With DE low an edfxtp_1 receiver's pulse stores its own value again, and a dlclkp_4 receiver with CLK low is transparent, so its GCLK stays low whatever its latch does. On generator seed 47005 a dfxtp_1 receiver settling from its operating point failed a held check taken over the whole run.
      - medium

@@ -25,8 +25,16 @@ def characterise(arguments):
             if unit:
                 line += f", {cpu / unit:.2f} reference decks"
         print(line)
+    constraints = summary["constraints"]
+    print("constraint searches by level: " + ", ".join(
+        f"level {level} {count}" for level, count in constraints["searches_by_level"].items()))
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
-    return 0
+    for table in constraints["unconverged"]:
+        print(f"not written: {table['table']} still misses at level {constraints['levels']}: "
+              f"{table['error_ps']:.2f} ps against {table['allowed_ps']:.2f} ps allowed "
+              f"({table['ratio']:.2f}) at {table['point']}; it needs a left_out:constraint: "
+              f"row in {arguments.pending}", file=sys.stderr)
+    return 1 if constraints["unconverged"] else 0
 
 
 def report(arguments):
@@ -163,7 +171,7 @@ def constraint_bound(arguments):
     from .characterise.bound import print_figures, run_bound, write_rows
 
     rows = run_bound(arguments.library, arguments.build, scope=arguments.scope,
-                     workers=arguments.workers)
+                     workers=arguments.workers, report=arguments.characterised)
     path = write_rows(rows, arguments.output)
     print_figures(rows)
     print(f"# wrote {path}")
@@ -279,6 +287,9 @@ def main(argv=None):
     command.add_argument("--workers", type=int, default=0, help="default: usable cores")
     command.add_argument("--scope", choices=("sample", "all"), default="sample",
                          help="the CI sample's constrained pins (default) or every written one")
+    command.add_argument("--characterised", default="build/reports/characterise.json",
+                         help="the library's characterisation report, for the worst points of "
+                              "its last refinement level")
     command.add_argument("--output", default="build/reports/constraint_bound.csv")
     command.set_defaults(handler=constraint_bound)
 

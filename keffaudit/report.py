@@ -84,6 +84,41 @@ def cell_medians(path):
             statistics.median(every), len(every))
 
 
+def constraint_lines(summary):
+    """Refined constraint grids, one row per table."""
+    constraints = summary.get("constraints")
+    if constraints is None or "checks" not in constraints:
+        raise ReportError("characterisation summary has no constraints")
+    lines = [
+        "",
+        "## Constraint grids",
+        "",
+        f"Refined by levels from the kit's grid, at most {constraints['levels']}: a midpoint is kept "
+        "where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the "
+        "three points. The last level's worst miss is given over its allowance; a table whose "
+        "last level still kept a point is not written.",
+        "",
+        "| table | grid | added related (ns) | added constrained (ns) | points by level | "
+        "last level's worst | written |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for entry in constraints["checks"]:
+        added = entry["added"] + [[]] * (2 - len(entry["added"]))
+        grid = " x ".join(str(len(index)) for index in entry["indices"])
+        searched = ", ".join(str(level["searched"]) for level in entry["levels"])
+        worst = entry["levels"][-1]["worst"] if entry["levels"] else None
+        ratio = f"{worst['ratio']:.2f} ({worst['error_ps']:.2f} ps)" if worst else "none"
+        lines.append(f"| {entry['table'].replace('sky130_fd_sc_hd__', '')} | {grid} | "
+                     f"{', '.join(f'{x:g}' for x in added[0]) or 'none'} | "
+                     f"{', '.join(f'{x:g}' for x in added[1]) or 'none'} | {searched} | {ratio} | "
+                     f"{'yes' if entry['converged'] else 'no'} |")
+    left_out = constraints.get("left_out", [])
+    if left_out:
+        lines += ["", "Left out by `left_out:constraint:` rows in signoff/pending, not searched: "
+                  + ", ".join(table.replace("sky130_fd_sc_hd__", "") for table in left_out) + "."]
+    return lines
+
+
 def write_report(build, signoff_report, command):
     report = load(signoff_report, "signoff report")
     summary = load(Path(build) / "reports" / "characterise.json", "characterisation summary")
@@ -162,6 +197,7 @@ def write_report(build, signoff_report, command):
         lines.append(f"| {arc['arc']} | {', '.join(f'{s:g}' for s in arc['added_slews']) or 'none'} | "
                      f"{', '.join(f'{c:g}' for c in arc['added_loads']) or 'none'} | "
                      f"{100 * left_out['relative']:.2f}% |")
+    lines += constraint_lines(summary)
     lines += ["", "## Stage times", "",
               f"Wall time with {summary['workers']} ngspice workers; a cached deck takes no time.",
               "", "| stage | wall s |", "|---|---|"]

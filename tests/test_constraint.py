@@ -2,13 +2,13 @@ import numpy as np
 import pytest
 
 from keffaudit.characterise import constraint
-from keffaudit.characterise.constraint import (Check, ConstraintError, Plan, PointResult,
-                                               bisect, find_checks, first_crossing, observe,
-                                               passes, plan, point_timing, worst_state)
+from keffaudit.characterise.constraint import (ConstraintError, Plan, bisect, find_checks,
+                                               first_crossing, observe,
+                                               passes, plan, point_timing)
 from keffaudit.characterise.constraint import probe_commands
 from keffaudit.arcs import input_pins
 from keffaudit.characterise.jobs import Runner
-from keffaudit.characterise.stimulus import Signal, Source, crossing_offset, full_swing
+from keffaudit.characterise.stimulus import Signal, Source, full_swing
 from keffaudit.liberty.read import read_liberty
 
 SIX = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__sdfxtp_2",
@@ -187,24 +187,48 @@ def test_first_crossing_interpolates_and_keeps_direction():
 
 # side states and tables
 
-def test_worst_state_in_both_orders():
-    check = Check("c", "D", "CLK", "setup_rising", None, "rise_constraint", "t",
-                  ("related_pin_transition",), ([0.01, 0.5],), "Q", "flop_data")
-    first = {(0,): PointResult(0.10, 1, None), (1,): PointResult(0.30, 1, None)}
-    second = {(0,): PointResult(0.20, 1, None), (1,): PointResult(0.25, 1, None)}
+class Side:
+    """A side state that passes at and above its threshold, counting its probes."""
 
-    for order in ((("a", first), ("b", second)), (("b", second), ("a", first))):
-        values, won = worst_state(check, dict(order))
-        assert values.tolist() == [0.20, 0.30]
-        assert won == {"a": 1, "b": 1}
+    def __init__(self, threshold, bracket=(-1.0, 1.0)):
+        self.threshold = threshold
+        self.timing = type("Timing", (), {"bracket": bracket})()
+        self.reference = 1e-10
+        self.probes = []
+
+    def start(self):
+        return self(self.timing.bracket[1])
+
+    def __call__(self, x):
+        self.probes.append(x)
+        return x >= self.threshold
 
 
-def test_missing_point_is_an_error():
-    check = Check("c", "D", "CLK", "setup_rising", None, "rise_constraint", "t",
-                  ("related_pin_transition",), ([0.01, 0.5],), "Q", "flop_data")
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_of_states_in_both_orders(order):
+    thresholds = {"a": 0.1003, "b": 0.2507}
+    sides = {label: Side(thresholds[label]) for label in order}
 
-    with pytest.raises(ConstraintError, match="points without a value"):
-        worst_state(check, {"a": {(0,): PointResult(0.1, 1, None)}})
+    best = constraint.worst_of_states([(label, sides[label]) for label in order], (-1.0, 1.0),
+                                      NS, "case", guess=0.1)
+
+    assert best.state == "b"
+    assert 0.2507 <= best.value <= 0.2507 + max(0.001, 0.01 * best.value)
+    assert 0 < best.width <= max(0.001, 0.01 * best.value)
+
+
+def test_a_state_below_the_first_costs_two_probes():
+    first, second = Side(0.2507), Side(0.1003)
+
+    best = constraint.worst_of_states([("a", first), ("b", second)], (-1.0, 1.0), NS, "case")
+
+    assert best.state == "a"
+    assert second.probes == [1.0, best.value]
+
+
+def test_a_state_whose_pass_end_fails_is_an_error():
+    with pytest.raises(ConstraintError, match=r"case \[b\]: bracket ends agree"):
+        constraint.worst_of_states([("a", Side(0.1)), ("b", Side(2.0))], (-1.0, 1.0), NS, "case")
 
 
 def test_every_constraint_group_of_the_six_cells_has_a_role(six):
@@ -369,39 +393,6 @@ def test_setup_search_at_one_point_and_its_cache(six, kit, ngspice, tmp_path):
 
 # refinement
 
-def test_refine_margin_is_half_the_bound():
-    assert constraint.refine_margin(0.039, NS) == pytest.approx(0.001)
-    assert constraint.refine_margin(-0.041, NS) == pytest.approx(0.001025)
-
-
-def plane(rows, columns):
-    # bilinear in both axes, every corner different
-    return np.array([[0.1 + 0.01 * r + 0.003 * c + 0.0007 * r * c for c in range(columns)]
-                     for r in range(rows)])
-
-
-def test_bilinear_fine_grid_has_no_miss():
-    assert constraint.refine_misses(plane(5, 5), NS) == []
-
-
-@pytest.mark.parametrize("point", [(1, 2), (2, 3), (3, 3)])
-def test_midpoint_just_past_the_margin_misses(point):
-    values = plane(5, 5)
-    inside, past = values.copy(), values.copy()
-    inside[point] += 0.98 * constraint.refine_margin(values[point], NS)
-    past[point] += 1.05 * constraint.refine_margin(values[point], NS)
-
-    assert constraint.refine_misses(inside, NS) == []
-    assert constraint.refine_misses(past, NS) == [point]
-
-
-def test_pulse_width_midpoint_misses():
-    values = np.array([0.2, 0.5, 0.8, 1.1, 1.4])
-    values[3] += 0.05
-
-    assert constraint.refine_misses(values, NS) == [(3,)]
-
-
 def test_guess_splits_first_then_halves():
     order = []
 
@@ -410,22 +401,58 @@ def test_guess_splits_first_then_halves():
         return x >= 0.1004
     value, steps = bisect(test, (-1.0, 1.0), NS, "case", guess=0.1, margin=0.0025)
 
-    assert order[:4] == [1.0, -1.0, 0.1025, 0.0975]
+    # the fail end is not needed once the lower split fails
+    assert order[:3] == [1.0, 0.1025, 0.0975]
+    assert -1.0 not in order
     assert 0.1004 <= value <= 0.1004 + 0.001
     assert steps <= 3
+
+
+@pytest.mark.parametrize("threshold, fail_end_runs", [(0.05, 0), (-0.9, 1)])
+def test_a_missed_guess_steps_away_and_needs_the_fail_end_only_past_it(threshold, fail_end_runs):
+    order = []
+
+    def test(x):
+        order.append(round(x, 6))
+        return x >= threshold
+    low, high, _ = constraint.bracket_search(test, (-1.0, 1.0), NS, "case", guess=0.1,
+                                             margin=0.0025)
+
+    assert order[:5] == [1.0, 0.1025, 0.0975, 0.095, 0.09]
+    assert order.count(-1.0) == fail_end_runs
+    assert low < threshold <= high <= threshold + max(0.001, 0.01 * abs(high)) + 1e-12
+
+
+def test_a_guess_that_misses_costs_fewer_probes_than_the_whole_bracket():
+    probes = {}
+    for guess in (None, 0.1):
+        order = []
+
+        def test(x):
+            order.append(x)
+            return x >= 0.1093
+        constraint.bracket_search(test, (-1.0, 1.0), NS, "case", guess=guess, margin=0.0025)
+        probes[guess] = len(order)
+
+    assert probes[0.1] <= probes[None] - 4
+
+
+def test_fail_end_that_passes_is_an_error_after_a_wrong_guess():
+    with pytest.raises(ConstraintError, match="both pass"):
+        constraint.bracket_search(step_test(-2.0), (-1.0, 1.0), NS, "case", guess=0.1,
+                                  margin=0.0025)
+
+
+def test_bracket_width_is_within_the_resolution():
+    low, high, _ = constraint.bracket_search(step_test(0.2003), (-1.0, 1.0), NS, "case")
+
+    assert 0 < high - low <= 0.01 * high
 
 
 def test_a_wrong_guess_still_finds_the_threshold():
     value, steps = bisect(step_test(-0.3), (-1.0, 1.0), NS, "case", guess=0.2, margin=0.005)
 
     assert -0.3 <= value <= -0.3 + max(0.001, 0.01 * abs(value))
-
-
-def test_a_miss_adds_its_row_or_column_only():
-    assert constraint.kept_positions((5, 5), []) == [[0, 2, 4], [0, 2, 4]]
-    assert constraint.kept_positions((5, 5), [(1, 2)]) == [[0, 1, 2, 4], [0, 2, 4]]
-    assert constraint.kept_positions((5, 5), [(3, 3)]) == [[0, 2, 3, 4], [0, 2, 3, 4]]
-    assert constraint.kept_positions((5,), [(3,)]) == [[0, 2, 3, 4]]
 
 
 # ngspice's stop-time failure

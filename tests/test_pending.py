@@ -140,5 +140,4 @@ def test_committed_left_out_rows_name_constraint_groups(six_cells):
               for c in find_checks(cell)}
     rows = check_file(Path(__file__).resolve().parent.parent / "signoff" / "pending")
 
-    assert left_out_constraints(rows)
     assert set(left_out_constraints(rows)) <= tables

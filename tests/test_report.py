@@ -50,12 +50,21 @@ def test_timing_item_without_figures_raises():
         arc_errors(arcs({"name": "c/tt/delay/CLK-Q/rise", "status": "pass", "text": ""}))
 
 
+CONSTRAINTS = {"levels": 4, "left_out": ["sky130_fd_sc_hd__c/D/hold_rising/rise_constraint"],
+               "checks": [{"table": "sky130_fd_sc_hd__c/D/setup_rising/fall_constraint",
+                           "indices": [[0.01, 0.255, 0.5], [0.01, 0.5]], "added": [[0.255], []],
+                           "converged": True,
+                           "levels": [{"searched": 4, "worst": {"ratio": 2.5, "error_ps": 7.5}},
+                                      {"searched": 2, "worst": {"ratio": 0.4, "error_ps": 1.2}}]}]}
+
+
 def write_inputs(tmp_path, report):
     (tmp_path / "reports").mkdir()
     (tmp_path / "reports" / "characterise.json").write_text(json.dumps(
         {"arcs": [{"arc": "c/CLK_to_Q", "added_slews": [], "added_loads": [0.1],
                    "worst_left_out_point": {"relative": 0.01, "where": None}}],
-         "workers": 2, "stages_s": {"delay and slew tables": 1.0}}))
+         "workers": 2, "stages_s": {"delay and slew tables": 1.0},
+         "constraints": CONSTRAINTS}))
     (tmp_path / "models").mkdir(exist_ok=True)
     (tmp_path / "models" / "reference.tt.csv").write_text(REFERENCE)
     path = tmp_path / "report.json"
@@ -86,6 +95,8 @@ def test_report_names_the_median_and_the_command(tmp_path):
     assert "| c | 3 | 21.5% |" in text and "| d | 1 | 40.0% |" in text
     assert "signoff run x.toml" in text
     assert "| c | CLK-Q | delay | +1.00% | +1.00 | rise grid | pass |" in text
+    assert "| c/D/setup_rising/fall_constraint | 3 x 2 | 0.255 | none | 4, 2 | 0.40 (1.20 ps) | yes |" in text
+    assert "not searched: c/D/hold_rising/rise_constraint." in text
 
 
 @pytest.mark.parametrize("report, message", [

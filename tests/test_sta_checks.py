@@ -37,15 +37,14 @@ def report(tmp_path_factory):
 
 @pytest.mark.parametrize("kind, timing_type", [("max", "setup_rising"), ("min", "hold_rising")])
 def test_opensta_times_flop_to_flop_with_our_constraint_tables(report, kind, timing_type):
-    """Each check that our Liberty writes is OpenSTA's lookup of our table at the slews it
-    reports; a group that the pending list leaves out gives no path."""
+    """OpenSTA times both checks with our Liberty, each as its lookup of our table at the
+    slews it reports."""
     _, cells = read_liberty(OUR_LIBERTY, ["sky130_fd_sc_hd__dfxtp_1"])
     groups = [t for t in cells["sky130_fd_sc_hd__dfxtp_1"].timings
               if t.pin == "D" and t.timing_type == timing_type]
     row = report[kind]
-    if not groups:
-        assert row == {"none": True}
-        return
+    assert groups, f"our Liberty has no dfxtp_1 D {timing_type}"
+    assert "none" not in row, f"OpenSTA found no {kind} path"
     table_name = "rise_constraint" if row["edge"] == "^" else "fall_constraint"
     table = groups[0].tables[table_name]
 

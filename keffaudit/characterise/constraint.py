@@ -3,7 +3,9 @@
 import itertools
 import math
 import re
+import threading
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import ExitStack
 from dataclasses import dataclass, field, replace
 
 import numpy as np
@@ -12,6 +14,7 @@ from .. import spice
 from ..arcs import CHECK_TYPES, CONSTRAINT_TABLES, check_arcs, input_pins, output_pins, strip_bar
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
+from . import levels
 from .jobs import Progress, worker_count
 from .session import Session
 from .stimulus import Signal, crossing_offset, full_swing, supplies
@@ -38,19 +41,37 @@ MAX_STEP_S = 10e-12
 STOP_PAD_STEPS = 5
 TOO_SMALL = re.compile(r"Timestep too small; time = ([0-9.eE+-]+)")
 
-# refinement: half the specification's bound, as for the delay tables
-REFINE_FRACTION = 0.025
-REFINE_S = 1e-12
-
 # the observer's version enters every probe's cache key
 OBSERVER_VERSION = "constraint observer 1"
 
-# The constraints that CI characterises and the bench re-simulates. The plan's sample also
-# held dlxtp_1 D, which the doubled grid puts past CI's time on two cores.
+# The tables that CI characterises and the bench searches again: a setup and a hold of a
+# flop and of the latch, and the reset's removal and pulse width. The other tables of these
+# pins cost about as much again with four levels and are built by make full only.
 CI_SAMPLE = (
-    ("sky130_fd_sc_hd__dfxtp_1", "D"),
-    ("sky130_fd_sc_hd__dfrtp_4", "RESET_B"),
+    ("sky130_fd_sc_hd__dfxtp_1", "D", "setup_rising", "fall_constraint"),
+    ("sky130_fd_sc_hd__dfxtp_1", "D", "hold_rising", "fall_constraint"),
+    ("sky130_fd_sc_hd__dfrtp_4", "RESET_B", "removal_rising", "rise_constraint"),
+    ("sky130_fd_sc_hd__dfrtp_4", "RESET_B", "min_pulse_width", "fall_constraint"),
+    ("sky130_fd_sc_hd__dlxtp_1", "D", "setup_falling", "rise_constraint"),
+    ("sky130_fd_sc_hd__dlxtp_1", "D", "hold_falling", "rise_constraint"),
 )
+
+
+def in_sample(check):
+    return (check.cell, check.pin, check.timing_type, check.table) in CI_SAMPLE
+
+
+def sample_pins():
+    """Constrained pins of the CI sample per cell."""
+    pins = {}
+    for cell, pin, *_ in CI_SAMPLE:
+        if pin not in pins.setdefault(cell, []):
+            pins[cell].append(pin)
+    return pins
+
+
+STAGE = "constraints"
+CPU_LOCK = threading.Lock()
 
 
 class ConstraintError(Exception):
@@ -355,35 +376,78 @@ def resolution(value, time_scale, stop_s=STOP_S, stop_fraction=STOP_FRACTION):
 
 def bisect(test, ends, time_scale, where, max_steps=MAX_STEPS, stop_s=STOP_S,
            stop_fraction=STOP_FRACTION, guess=None, margin=None):
-    """Smallest passing value between the fail and pass ends, which must disagree. With a
-    guess, the first splits fall a margin either side of it, and only the halvings after
-    them count against MAX_STEPS."""
+    """Smallest passing value between the fail and pass ends, and the halvings it took."""
+    low, high, steps = bracket_search(test, ends, time_scale, where, max_steps, stop_s,
+                                      stop_fraction, guess, margin)
+    return high, steps
+
+
+def bracket_search(test, ends, time_scale, where, max_steps=MAX_STEPS, stop_s=STOP_S,
+                   stop_fraction=STOP_FRACTION, guess=None, margin=None):
+    """Last failing and passing values between the fail and pass ends, which must disagree.
+    The pass end runs first. With a guess, the first probes fall a margin either side of
+    it and then further out, only the halvings after them count against MAX_STEPS, and the
+    fail end runs only once the search reaches down to it, since any failing probe already
+    shows that the two sides disagree."""
     fail_end, pass_end = ends
     if not fail_end < pass_end:
         raise ConstraintError(f"{where}: fail end {fail_end} is not below pass end {pass_end}")
     if not test(pass_end):
         raise ConstraintError(f"{where}: bracket ends agree, both fail ({fail_end}, {pass_end})")
-    if test(fail_end):
-        raise ConstraintError(f"{where}: bracket ends agree, both pass ({fail_end}, {pass_end})")
+    failed = False
+
+    def check_fail_end():
+        if test(fail_end):
+            raise ConstraintError(f"{where}: bracket ends agree, both pass ({fail_end}, {pass_end})")
+        return True
+
+    if guess is None:
+        failed = check_fail_end()
     low, high = fail_end, pass_end
-    splits = [guess + margin, guess - margin] if guess is not None else []
+
+    # splits a margin either side of the guess, then doubling steps away from it while
+    # both splits fell on one side, so a guess that misses costs a few probes and not a
+    # halving of the whole bracket
+    if guess is not None:
+        for x in (guess + margin, guess - margin):
+            if low < x < high:
+                if test(x):
+                    high = x
+                else:
+                    low, failed = x, True
+        distance = 2 * margin
+        while high == pass_end and low < guess + distance < high:
+            x = guess + distance
+            if test(x):
+                high = x
+            else:
+                low, failed = x, True
+            distance *= 2
+        while low == fail_end and low < guess - distance < high:
+            x = guess - distance
+            if test(x):
+                high = x
+            else:
+                low, failed = x, True
+            distance *= 2
+
     steps = 0
     while high - low > resolution(high, time_scale, stop_s, stop_fraction):
-        inside = [x for x in splits if low < x < high]
-        if inside:
-            middle = inside[0]
-            splits.remove(middle)
-        else:
-            if steps == max_steps:
-                raise ConstraintError(f"{where}: no result within {max_steps} steps "
-                                      f"(left {low:.6g} to {high:.6g})")
-            middle = (low + high) / 2
-            steps += 1
+        if not failed:
+            failed = check_fail_end()
+        if steps == max_steps:
+            raise ConstraintError(f"{where}: no result within {max_steps} steps "
+                                  f"(left {low:.6g} to {high:.6g})")
+        middle = (low + high) / 2
+        steps += 1
         if test(middle):
             high = middle
         else:
             low = middle
-    return high, steps
+            failed = True
+    if not failed:
+        failed = check_fail_end()
+    return low, high, steps
 
 
 # ngspice
@@ -425,6 +489,8 @@ class PointResult:
     value: float
     steps: int
     reference_s: float
+    width: float = 0.0
+    state: str = ""
 
 
 class Prober:
@@ -470,8 +536,8 @@ class Prober:
 
 
 def search_state(check, state, cell, header, kit, load, runner, points, fast, guesses=None):
-    """Every point of one check in one side state, in one session; a point with a guess
-    starts its splits a refinement margin either side of it."""
+    """Every point (index values) of one check in one side state, in one session; a point
+    with a guess starts its splits a refinement margin either side of it."""
     deck = session_deck(check, state, cell, header, kit, load)
     guesses = guesses or {}
     results = {}
@@ -483,27 +549,71 @@ def search_state(check, state, cell, header, kit, load, runner, points, fast, gu
             where = (f"{check.name} [{state.label or 'one state'}] at {RELATED} "
                      f"{timing.related_slew:g}, {CONSTRAINED} {timing.constrained_slew:g}")
             guess = guesses.get(point)
-            margin = refine_margin(guess, header.time_scale) if guess is not None else None
-            value, steps = bisect(prober, timing.bracket, header.time_scale, where,
-                                  guess=guess, margin=margin)
-            results[point] = PointResult(value, steps, prober.reference)
+            margin = levels.margin(guess, header.time_scale) if guess is not None else None
+            low, high, steps = bracket_search(prober, timing.bracket, header.time_scale, where,
+                                              guess=guess, margin=margin)
+            results[point] = PointResult(high, steps, prober.reference, high - low)
     return results
 
 
-def search_grid(check, fine, state, cell, header, kit, load, runner, fast):
-    """The kit's grid by plain bisection, then every midpoint of the doubled grid with the
-    state's own interpolation as its guess."""
-    base = [tuple(2 * p for p in point) for point in check.points()]
-    found = search_state(fine, state, cell, header, kit, load, runner, base, fast)
-    values = np.empty(tuple(len(index) for index in check.indices))
-    for point, result in found.items():
-        values[tuple(p // 2 for p in point)] = result.value
-    table = Table(check.variables, check.indices, values, check.template)
-    guesses = {point: table.lookup(**dict(zip(check.variables, fine.slews(point)))).value
-               for point in fine.points() if point not in found}
-    found.update(search_state(fine, state, cell, header, kit, load, runner, list(guesses),
-                              fast, guesses))
-    return found
+def worst_of_states(probers, ends, time_scale, where, guess=None):
+    """The largest smallest-passing value over the side states, each (label, prober) in
+    turn: the first is searched in full, and every later one only above the value found so
+    far, where it fails there."""
+    best = None
+    for label, prober in probers:
+        here = f"{where} [{label}]"
+        if best is None:
+            margin = levels.margin(guess, time_scale) if guess is not None else None
+            low, high, steps = bracket_search(prober, ends, time_scale, here, guess=guess,
+                                              margin=margin)
+            best = PointResult(high, steps, prober.reference, high - low, label)
+            continue
+        if not prober.start():
+            raise ConstraintError(f"{here}: bracket ends agree, both fail {ends}")
+        if prober(best.value):
+            continue
+        low, high, steps = bracket_search(prober, (best.value, ends[1]), time_scale, here,
+                                          guess=best.value,
+                                          margin=levels.margin(best.value, time_scale))
+        best = PointResult(high, max(steps, best.steps), prober.reference, high - low, label)
+    if best is None:
+        raise ConstraintError(f"{where}: no side state")
+    return best
+
+
+def search_check(check, cell, header, kit, load, runner, points, fast, guesses=None,
+                 leaders=None):
+    """The worst side state's value at each point (index values), one session per state.
+    The state that led around a point is searched first, from the guess where there is
+    one; every other state is probed at the value found so far and searched above it only
+    where it fails there, since a state that passes there cannot be the worst."""
+    guesses = guesses or {}
+    leaders = leaders or {}
+    labels = [state.label or "one state" for state in check.states]
+    results = {}
+    with ExitStack() as stack:
+        sessions = {}
+        for label, state in zip(labels, check.states):
+            deck = session_deck(check, state, cell, header, kit, load)
+            sessions[label] = stack.enter_context(Session(
+                deck, runner.run_root / deck.name, runner.cache_dir, runner.timeout,
+                version=OBSERVER_VERSION))
+        for point in points:
+            timing = point_timing(check, point, header, fast)
+            leader = leaders.get(point)
+            order = sorted(zip(labels, check.states), key=lambda item: item[0] != leader)
+            probers = [(label, Prober(sessions[label], check, state, timing, cell, header))
+                       for label, state in order]
+            where = (f"{check.name} at {RELATED} {timing.related_slew:g}, "
+                     f"{CONSTRAINED} {timing.constrained_slew:g}")
+            best = worst_of_states(probers, timing.bracket, header.time_scale, where,
+                                   guesses.get(point))
+            results[point] = best
+    with CPU_LOCK:
+        runner.cpu[STAGE] = runner.cpu.get(STAGE, 0.0) + sum(
+            session.cpu_seconds for session in sessions.values())
+    return results
 
 
 @dataclass
@@ -512,64 +622,32 @@ class CheckResult:
     table: Table
     states: dict
     steps: int
+    refinement: levels.Refinement = None
     added: list = field(default_factory=list)
-    misses: int = 0
+
+    @property
+    def converged(self):
+        return self.refinement.converged
 
 
-def worst_state(check, by_state):
-    """Per point, the largest value over the side states, and how many points each won."""
-    shape = tuple(len(index) for index in check.indices)
-    values = np.full(shape, -math.inf)
-    winner = {}
-    for label, results in by_state.items():
-        for point, result in results.items():
-            if result.value > values[point]:
-                values[point] = result.value
-                winner[point] = label
-    if not np.all(np.isfinite(values)):
-        raise ConstraintError(f"{check.name}: points without a value")
-    won = {label: sum(1 for w in winner.values() if w == label) for label in by_state}
-    return values, won
+def merge_points(check, found, points):
+    """The searched points as refinement takes them; a missing or garbled result is an
+    error that names the check and the point."""
+    merged = {}
+    for point in points:
+        result = found.get(point)
+        if result is None:
+            raise ConstraintError(f"{check.name}: no search result at {point}")
+        if not (math.isfinite(result.value) and math.isfinite(result.width) and result.width >= 0):
+            raise ConstraintError(f"{check.name} [{result.state}]: garbled result at {point} "
+                                  f"(value {result.value}, bracket {result.width})")
+        merged[point] = levels.Found(result.value, result.width, result.state, result.steps)
+    return merged
 
 
-def refine_margin(value, time_scale):
-    return max(REFINE_S / time_scale, REFINE_FRACTION * abs(value))
-
-
-def doubled(index):
-    index = list(index)
-    return sorted(index + [(a + b) / 2 for a, b in zip(index, index[1:])])
-
-
-def refine_misses(fine_values, time_scale):
-    """Fine points where interpolation of the kit's grid misses the simulated value by more
-    than the refinement margin; a midpoint is judged between its two neighbours on each
-    axis where it is a midpoint."""
-    misses = []
-    for point in itertools.product(*[range(size) for size in fine_values.shape]):
-        odd = [axis for axis, position in enumerate(point) if position % 2]
-        if not odd:
-            continue
-        corners = itertools.product(*[(p - 1, p + 1) if p % 2 else (p,) for p in point])
-        interpolated = np.mean([fine_values[corner] for corner in corners])
-        value = fine_values[point]
-        if abs(interpolated - value) > refine_margin(value, time_scale):
-            misses.append(point)
-    return misses
-
-
-def kept_positions(shape, misses):
-    """Positions per axis of the fine grid: every base position and each midpoint with a miss."""
-    kept = []
-    for axis, size in enumerate(shape):
-        added = {point[axis] for point in misses if point[axis] % 2}
-        kept.append(sorted(set(range(0, size, 2)) | added))
-    return kept
-
-
-def run_jobs(runner, function, jobs, stage="constraints"):
+def run_jobs(runner, function, jobs, stage="constraints", unit="sessions"):
     workers = runner.workers or worker_count()
-    progress = Progress(stage, len(jobs), "searches")
+    progress = Progress(stage, len(jobs), unit)
 
     def run(job):
         try:
@@ -586,38 +664,56 @@ def run_jobs(runner, function, jobs, stage="constraints"):
     return [future.result() for future in futures]
 
 
+def leading_states(refinement, points):
+    """Per point, the state that won most of the kept grid points around it."""
+    leaders = {}
+    for point in points:
+        votes = {}
+        for corner, weight in levels.corners(refinement.axes, point):
+            state = refinement.found[corner].state
+            votes[state] = votes.get(state, 0.0) + weight
+        leaders[point] = max(sorted(votes), key=lambda state: votes[state])
+    return leaders
+
+
 def characterise_checks(checks, cells, header, kit, runner, loads, fast):
-    """Search every check and side state on the doubled grid, merge the states by their
-    worst value, and keep each midpoint row or column that interpolation misses by more
-    than half the specification's bound."""
-    fine = {id(check): replace(check, indices=tuple(doubled(index) for index in check.indices))
-            for check in checks}
-    jobs = [(check, state) for check in checks for state in check.states]
-    results = run_jobs(runner, search_grid, [
-        (check, fine[id(check)], state, cells[check.cell], header, kit, loads[check.cell], runner,
-         fast[check.cell]) for check, state in jobs])
-    found = {}
-    for (check, state), result in zip(jobs, results):
-        found.setdefault(id(check), {})[state.label or "one state"] = result
+    """Search every check on the kit's grid, then level by level on the midpoints that
+    refinement asks for, each point at its worst side state."""
+    refinements = {id(check): levels.Refinement(check.indices, header.time_scale)
+                   for check in checks}
+    level = 0
+    while True:
+        wanted = {id(check): refinements[id(check)].points() for check in checks}
+        busy = [check for check in checks if wanted[id(check)][0]]
+        if not busy:
+            break
+        searches = sum(len(wanted[id(check)][0]) for check in busy)
+        print(f"constraints: level {level}, {searches} points in {len(busy)} tables", flush=True)
+        jobs = []
+        for check in busy:
+            points, guesses = wanted[id(check)]
+            leaders = leading_states(refinements[id(check)], points) if guesses else {}
+            jobs.append((check, cells[check.cell], header, kit, loads[check.cell], runner, points,
+                         fast[check.cell], guesses, leaders))
+        results = run_jobs(runner, search_check, jobs, stage=f"constraints level {level}",
+                           unit="tables")
+        for check, found in zip(busy, results):
+            refinements[id(check)].add(merge_points(check, found, wanted[id(check)][0]))
+        level += 1
 
     done = []
     for check in checks:
-        fine_check = fine[id(check)]
-        fine_values, _ = worst_state(fine_check, found[id(check)])
-        misses = refine_misses(fine_values, header.time_scale)
-        positions = kept_positions(fine_values.shape, misses)
-        indices = tuple([fine_check.indices[axis][k] for k in keep]
-                        for axis, keep in enumerate(positions))
-        final = replace(check, indices=indices)
-        renumber = {point: tuple(keep.index(p) for p, keep in zip(point, positions))
-                    for point in itertools.product(*positions)}
-        by_state = {label: {renumber[point]: result for point, result in by_point.items()
-                            if point in renumber}
-                    for label, by_point in found[id(check)].items()}
-        values, won = worst_state(final, by_state)
-        steps = max(r.steps for results in by_state.values() for r in results.values())
-        added = [[fine_check.indices[axis][k] for k in keep if k % 2]
-                 for axis, keep in enumerate(positions)]
+        refinement = refinements[id(check)]
+        final = replace(check, indices=tuple(refinement.grid()))
+        grid = list(itertools.product(*refinement.axes))
+        values = np.array([refinement.found[point].value for point in grid]).reshape(
+            tuple(len(axis) for axis in refinement.axes))
+        won = {}
+        for point in grid:
+            state = refinement.found[point].state
+            won[state] = won.get(state, 0) + 1
+        steps = max(refinement.steps[point] for point in grid)
         done.append(CheckResult(final, Table(final.variables, final.indices, values,
-                                             final.template), won, steps, added, len(misses)))
+                                             final.template), won, steps, refinement,
+                                refinement.added(check.indices)))
     return done

@@ -28,6 +28,7 @@ class Session:
         self.log = []
         self.probes = 0
         self.simulated = 0
+        self.cpu_seconds = 0.0
 
     # process
     def start(self):
@@ -51,9 +52,18 @@ class Session:
             self.lines.put(line.rstrip("\n"))
         self.lines.put(None)
 
+    def process_cpu(self):
+        """CPU seconds of the live ngspice process so far, from /proc."""
+        try:
+            fields = Path(f"/proc/{self.process.pid}/stat").read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return 0.0
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         if self.process is None:
             return
+        self.cpu_seconds += self.process_cpu()
         try:
             self.process.stdin.write("quit\n")
             self.process.stdin.flush()

@@ -74,18 +74,19 @@ Each setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, re
 
 Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is about 60 ps longer than over a stored 0, so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
 
-A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). Both ends are simulated first and must disagree. ngspice 45 now and then stops with "Timestep too small" exactly at the stop time, so a probe runs five steps past its window and lets that message, and the abort after it, through only when it names a time past the window. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
+Each point is searched at its worst side state. The state that won most of the kept points around it goes first, and every other state is probed once at the value found. A state that passes there cannot be the worst, so it costs only its pass end and that probe, and one that fails is searched above it and becomes the worst. In a cold run of all eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D (before the steps away from a missed guess were added), the losing states took 2.0 to 3.5 probes a point, where a point searched in full from its bracket takes about 13 (two ends and eleven or twelve halvings).
 
-The grid starts as the kit's index values. Every midpoint of the doubled grid is searched too (with the state's own interpolation placed as the first split), and a midpoint row or column is kept where interpolation misses it by more than 2.5% or 1 ps. The constraint surfaces bend enough that the two-axis tables of the CI sample kept every midpoint row and column (14 of 16 midpoints missed on the dfxtp_1 setup, 5 on the removal), and the RESET_B pulse width kept 1.0 ns.
+A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). The pass end is simulated first, and it also gives the reference delay for the push-out. On the kit's grid the fail end follows, and the two must disagree. A point added by refinement starts from its interpolated value instead: probes a margin either side of it (2.5% or 1 ps), then steps of twice, four times and more that margin away from it while both land on one side, then halving. Its fail end is simulated only if the search reaches down to it, because any failing probe already shows that the two sides disagree. ngspice 45 now and then stops with "Timestep too small" exactly at the stop time, so a probe runs five steps past its window and lets that message, and the abort after it, through only when it names a time past the window. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
 
-The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point and at the middles of the first and last intervals, ten times finer, starting from a band of 5% or 2 ps around the written value. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
+The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. Refinement ends when a level keeps nothing, or after four levels. Three were not enough: in a run of the eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D, six still kept a point at the third level, all in the interval from 0.01 to 0.1325 ns, where each level about halved the miss. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
 
-| constraints (CI sample) | written | left out, worst error over the allowed |
-|---|---|---|
-| dfxtp_1 D | setup_rising rise_constraint | setup_rising fall_constraint 1.66, hold_rising rise_constraint 1.06 and fall_constraint 1.35, all at slews 0.1325 ns |
-| dfrtp_4 RESET_B | removal_rising, min_pulse_width | recovery_rising 3.98 at slews 0.1325 ns |
+@@CI_SAMPLE@@
 
-In the `make sample` run that wrote the committed Liberty, the bench put the worst written table at 0.38 of the allowed error (0.94 ps, dfxtp_1 D setup of a rising D at slews 0.1325 ns), and signoff's arcs check passed all 79 items, the constraints among them. The misses all lie in the first slew interval, where one level of midpoints is not enough (`unbuilt:constraints:refinement`). `make full` characterises every constraint group of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its one run so far took 1292 s of constraint searches on 6 cores. On that library signoff's liberty and arcs checks passed all 22 and 121 items, and the constraint bound passed 27 of the 45 written tables. The 18 that missed, all at the middle of the first slew interval (worst 2.19 times the allowed error, the dfrtp_4 CLK high pulse width), stand in `signoff/pending` as `left_out:constraint:` rows, so that `make full` leaves them out. The whole library is not committed, because no run has passed `make full-sample` yet.
+The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point, at the middles of the first and last intervals, and on each axis at the point where the characterisation's last level missed most, which it reads from the characterisation report. It searches ten times finer, starting from a band of 5% or 2 ps around the written value, and a missing report, a table that the report lacks or a report of another grid is an error. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
+
+The bench reuses the characterisation's criterion and deck, so on the grid it checks only the bisection. A second method checks one point. `tests/test_sweep.py` runs a separately written deck (`keffaudit/decks/constraint_sweep.sp`, `keffaudit/characterise/sweep.py`) for the dfxtp_1 setup and hold of a falling D at related and constrained slew 0.5 ns, with the data edge stepped by 1 ps across the committed sample's value, five steps either side. Each step is its own batch run at a 5 ps time step, with a reference run 1 ns on the passing side, and is judged by its own `.measure` lines: Q at the reference delay plus 10% and after it, and the minimum and maximum of Q from the clock edge on. The latest flip over both stored values must lie within 2 ps of the written value, and the test fails the comparison when the written value is doubled or taken from the other data edge's table of the whole library. @@SWEEP@@
+
+@@FULL@@
 
 | output | made by |
 |---|---|
