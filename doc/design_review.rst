@@ -56,12 +56,12 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - Eight halvings of a 1.46 ns window leave 5.7 ps, but signoff's test 30% short of a constraint needs 0.3 times the value above the resolution. A dfrtp_4 recovery of 2.0 ps needs 0.6 ps.
      - medium
      - Bisection stops at 1 ps or a share of the value, whichever is larger, bounded by a count of 14 steps, with a test just past that limit. S2 tightens the share from 10% to 1%.
-     - ``bisect`` in ``keffaudit/characterise/constraint.py`` stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings, and ``tests/test_constraint.py`` runs a bracket of 16 ns that needs exactly 14 and one of 17 ns that fails naming the check. The dfrtp_4 recovery of the CI sample reaches -88.8 ps at the fastest slews and is left out for its error between points, not for the resolution.
+     - ``bisect`` in ``keffaudit/characterise/constraint.py`` stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings, and ``tests/test_constraint.py`` runs a bracket of 16 ns that needs exactly 14 and one of 17 ns that fails naming the check. The dfrtp_4 recovery reaches -88.8 ps at the fastest slews, and in the ``make full`` run of 2026-12-21 it passes the constraint bound at 0.88 of the allowed error.
    * - R10
      - dfrtp_4 removal with RESET_B held past the edge leaves Q at 0, so a clock-to-Q measurement finds no crossing and the run errors. dlxtp_1 setup_falling sees Q move 0.7 ns before GATE falls, and hold_falling sees no move at all. Five of nine kit recovery values and most latch holds are negative, outside a one-sided bracket.
      - high
      - Each timing_type has its own criterion (capture and push-out for setup and recovery, survival judged by the minimum or maximum of Q for hold and removal, D-to-Q push-out for the latch). The bracket spans both sides of the edge, its ends must disagree, and tests cover the removal and latch cases.
-     - Each timing_type has its criterion in ``passes`` (push-out and a clean switch, or the whole-window extreme), the bracket spans both sides of the related edge, and both ends are simulated and must disagree. ``tests/test_constraint.py`` covers the removal state (Q held at 0 by the clear over either stored value), the latch roles and the bracket errors. The latch D checks are built by ``make full`` only, and the dfrtp_4 removal of the CI sample is written and passes the arcs check of signoff and the constraint bound.
+     - Each timing_type has its criterion in ``passes`` (push-out and a clean switch, or the whole-window extreme), the bracket spans both sides of the related edge, and both ends are simulated and must disagree. ``tests/test_constraint.py`` covers the removal state (Q held at 0 by the clear over either stored value), the latch roles and the bracket errors. The latch D setup_falling and hold_falling of a rising D and the dfrtp_4 removal are in the CI sample, written, and pass the arcs check of signoff and the constraint bound.
    * - R11
      - dfrtp_4 into 4.0 mm of met1 (3.57 kΩ, 339 fF) misses fall slew by 9.0% in playback, 5.9 mm by 11.8%, and a 200 µm li1 run (15.1 kΩ) misses rise slew by 5.5%. All lay inside the plan's range of 10 Ω to 10 kΩ, and the C1 and C2 swap could not turn a pass into a fail on a net that already fails.
      - high
@@ -76,12 +76,12 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
      - high
      - A disable passes only when the maximum of GCLK over the whole CLK-high phase stays below the lower slew threshold. The same whole-window test is used wherever the correct output does not switch.
-     - An output that must not move passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 checks were built with this rule in the one run of ``make full``, where signoff's arcs check passed them and four of the five tables missed the constraint bound, so they are left out (``unbuilt:constraints:sky130_fd_sc_hd__dlclkp_4`` and its ``left_out:constraint:`` rows).
+     - An output that must not move passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 checks are built with this rule by ``make full``. In its run of 2026-12-21 signoff's arcs check passed them and four of the five tables passed the constraint bound, and the setup of a rising GATE is left out by its ``left_out:constraint:`` row.
    * - S2
      - Bisection that stops at 10% of the value resolves a constraint only to 10% (a 200 ps setup to 20 ps), and no row holds constraint values to 5% or 2 ps.
      - medium
      - Bisection stops at 1 ps or 1% of the value, whichever is larger. A bench with a spec row re-simulates constraints on and off the grid and holds them to 5% or 2 ps.
-     - Bisection stops at 1 ps or 1%, and the bench ``constraint_bound`` of ``signoff run signoff/keffaudit.toml`` searches the written constraints again on and between the grid points, ten times finer, under the spec row ``constraint_bound``. Four tables of the CI sample miss it between points and are left out of the written library by ``left_out:constraint:`` rows with their errors.
+     - Bisection stops at 1 ps or 1%, and the bench ``constraint_bound`` of ``signoff run signoff/keffaudit.toml`` searches the written constraints again on and between the grid points, ten times finer, under the spec row ``constraint_bound``. After refinement by levels (V3) every table of the CI sample passes it, and 45 of the 49 tables of ``make full`` in its run of 2026-12-21. The other four are left out of the written library by ``left_out:constraint:`` rows with their errors.
    * - S3
      - A shielding table in Rpi and total capacitance cannot tell a far-heavy net from a near-heavy one. At Rpi = 500 Ω and 100 fF in total, C1 = 83 fF with C2 = 17 fF gives a Ceff of about 52 fF, while C1 = 20 fF with C2 = 80 fF gives about 96 fF.
      - medium

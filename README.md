@@ -2,7 +2,7 @@
 
 keffaudit tells delay-calculation developers how far a Liberty lookup lands from ngspice when sky130_fd_sc_hd sequential cells drive real RC nets. It characterises its own Liberty for those cells from ngspice runs on the kit's netlists, so that the error of a table can be told apart from the error of the delay calculation that uses it.
 
-Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges the constraints of dfxtp_1 D and dfrtp_4 RESET_B only, and four of their tables are left out of the written library because they miss the bound between grid points. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
+Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, of which 45 pass the constraint bound and are committed. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
 
 ## How a table is made
 
@@ -80,24 +80,38 @@ A probe is one transient in an ngspice session that loads the models once (`ngsp
 
 The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. Refinement ends when a level keeps nothing, or after four levels. Three were not enough: in a run of the eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D, six still kept a point at the third level, all in the interval from 0.01 to 0.1325 ns, where each level about halved the miss. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
 
-@@CI_SAMPLE@@
+CI characterises six tables, a setup and a hold of a flop and of the latch and the reset's removal and pulse width (`CI_SAMPLE` in `keffaudit/characterise/constraint.py`). The other five tables of these pins (dfxtp_1 D setup_rising and hold_rising rise_constraint, dfrtp_4 RESET_B recovery_rising, dlxtp_1 D setup_falling and hold_falling fall_constraint) are dropped from CI for time and built by `make full` only. With four levels all eleven took 1291 CPU s of ngspice in one cold run on 8 workers, more than twice the constraints row of 300 s wall on 2 cores, and the six took 520 CPU s in the cold `make sample` run that wrote the committed Liberty. The dropped tables stand in `signoff/pending` under `unbuilt:constraints`. In that `make sample` run all six converged and were written, signoff's arcs check passed all 82 items, and the bench passed every table:
+
+| table (CI sample) | grid | points searched per level | bound, worst over the allowed error |
+|---|---|---|---|
+| dfxtp_1/D/setup_rising/fall_constraint | 7 x 4 | 16, 34, 8, 8 | 0.73 (2.58 ps at slews 0.0406 and 0.01 ns) |
+| dfxtp_1/D/hold_rising/fall_constraint | 8 x 5 | 16, 34, 42, 10 | 0.72 (10.46 ps at 1.25 and 1.0 ns) |
+| dfrtp_4/RESET_B/removal_rising/rise_constraint | 4 x 3 | 16, 6 | 0.57 (6.25 ps at 0.1325 and 0.01 ns) |
+| dfrtp_4/RESET_B/min_pulse_width/fall_constraint | 3 | 2 | 0.59 (29.95 ps at 1.0 ns) |
+| dlxtp_1/D/setup_falling/rise_constraint | 5 x 6 | 16, 34, 26 | 0.81 (2.94 ps at 1.0 and 1.25 ns) |
+| dlxtp_1/D/hold_falling/rise_constraint | 5 x 7 | 16, 34, 26, 10 | 0.66 (1.31 ps at 1.5 and 0.0406 ns) |
+
+OpenSTA times both a setup and a hold check of a dfxtp_1 capture flop with this Liberty (`tests/test_sta_checks.py`), each the lookup of our table at the slews it reports.
 
 The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point, at the middles of the first and last intervals, and on each axis at the point where the characterisation's last level missed most, which it reads from the characterisation report. It searches ten times finer, starting from a band of 5% or 2 ps around the written value, and a missing report, a table that the report lacks or a report of another grid is an error. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
 
-The bench reuses the characterisation's criterion and deck, so on the grid it checks only the bisection. A second method checks one point. `tests/test_sweep.py` runs a separately written deck (`keffaudit/decks/constraint_sweep.sp`, `keffaudit/characterise/sweep.py`) for the dfxtp_1 setup and hold of a falling D at related and constrained slew 0.5 ns, with the data edge stepped by 1 ps across the committed sample's value, five steps either side. Each step is its own batch run at a 5 ps time step, with a reference run 1 ns on the passing side, and is judged by its own `.measure` lines: Q at the reference delay plus 10% and after it, and the minimum and maximum of Q from the clock edge on. The latest flip over both stored values must lie within 2 ps of the written value, and the test fails the comparison when the written value is doubled or taken from the other data edge's table of the whole library. @@SWEEP@@
+The bench reuses the characterisation's criterion and deck, so on the grid it checks only the bisection. A second method checks one point. `tests/test_sweep.py` runs a separately written deck (`keffaudit/decks/constraint_sweep.sp`, `keffaudit/characterise/sweep.py`) for the dfxtp_1 setup and hold of a falling D at related and constrained slew 0.5 ns, with the data edge stepped by 1 ps across the committed sample's value, five steps either side. Each step is its own batch run at a 5 ps time step, with a reference run 1 ns on the passing side, and is judged by its own `.measure` lines: Q at the reference delay plus 10% and after it, and the minimum and maximum of Q from the clock edge on. The latest flip over both stored values must lie within 2 ps of the written value, and the test fails the comparison when the written value is doubled or taken from the other data edge's table of the whole library. On the committed sample the setup flips at 216.87 ps, the written value, and the hold at -166.36 ps, 1.0 ps below the written -165.36 ps, since the bisection writes the passing end of its last bracket.
 
-@@FULL@@
+`make full` characterises every constraint table of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its run of 2026-12-21 on 8 cores (commit 394bf21, with no `left_out:constraint:` row yet) took 1473 s of constraint searches, 7140 CPU s of ngspice over 3771 points (375 on the kit's grids, then 630, 1476, 984 and 306 by level). All 49 tables converged: 6 after one level, 5 after two, 19 after three and 19 after four. Signoff's liberty and arcs checks passed all 22 and 125 items, and the constraint bound passed 45 of the 49 written tables. The four that missed (worst 1.31 times the allowed error, the dlclkp_4 setup of a rising GATE at related slew 0.071 ns) had stopped refining at a point whose miss lay inside the allowance of three bracket widths but past the bound. They stand in `signoff/pending` as `left_out:constraint:` rows with their errors, and `unbuilt:constraints:bracket_allowance` names the cause. The whole library without them is committed as `liberty/full/keffaudit_plain_tt.lib` by the `make full-sample` run that followed on the same day, which ended SIGNOFF PASS: liberty 22 of 22, arcs 121 of 121, and the constraint bound at 0.99 of the allowed error over 253 bench points of the 45 tables (2.21 ps, the dlclkp_4 hold of a rising GATE at related slew 0.255 ns and constrained slew 0.071 ns). The fault runs now build the library of the run's own scope (`--constraints $scope --output $library` in the fault's build line), so the dfrtp_4 fault is caught on the whole library too. In the `make full` run before that change the fault built only the CI sample, and signoff reported it missed.
 
 | output | made by |
 |---|---|
 | `build/lib/keffaudit_plain_tt.lib` | `python -m keffaudit characterise` |
-| `build/reports/characterise.json` | the same run: grids, added points, constraint grids and side states, stage times |
+| `build/reports/characterise.json` | the same run: grids, added points, constraint levels, grids and side states, stage times |
+| `build/reports/characterise_constraints.png` | the same run: every constraint table over the related slew, with the points refinement added |
+| `build/full/keffaudit_plain_tt.lib`, `.json`, `_constraints.png` | `make full`: the whole library, its report and plot |
 | `build/reports/constraint_bound.csv` | `python -m keffaudit constraint-bound`: each bench point, written and simulated |
 | `build/reports/ceff.csv`, `build/reports/ceff_opensta.csv` | `python -m keffaudit ceff` |
 | `build/reports/audit.csv` | `python -m keffaudit audit` |
 | `build/signoff/keffaudit/report.json` | `signoff run signoff/keffaudit.toml` |
 | `build/reports/plain_tt.md` | `python -m keffaudit report`, from the two files above |
 | `liberty/keffaudit_plain_tt.lib`, `doc/reports/plain_tt.md` | committed samples, copied by `make sample` |
+| `liberty/full/keffaudit_plain_tt.lib` | the whole library, committed by `make full-sample` |
 
 ## Nets
 
@@ -214,7 +228,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/decks/` | ngspice deck templates |
 | `keffaudit/spice.py` | rendering, running, cache and result parsing |
 | `keffaudit/arcs.py` | each cell's delay arcs and checks from its timing groups and function, with the side states and pin levels of every one, and the table of them (`python -m keffaudit arcs`) |
-| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, waits, settling check, time step, supplies and stop lines that the audit shares (`stimulus.py`), bound and table decks with their reruns and refinement (`delay.py`), the settling study and the convergence run (`settling.py`), pin capacitance, constraints and their ngspice session, the constraint bound, the library build |
+| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, waits, settling check, time step, supplies and stop lines that the audit shares (`stimulus.py`), bound and table decks with their reruns and refinement (`delay.py`), the settling study and the convergence run (`settling.py`), pin capacitance, constraints and their ngspice session (`constraint.py`, `session.py`), their refinement by levels (`levels.py`), the constraint bound (`bound.py`), the swept second method (`sweep.py`), the constraint plot (`plot.py`), the library build |
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
