@@ -1,10 +1,13 @@
 import itertools
+from pathlib import Path
 
 import numpy as np
+import pytest
 
 from keffaudit.characterise import library, levels
 from keffaudit.characterise.constraint import Check, CheckResult
 from keffaudit.characterise.plot import constraint_figure
+from keffaudit.cli import main
 from keffaudit.liberty.table import Table
 
 NS = 1e-9
@@ -72,3 +75,28 @@ def test_constraint_figure_is_written(tmp_path):
 
     assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
     assert constraint_figure({"constraints": {"checks": []}}, tmp_path / "none.png") is None
+
+
+def fake_build(unconverged):
+    def build(build_dir, **options):
+        return Path(build_dir) / "lib.lib", {
+            "stages_s": {"constraints": 1.0}, "stages_ngspice_cpu_s": {"constraints": 2.0},
+            "constraints": {"levels": 4, "searches_by_level": {"0": 9, "1": 16},
+                            "unconverged": unconverged}}
+    return build
+
+
+@pytest.mark.parametrize("unconverged, code", [([], 0), ([{
+    "table": "sky130_fd_sc_hd__dfxtp_1/D/setup_rising/fall_constraint", "error_ps": 3.9,
+    "allowed_ps": 2.7, "ratio": 1.44, "point": [0.07125, 0.01]}], 1)], ids=["converged", "not"])
+def test_characterise_fails_on_a_table_that_still_misses(monkeypatch, tmp_path, capsys,
+                                                         unconverged, code):
+    monkeypatch.setattr("keffaudit.characterise.library.build", fake_build(unconverged))
+    pending = tmp_path / "pending"
+    pending.write_text("unbuilt:thing  not built\n")
+
+    assert main(["characterise", "--build", str(tmp_path), "--pending", str(pending)]) == code
+    out = capsys.readouterr()
+    assert "constraint searches by level: level 0 9, level 1 16" in out.out
+    if code:
+        assert "dfxtp_1/D/setup_rising/fall_constraint still misses at level 4: 3.90 ps" in out.err

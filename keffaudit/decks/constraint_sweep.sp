@@ -17,4 +17,10 @@ cload @@output@@ 0 @@load@@
 
 @@measures@@
 .tran @@step@@ @@stop@@ 0 @@step@@
+
+* ngspice's own thread count, which OMP_NUM_THREADS does not set; runs side by side on
+* few cores are tens of times slower without it
+.control
+set num_threads=1
+.endc
 .end
