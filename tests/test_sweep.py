@@ -107,3 +107,27 @@ def test_the_other_edge_in_the_comparison_fails(swept, timing_type, other, tmp_p
 
     with pytest.raises(SweepError, match="the sweep flips at"):
         compare(agreement.flip * scale, swapped * scale, agreement.check)
+
+
+# the .measure lines of one run
+
+LOG = """q_min               =  -1.334286e-04 at=  4.790833e-09
+q_end               =  1.799912e+00
+Total analysis time (seconds) = 0.29
+"""
+
+
+def test_measured_values_are_read_from_the_log():
+    assert sweep.measured(LOG, ["q_min", "q_end"], "run") == {"q_min": -1.334286e-04,
+                                                              "q_end": 1.799912}
+
+
+@pytest.mark.parametrize("log, message", [
+    (LOG.replace("q_end", "q_other"), "no value of"),
+    (LOG + "q_end = 1.8\n", "printed twice"),
+    (LOG.replace("1.799912e+00", "nan?"), "has no number"),
+    (LOG.replace("1.799912e+00", "nan"), "has no number")],
+    ids=["missing", "twice", "garbled", "not_finite"])
+def test_a_missing_or_garbled_measure_fails(log, message):
+    with pytest.raises(SweepError, match=message):
+        sweep.measured(log, ["q_min", "q_end"], "run")

@@ -1,6 +1,7 @@
 """A second method for one constraint point: the data edge swept in fixed steps across the
 written value, each step its own ngspice batch run judged by its own .measure lines."""
 
+import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -20,6 +21,7 @@ MAX_STEP_S = 5e-12
 PUSH_OUT = 0.10
 # the pass end of the reference run, data this far on the passing side of the clock
 REFERENCE_NS = 1.0
+# timeline, in ns
 PRIOR_NS = 0.2
 PRIOR_HIGH_NS = 0.8
 OLD_DATA_NS = 1.5
@@ -172,19 +174,27 @@ def run_deck(text, netlist, run_dir, names, timeout=600):
         raise SweepError(f"{run_dir}: ngspice {'timed out' if timed_out else f'exited {code}'}")
     log = log_path.read_text(errors="replace")
     spice.check_log(log)
+    return measured(log, names, run_dir)
+
+
+def measured(log, names, where):
+    """The values of NAMES that .measure printed in LOG, each exactly once."""
     found = {}
     for line in log.splitlines():
         match = MEASURE.match(line.strip())
         if match and match.group(1) in names:
             if match.group(1) in found:
-                raise SweepError(f"{run_dir}: {match.group(1)} printed twice")
+                raise SweepError(f"{where}: {match.group(1)} printed twice")
             try:
-                found[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
-                raise SweepError(f"{run_dir}: {line.strip()!r} has no number") from None
+                value = math.nan
+            if not math.isfinite(value):
+                raise SweepError(f"{where}: {line.strip()!r} has no number")
+            found[match.group(1)] = value
     missing = [name for name in names if name not in found]
     if missing:
-        raise SweepError(f"{run_dir}: no value of {missing}")
+        raise SweepError(f"{where}: no value of {missing}")
     return found
 
 

@@ -211,7 +211,7 @@ make          # characterise, write the models, sign off and write the report
 make test     # unit tests
 ```
 
-`make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. The characterisation also prints the ngspice CPU of its delay and slew tables (bound decks and reruns included) and of its pin capacitance in the same units. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
+`make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. The characterisation also prints the ngspice CPU of its delay and slew tables (bound decks and reruns included), of its pin capacitance and of its constraint searches in the same units, and the points that each refinement level of the constraints searched. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
 
 ## Sign-off
 
@@ -244,22 +244,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit 30f1016), limited to 2 cores with taskset and with an empty HOME, took 1654 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 784 tests passed. The same CI took 1587 s for commit bc3346b earlier in the same session, 1344 s for commit 80762da in the session before and 2326 s before the windows repair (commit 354c142) in an earlier one. The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit f4c6eec), limited to 2 cores with taskset and with an empty HOME, took 1804 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 843 tests passed. The run of the commit before it (1ed63a5) took 2257 s, 545 s of them in the unit tests, because the sweep decks of `tests/test_sweep.py` ran without `set num_threads=1`, and two of them side by side on 2 cores took about 20 s each instead of 0.4 s. The same CI took 1654 s for commit 30f1016 in the session before, when it searched three constraint tables with one level of refinement, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
 | stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
 |---|---|---|---|---|
-| install and unit tests (784 tests in 137 s) | about 220 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 14 | 23 | 1.15 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 726 CPU s of ngspice) and pin capacitance (26 CPU s) | 396 | | 37.9 | 450 |
-| constraints of the CI sample | 151 | | | 300 |
-| characterise as a whole (the three rows above) | 549 | 1054 | 53.1 | |
-| audit, 224 points in 168 decks | 692 | 1360 | 68.6 | 500 |
-| signoff with its benches and four fault runs | 170 | 284 | 14.3 | 250 |
-| Yosys mapping, Ceff and report | 9 | 9 | 0.5 | 80 |
+| install and unit tests (843 tests in 169 s) | about 257 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 15 | 26 | 1.13 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 858 CPU s of ngspice) and pin capacitance (25 CPU s) | 464 | | 39.3 | 450 |
+| constraints of the CI sample (six tables, 402 points over four levels, 515 CPU s of ngspice) | 325 | | 23.0 | 300 |
+| characterise as a whole (the three rows above) | 796 | 1514 | 67.4 | |
+| audit, 224 points in 168 decks | 541 | 1070 | 47.7 | 500 |
+| signoff with its benches and four fault runs | 186 | 311 | 13.8 | 250 |
+| Yosys mapping, Ceff and report | 10 | 10 | 0.5 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 1654 | | | 2668 |
+| total | 1804 | | | 2668 |
 
-The audit stands over its 500 s budget row in this run, listed in `signoff/pending` as `unbuilt:ci:audit_budget`. Its decks are those of 80762da but for the earlier first edge, yet it took 992 CPU s there (500 s wall), 1191 CPU s in the run of bc3346b (602 s) and 1360 CPU s here (692 s), while the reference deck took 20.0, 24.0 and 22.7 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+Three stages stand over their budget rows in this run, each listed in `signoff/pending`: the tables (`unbuilt:ci:tables_budget`), the constraints (`unbuilt:ci:constraints_budget`) and the audit (`unbuilt:ci:audit_budget`). The constraints row of 300 s was set for one level of refinement on three tables, and the six tables with four levels took 325 s here and 317 s in the run of 1ed63a5. The tables and the audit run the same decks as in the run of 30f1016, yet the tables took 726, 775 and 858 CPU s of ngspice in the runs of 30f1016, 1ed63a5 and f4c6eec, and the audit 1360, 1272 and 1070 CPU s, while the reference deck took 22.7, 24.8 and 25.5 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
@@ -271,4 +271,4 @@ The tables stage was compared with the code before the windows repair (commit 35
 
 Two earlier pairs in the same session gave 0.436 (1739.6 and 758.8 CPU s, one deck per arc state) and 0.444 (1657.1 and 735.7 s, the same code), and the commit before the last changes of the repair took 783.7 s beside the second (0.473). Those changes are worth about 6% of the stage: the tables run two decks per arc state instead of one per load index, so the models load twice instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of the Liberty by more than 0.001 ps, and the change from one deck to two moved none at all. The code before took 1458.9 to 1789.9 CPU s in four runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
 
-A cold `make` on 8 cores of the same host (commit 30f1016, a fresh clone with an empty HOME, venv install included) took 609 s wall and ended SIGNOFF PASS: 185 s of characterisation (108 s of them the tables), 215 s of audit, 125 s of signoff and about 72 s of install. That is 9 s past the goal of under 10 minutes, and it stands in `signoff/pending` as `unbuilt:make:time`. The same make took 683 s for commit bc3346b earlier in this session, when the tables ran as one deck per arc state (150 s, because ten decks left 8 workers idle at the end), 542 s for commit 80762da in the session before and 740 s before the windows repair (commit 4c6698b).
+A cold `make` on 8 cores of the same host (commit f4c6eec, a fresh clone with an empty HOME, venv install included) took 732 s wall and ended SIGNOFF PASS: 314 s of characterisation (101 s of them the tables and 200 s the constraints), 199 s of audit, 148 s of signoff and about 59 s of install. That is 132 s past the goal of under 10 minutes, and it stands in `signoff/pending` as `unbuilt:make:time`. The constraints run one job per table, so six tables, and three at the fourth level, keep at most six of the 8 workers busy. The same make took 609 s for commit 30f1016 in the session before, 542 s for commit 80762da and 740 s before the windows repair (commit 4c6698b).
