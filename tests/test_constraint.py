@@ -379,10 +379,8 @@ def test_setup_search_at_one_point_and_its_cache(six, kit, ngspice, tmp_path):
     runner = Runner(tmp_path, 1)
     load = 0.0005
 
-    first = constraint.search_state(check, check.states[0], cell, header, kit, load, runner,
-                                    [(0, 0)], 0.01)
-    again = constraint.search_state(check, check.states[0], cell, header, kit, load, runner,
-                                    [(0, 0)], 0.01)
+    first = constraint.search_check(check, cell, header, kit, load, runner, [(0, 0)], 0.01)
+    again = constraint.search_check(check, cell, header, kit, load, runner, [(0, 0)], 0.01)
 
     value = first[(0, 0)].value
     assert 0.0 < value < 0.5

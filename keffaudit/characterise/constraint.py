@@ -109,9 +109,6 @@ class Check:
     def group(self):
         return (self.cell, self.pin, self.related_pin, self.timing_type, self.when)
 
-    def points(self):
-        return list(itertools.product(*[range(len(index)) for index in self.indices]))
-
     def slews(self, point):
         """Related and constrained slews at a grid point, or at index values given directly."""
         values = {variable: self.indices[axis][point[axis]] if isinstance(point[axis], int)
@@ -533,27 +530,6 @@ class Prober:
             raise ConstraintError(f"{self.check.name}: probe before the reference run")
         probe, observation = self.observe(x)
         return passes(observation, probe, self.header, self.reference)
-
-
-def search_state(check, state, cell, header, kit, load, runner, points, fast, guesses=None):
-    """Every point (index values) of one check in one side state, in one session; a point
-    with a guess starts its splits a refinement margin either side of it."""
-    deck = session_deck(check, state, cell, header, kit, load)
-    guesses = guesses or {}
-    results = {}
-    with Session(deck, runner.run_root / deck.name, runner.cache_dir, runner.timeout,
-                 version=OBSERVER_VERSION) as session:
-        for point in points:
-            timing = point_timing(check, point, header, fast)
-            prober = Prober(session, check, state, timing, cell, header)
-            where = (f"{check.name} [{state.label or 'one state'}] at {RELATED} "
-                     f"{timing.related_slew:g}, {CONSTRAINED} {timing.constrained_slew:g}")
-            guess = guesses.get(point)
-            margin = levels.margin(guess, header.time_scale) if guess is not None else None
-            low, high, steps = bracket_search(prober, timing.bracket, header.time_scale, where,
-                                              guess=guess, margin=margin)
-            results[point] = PointResult(high, steps, prober.reference, high - low)
-    return results
 
 
 def worst_of_states(probers, ends, time_scale, where, guess=None):

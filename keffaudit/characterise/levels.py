@@ -184,6 +184,7 @@ class Refinement:
         self.levels = []
         self.candidates = [list(zip(axis, axis[1:])) for axis in self.axes]
         self.waiting = list(itertools.product(*self.axes))
+        self.base = len(self.waiting)
         self.done = False
 
     def points(self):

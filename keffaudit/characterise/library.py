@@ -1,6 +1,5 @@
 """Characterise the built cells and write our Liberty for one view."""
 
-import itertools
 import json
 import time
 from pathlib import Path
@@ -120,9 +119,7 @@ def searches_by_level(check_results):
     """Searched points per level over every table, side states not counted."""
     counts = {}
     for result in check_results:
-        counts["0"] = counts.get("0", 0) + sum(1 for _ in itertools.product(
-            *[[x for x in axis if x not in added] for axis, added in
-              zip(result.check.indices, result.added)]))
+        counts["0"] = counts.get("0", 0) + result.refinement.base
         for level in result.refinement.levels:
             counts[str(level.number)] = counts.get(str(level.number), 0) + level.searched
     return counts

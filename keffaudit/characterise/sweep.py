@@ -107,7 +107,7 @@ def edge(points, header, at, slew, level):
     points += [(at - crossing + time, fraction) for time, fraction in zip(times, fractions)]
 
 
-def deck_text(header, setting, offset, kit, netlist, measures):
+def deck_text(header, setting, offset, kit, netlist, measures, push_s=0.0):
     scale = header.time_scale
     vdd = header.vdd
     clock_at, data_at, clock_ramp, data_ramp = edge_times(header, setting, offset)
@@ -141,10 +141,10 @@ def deck_text(header, setting, offset, kit, netlist, measures):
                                           window_s=(clock_at - clock_ramp / 2) * scale,
                                           output=setting.output.lower(),
                                           clock=setting.clock.lower(),
-                                          half=vdd / 2) for line in measures),
+                                          half=vdd / 2, push_s=push_s) for line in measures),
         "step": f"{MAX_STEP_S:.3e}", "stop": f"{stop * scale:.6e}",
     }
-    return spice.render(spice.template("constraint_sweep.sp"), values), clock_at * scale, stop * scale
+    return spice.render(spice.template("constraint_sweep.sp"), values)
 
 
 def kit_supplies(header, setting, netlist):
@@ -207,7 +207,7 @@ def reference_delay(header, setting, kit, netlist, run_dir):
     direction = "rise" if setting.expected else "fall"
     lines = [".measure tran q_delay trig v({clock}) val={half} rise=2 "
              f"targ v({{output}}) val={{half}} {direction}=1"]
-    text, _, _ = deck_text(header, setting, REFERENCE_NS, kit, netlist, lines)
+    text = deck_text(header, setting, REFERENCE_NS, kit, netlist, lines)
     return run_deck(text, netlist, run_dir, REFERENCE)["q_delay"]
 
 
@@ -226,9 +226,8 @@ def judge_step(header, setting, kit, netlist, run_dir, offset, delay_s):
         ".measure tran q_after_max max v({output}) from={push_s:.6e} to={stop_s:.6e}",
     ]
     clock_at, _, _, _ = edge_times(header, setting, offset)
-    push_s = clock_at * header.time_scale + push
-    lines = [line.replace("{push_s:.6e}", f"{push_s:.6e}") for line in lines]
-    text, _, _ = deck_text(header, setting, offset, kit, netlist, lines)
+    text = deck_text(header, setting, offset, kit, netlist, lines,
+                     push_s=clock_at * header.time_scale + push)
     found = run_deck(text, netlist, run_dir, JUDGED)
     before = setting.stored
     if before == setting.expected:
