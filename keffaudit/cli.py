@@ -28,6 +28,8 @@ def characterise(arguments):
     constraints = summary["constraints"]
     print("constraint searches by level: " + ", ".join(
         f"level {level} {count}" for level, count in constraints["searches_by_level"].items()))
+    print("searched again at narrower brackets: " + ", ".join(
+        f"level {level} {count}" for level, count in constraints["narrowed_by_level"].items()))
     print(f"wrote {path} in {time.monotonic() - start:.1f} s")
     for table in constraints["unconverged"]:
         print(f"not written: {table['table']} still misses at level {constraints['levels']}: "
@@ -195,6 +197,16 @@ def settling(arguments):
     from .characterise.stimulus import RULE
 
     kit, header, cells, runner = study_inputs(arguments)
+    arguments.output = arguments.output or str(Path(arguments.build) / "reports" / (
+        "constraint_settling.csv" if arguments.constraints else "settling.csv"))
+    if arguments.constraints:
+        from .characterise.settling import constraint_settling, print_moved, write_moved
+
+        rows = constraint_settling(cells, header, kit, runner)
+        print_moved(rows, header.time_scale)
+        print(f"# wrote {write_moved(rows, arguments.output, header.time_scale)}")
+        print(f"# ngspice CPU s: {sum(runner.cpu.values()):.1f}")
+        return 0 if rows[0].ratio <= 1 else 1
     rules = [replace(RULE, tail_slews=tail, gap=gap, setup=setup)
              for tail, gap, setup in arguments.rule] if arguments.rule else default_rules()
     rows = settling_study(cells, header, kit, runner, rules)
@@ -256,7 +268,10 @@ def main(argv=None):
     command.add_argument("--rule", type=float, nargs=3, action="append",
                          metavar=("TAIL_SLEWS", "GAP", "SETUP"),
                          help="a rule to judge; default: the rule in use and each part shortened")
-    command.add_argument("--output", default="build/reports/settling.csv")
+    command.add_argument("--constraints", action="store_true",
+                         help="the constraint schedule of the CI sample's tables instead")
+    command.add_argument("--output", default=None,
+                         help="default: build/reports/settling.csv, or constraint_settling.csv")
     command.add_argument("--build", default="build")
     command.add_argument("--workers", type=int, default=0, help="default: usable cores")
     command.set_defaults(handler=settling)

@@ -95,8 +95,10 @@ def constraint_lines(summary):
         "",
         f"Refined by levels from the kit's grid, at most {constraints['levels']}: a midpoint is kept "
         "where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the "
-        "three points. The last level's worst miss is given over its allowance; a table whose "
-        "last level still kept a point is not written.",
+        "three points. A miss past 2.5% or 1 ps but within the widths is decided by searching "
+        "its three points again to narrower brackets (in parentheses). The last level's worst "
+        "miss is given over its allowance; a table whose last level still kept a point is not "
+        "written.",
         "",
         "| table | grid | added related (ns) | added constrained (ns) | points by level | "
         "last level's worst | written |",
@@ -105,7 +107,9 @@ def constraint_lines(summary):
     for entry in constraints["checks"]:
         added = entry["added"] + [[]] * (2 - len(entry["added"]))
         grid = " x ".join(str(len(index)) for index in entry["indices"])
-        searched = ", ".join(str(level["searched"]) for level in entry["levels"])
+        searched = ", ".join(str(level["searched"]) + (f" ({sum(level['narrowed'])})"
+                                                        if level.get("narrowed") else "")
+                             for level in entry["levels"])
         worst = entry["levels"][-1]["worst"] if entry["levels"] else None
         ratio = f"{worst['ratio']:.2f} ({worst['error_ps']:.2f} ps)" if worst else "none"
         lines.append(f"| {entry['table'].replace('sky130_fd_sc_hd__', '')} | {grid} | "

@@ -23,6 +23,11 @@ def knee(point):
 def result(count):
     refinement = levels.Refinement((GRID, GRID), NS, count)
     while True:
+        undecided, factor = refinement.narrowing()
+        if undecided:
+            refinement.narrow({point: levels.Found(knee(point), 0.0002 / factor, "Q0", 7)
+                               for point in undecided})
+            continue
         points, _ = refinement.points()
         if not points:
             break
@@ -67,6 +72,16 @@ def test_searches_by_level_count_the_kit_grid_and_every_level():
     assert counts == {"0": 18, "1": 32, "2": 6}
 
 
+def test_narrowed_points_are_counted_per_level():
+    one = result(1)
+    one.refinement.levels[0].narrowed = [3, 3]
+    two = result(2)
+    two.refinement.levels[1].narrowed = [4]
+
+    assert library.narrowed_by_level([one, two]) == {"1": 6, "2": 4}
+    assert library.check_summary(one, NS)["levels"][0]["narrowed"] == [3, 3]
+
+
 def test_constraint_figure_is_written(tmp_path):
     summary = {"constraints": {"checks": [library.check_summary(result(2), NS),
                                           library.check_summary(result(1), NS)]}}
@@ -82,6 +97,7 @@ def fake_build(unconverged):
         return Path(build_dir) / "lib.lib", {
             "stages_s": {"constraints": 1.0}, "stages_ngspice_cpu_s": {"constraints": 2.0},
             "constraints": {"levels": 4, "searches_by_level": {"0": 9, "1": 16},
+                            "narrowed_by_level": {"1": 3},
                             "unconverged": unconverged}}
     return build
 
@@ -98,5 +114,6 @@ def test_characterise_fails_on_a_table_that_still_misses(monkeypatch, tmp_path, 
     assert main(["characterise", "--build", str(tmp_path), "--pending", str(pending)]) == code
     out = capsys.readouterr()
     assert "constraint searches by level: level 0 9, level 1 16" in out.out
+    assert "searched again at narrower brackets: level 1 3" in out.out
     if code:
         assert "dfxtp_1/D/setup_rising/fall_constraint still misses at level 4: 3.90 ps" in out.err

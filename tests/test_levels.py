@@ -1,7 +1,7 @@
 import pytest
 
-from keffaudit.characterise import levels
-from keffaudit.characterise.constraint import ConstraintError, PointResult, merge_points
+from keffaudit.characterise import constraint, levels
+from keffaudit.characterise.constraint import Check, ConstraintError, PointResult, merge_points
 from keffaudit.characterise.levels import Found, LevelError, Refinement, judge, margin
 
 NS = 1e-9
@@ -11,9 +11,14 @@ WIDTH = 0.0002
 
 
 def refine(surface, indices, count=levels.LEVELS, width=WIDTH):
-    """Refinement run to its end on a made-up surface, every point with the same width."""
+    """Refinement run to its end on a made-up surface, every point with the same width, which
+    narrower brackets divide by their factor."""
     refinement = Refinement(indices, NS, count)
     while True:
+        undecided, factor = refinement.narrowing()
+        if undecided:
+            refinement.narrow({point: Found(surface(point), width / factor) for point in undecided})
+            continue
         points, guesses = refinement.points()
         if not points:
             return refinement
@@ -100,8 +105,8 @@ def test_the_larger_miss_is_the_one_refined(first, second):
 
 @pytest.mark.parametrize("first, second", [(0.8, 0.4), (0.4, 0.8)])
 def test_the_bound_takes_the_worst_interval_of_the_last_level(first, second):
-    allowance = margin(0.1, NS) + 4 * WIDTH
-    bumps = {0.255: first * allowance, 1.0: second * allowance}
+    # within the margin, so no narrower search is needed either
+    bumps = {0.255: first * margin(0.1, NS), 1.0: second * margin(0.1, NS)}
 
     def surface(point):
         return 0.1 + 0.01 * point[1] + (bumps.get(point[0], 0.0) if point[1] == 0.01 else 0.0)
@@ -150,7 +155,91 @@ def test_a_miss_within_the_widths_alone_is_not_refined():
     widths = (0.0004, 0.0006, 0.0005)
     found = found_line(0.9 * sum(widths), widths)
 
-    assert not judge([[0.01, 0.5]], found, (0.255,), 0, NS).missed
+    judged = judge([[0.01, 0.5]], found, (0.255,), 0, NS)
+
+    assert not judged.missed
+    assert judged.undecided == (0.9 * sum(widths) > margin(0.1, NS))
+
+
+# narrower brackets
+
+BIG = 0.002
+
+
+def narrowed_run(miss_of_width, narrows=True):
+    """One kit interval and one level. The midpoint's bracket is BIG wide, and its written
+    value, the pass end, lies MISS_OF_WIDTH(width) above the line through its neighbours.
+    Narrower brackets divide the width unless NARROWS is false."""
+    refinement = Refinement(((0.01, 0.5),), NS, 1)
+    line = {(0.01,): 0.1, (0.5,): 0.1}
+    widths = {(0.01,): WIDTH, (0.5,): WIDTH, (0.255,): BIG}
+    requests = []
+
+    def value(point, width):
+        return line[point] if point in line else 0.1 + miss_of_width(width)
+
+    refinement.add({point: Found(value(point, widths[point]), widths[point])
+                    for point in refinement.points()[0]})
+    refinement.add({point: Found(value(point, widths[point]), widths[point])
+                    for point in refinement.points()[0]})
+    while True:
+        undecided, factor = refinement.narrowing()
+        if not undecided:
+            return refinement, requests
+        requests.append((undecided, factor))
+        refinement.narrow({point: Found(value(point, widths[point] / (factor if narrows else 1)),
+                                        widths[point] / (factor if narrows else 1))
+                           for point in undecided})
+
+
+def test_narrower_brackets_keep_a_real_miss():
+    # 1.5 margins past the line whatever the bracket
+    refinement, requests = narrowed_run(lambda width: 1.5 * margin(0.1, NS))
+
+    assert requests == [([(0.01,), (0.255,), (0.5,)], levels.NARROW_FACTOR)]
+    assert refinement.levels[0].narrowed == [3]
+    assert refinement.levels[0].missed
+    assert not refinement.converged
+
+
+def test_narrower_brackets_clear_a_miss_of_the_bracket():
+    # 0.8 margins past the line, and the pass end a bracket width above that
+    refinement, requests = narrowed_run(lambda width: 0.8 * margin(0.1, NS) + width)
+
+    assert [factor for _, factor in requests] == [levels.NARROW_FACTOR]
+    assert not refinement.levels[0].missed
+    assert refinement.converged
+    assert refinement.found[(0.255,)].width == pytest.approx(BIG / levels.NARROW_FACTOR)
+
+
+def test_a_miss_still_undecided_after_the_last_round_counts():
+    # brackets that never narrow keep the miss between the margin and the allowance
+    refinement, requests = narrowed_run(lambda width: 1.1 * margin(0.1, NS), narrows=False)
+
+    assert [factor for _, factor in requests] == [levels.NARROW_FACTOR ** (k + 1)
+                                                  for k in range(levels.NARROW_ROUNDS)]
+    assert all(judged.strict for judged in refinement.levels[0].judged)
+    assert refinement.levels[0].missed
+    assert not refinement.converged
+
+
+def test_a_miss_just_inside_the_margin_needs_no_narrowing():
+    refinement, requests = narrowed_run(lambda width: 0.99 * margin(0.1, NS))
+
+    assert requests == []
+    assert refinement.converged
+
+
+def test_a_level_waiting_for_narrower_brackets_takes_no_new_level():
+    refinement = Refinement(((0.01, 0.5),), NS, 2)
+    refinement.add({point: Found(0.1, WIDTH) for point in refinement.points()[0]})
+    refinement.add({(0.255,): Found(0.1 + 1.2 * margin(0.1, NS), BIG)})
+
+    assert refinement.points() == ([], {})
+    with pytest.raises(LevelError, match="waits for narrower brackets"):
+        refinement.add({(0.255,): Found(0.1, WIDTH)})
+    with pytest.raises(LevelError, match=r"no narrower search result at \(0.5,\)"):
+        refinement.narrow({(0.01,): Found(0.1, WIDTH), (0.255,): Found(0.1, WIDTH)})
 
 
 # interpolation and bookkeeping
@@ -205,3 +294,80 @@ def test_merge_keeps_state_width_and_halvings():
     merged = merge_points(Named(), found, [(0.255,)])[(0.255,)]
 
     assert (merged.value, merged.width, merged.state, merged.steps) == (0.12, 0.0004, "Q1", 7)
+
+
+# searches split into jobs
+
+def test_points_are_split_into_jobs_in_order():
+    points = [(k,) for k in range(9)]
+
+    parts = constraint.point_jobs(points, 4)
+
+    assert parts == [points[0:4], points[4:8], points[8:9]]
+    assert constraint.point_jobs([], 4) == []
+
+
+@pytest.mark.parametrize("total, workers, size", [
+    (48, 2, 8), (32, 2, 8), (31, 2, 8), (28, 8, 2), (16, 8, 1), (17, 8, 2), (0, 8, 1),
+    (375, 8, 8)])
+def test_two_jobs_per_worker_of_at_most_eight_points(total, workers, size):
+    assert constraint.job_size(total, workers) == size
+
+
+def surface_search(surface, calls):
+    """A stand-in for search_check: the surface's value at each point with a bracket that
+    narrower searches divide, and a record of every job."""
+    def search(check, cell, header, kit, load, runner, points, fast, guesses=None,
+               leaders=None, extra=0.0, part="", narrow=None, factor=1):
+        calls.append((check.pin, tuple(points), part, factor))
+        return {point: PointResult(surface(point), 9, 1e-10, BIG / factor, "Q0")
+                for point in points}
+    return search
+
+
+def run_checks(monkeypatch, size, surface):
+    from types import SimpleNamespace
+
+    calls = []
+    monkeypatch.setattr(constraint, "search_check", surface_search(surface, calls))
+    monkeypatch.setattr(constraint, "MAX_POINTS_PER_JOB", size)
+    checks = [Check("cell", pin, "CLK", "setup_rising", None, "fall_constraint", "t",
+                    ("related_pin_transition", "constrained_pin_transition"),
+                    (GRID, GRID), "Q", "flop_data", [None]) for pin in ("D", "E")]
+    header = SimpleNamespace(time_scale=NS)
+    runner = SimpleNamespace(workers=2)
+    done = constraint.characterise_checks(checks, {"cell": None}, header, None, runner,
+                                          {"cell": 0.0005}, {"cell": 0.01})
+    return done, calls
+
+
+def bumped(point):
+    # a miss between the margin and the bracket widths at the first slew midpoint
+    return 0.1 + (1.8 * margin(0.1, NS) if point == (0.255, 0.01) else 0.0)
+
+
+def test_the_split_into_jobs_changes_no_value(monkeypatch):
+    whole, whole_calls = run_checks(monkeypatch, 1000, bumped)
+    split, split_calls = run_checks(monkeypatch, 2, bumped)
+
+    for one, other in zip(whole, split):
+        assert one.table.values.tolist() == other.table.values.tolist()
+        assert one.check.indices == other.check.indices
+    assert len(split_calls) > len(whole_calls)
+    assert max(len(points) for _, points, _, _ in split_calls) == 2
+    assert len({part for _, _, part, _ in split_calls}) == len(split_calls) / 2
+
+
+def test_an_undecided_miss_is_searched_again_at_narrower_brackets(monkeypatch):
+    done, calls = run_checks(monkeypatch, 4, bumped)
+
+    for pin in ("D", "E"):
+        first = [(points, factor) for name, points, part, factor in calls
+                 if name == pin and factor > 1 and part.startswith("round2.")]
+        assert {factor for _, factor in first} == {levels.NARROW_FACTOR}
+        assert {(0.01, 0.01), (0.255, 0.01), (0.5, 0.01)} <= {point for points, _ in first
+                                                              for point in points}
+    # the miss stays past the margin, so the midpoint is kept in both tables
+    assert all(0.255 in result.check.indices[0] for result in done)
+    # one round decides it, because the miss is 1.8 margins
+    assert all(len(result.refinement.levels[0].narrowed) == 1 for result in done)

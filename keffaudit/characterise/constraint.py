@@ -15,7 +15,7 @@ from ..arcs import CHECK_TYPES, CONSTRAINT_TABLES, check_arcs, input_pins, outpu
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
 from . import levels
-from .jobs import Progress, worker_count
+from .jobs import Progress, longest_first, worker_count
 from .session import Session
 from .stimulus import Signal, crossing_offset, full_swing, supplies
 
@@ -70,6 +70,12 @@ def sample_pins():
     return pins
 
 
+# A job opens one session per side state, which loads the models (about 0.4 CPU s), and a
+# point took 1.36 CPU s over its states in the CI sample. Jobs of at most eight points keep
+# the loads a small share, and two jobs per worker keep every worker busy to a round's end.
+MAX_POINTS_PER_JOB = 8
+JOBS_PER_WORKER = 2
+
 STAGE = "constraints"
 CPU_LOCK = threading.Lock()
 
@@ -115,6 +121,20 @@ class Check:
                   else point[axis] for axis, variable in enumerate(self.variables)}
         related = values[RELATED]
         return related, values.get(CONSTRAINED, related)
+
+
+def fast_slews_and_loads(arcs, names):
+    """Per cell, the smallest input slew and load of its delay arcs, which every constraint
+    probe uses for the edges that set the state and for the output load."""
+    slews = {name: min(arc.slews[0] for arc in arcs if arc.cell == name) for name in names}
+    loads = {name: min(arc.loads[0] for arc in arcs if arc.cell == name) for name in names}
+    return slews, loads
+
+
+def sample_checks(cells):
+    """The CI sample's checks of CELLS ({name: Liberty cell})."""
+    return [check for name, pins in sample_pins().items() if name in cells
+            for check in find_checks(cells[name], pins) if in_sample(check)]
 
 
 def find_checks(cell, pins=None):
@@ -186,14 +206,15 @@ def point_timing(check, point, header, fast):
                   bracket(check, related_slew, constrained_slew, header))
 
 
-def plan(check, state, timing, x, header, sequential):
-    """Signals of one probe at searched value X (ns)."""
+def plan(check, state, timing, x, header, sequential, extra=0.0):
+    """Signals of one probe at searched value X (ns); EXTRA (ns) lengthens every wait before
+    the measured edges, for the settling study."""
     fast = timing.fast
     fast_swing = full_swing(header, fast)
     prior_clock = START_NS
-    prior_clock_fall = prior_clock + fast_swing + SETTLE_NS
-    switch = prior_clock_fall + fast_swing + MARGIN_NS
-    phase = switch + fast_swing + MARGIN_NS
+    prior_clock_fall = prior_clock + fast_swing + SETTLE_NS + extra
+    switch = prior_clock_fall + fast_swing + MARGIN_NS + extra
+    phase = switch + fast_swing + MARGIN_NS + extra
 
     # the earlier measured edge starts at the phase, so a probe simulates no idle time
     related_slew, constrained_slew = timing.related_slew, timing.constrained_slew
@@ -493,8 +514,9 @@ class PointResult:
 class Prober:
     """The pass end first, for the reference delay, then any probe at one point."""
 
-    def __init__(self, session, check, state, timing, cell, header):
+    def __init__(self, session, check, state, timing, cell, header, extra=0.0):
         self.session = session
+        self.extra = extra
         self.check = check
         self.state = state
         self.timing = timing
@@ -504,7 +526,8 @@ class Prober:
         self.reference = None
 
     def observe(self, x):
-        probe = plan(self.check, self.state, self.timing, x, self.header, self.cell.sequential)
+        probe = plan(self.check, self.state, self.timing, x, self.header, self.cell.sequential,
+                     self.extra)
         commands = probe_commands(probe, self.header, self.inputs, self.check.output)
 
         def measure(run_dir):
@@ -532,7 +555,8 @@ class Prober:
         return passes(observation, probe, self.header, self.reference)
 
 
-def worst_of_states(probers, ends, time_scale, where, guess=None):
+def worst_of_states(probers, ends, time_scale, where, guess=None, stop_s=STOP_S,
+                    stop_fraction=STOP_FRACTION):
     """The largest smallest-passing value over the side states, each (label, prober) in
     turn: the first is searched in full, and every later one only above the value found so
     far, where it fails there."""
@@ -542,7 +566,8 @@ def worst_of_states(probers, ends, time_scale, where, guess=None):
         if best is None:
             margin = levels.margin(guess, time_scale) if guess is not None else None
             low, high, steps = bracket_search(prober, ends, time_scale, here, guess=guess,
-                                              margin=margin)
+                                              margin=margin, stop_s=stop_s,
+                                              stop_fraction=stop_fraction)
             best = PointResult(high, steps, prober.reference, high - low, label)
             continue
         if not prober.start():
@@ -551,7 +576,8 @@ def worst_of_states(probers, ends, time_scale, where, guess=None):
             continue
         low, high, steps = bracket_search(prober, (best.value, ends[1]), time_scale, here,
                                           guess=best.value,
-                                          margin=levels.margin(best.value, time_scale))
+                                          margin=levels.margin(best.value, time_scale),
+                                          stop_s=stop_s, stop_fraction=stop_fraction)
         best = PointResult(high, max(steps, best.steps), prober.reference, high - low, label)
     if best is None:
         raise ConstraintError(f"{where}: no side state")
@@ -559,11 +585,13 @@ def worst_of_states(probers, ends, time_scale, where, guess=None):
 
 
 def search_check(check, cell, header, kit, load, runner, points, fast, guesses=None,
-                 leaders=None):
+                 leaders=None, extra=0.0, part="", narrow=None, factor=1):
     """The worst side state's value at each point (index values), one session per state.
     The state that led around a point is searched first, from the guess where there is
     one; every other state is probed at the value found so far and searched above it only
-    where it fails there, since a state that passes there cannot be the worst."""
+    where it fails there, since a state that passes there cannot be the worst. PART names
+    the run folders of one job among several of the same table. NARROW ({point: Found})
+    searches points again inside their last bracket with the stop divided by FACTOR."""
     guesses = guesses or {}
     leaders = leaders or {}
     labels = [state.label or "one state" for state in check.states]
@@ -572,20 +600,27 @@ def search_check(check, cell, header, kit, load, runner, points, fast, guesses=N
         sessions = {}
         for label, state in zip(labels, check.states):
             deck = session_deck(check, state, cell, header, kit, load)
+            folder = f"{deck.name}.{part}" if part else deck.name
             sessions[label] = stack.enter_context(Session(
-                deck, runner.run_root / deck.name, runner.cache_dir, runner.timeout,
+                deck, runner.run_root / folder, runner.cache_dir, runner.timeout,
                 version=OBSERVER_VERSION))
         for point in points:
             timing = point_timing(check, point, header, fast)
-            leader = leaders.get(point)
+            ends, guess, leader = timing.bracket, guesses.get(point), leaders.get(point)
+            if narrow:
+                found = narrow[point]
+                ends, guess, leader = (found.value - found.width, found.value), None, found.state
             order = sorted(zip(labels, check.states), key=lambda item: item[0] != leader)
-            probers = [(label, Prober(sessions[label], check, state, timing, cell, header))
+            probers = [(label, Prober(sessions[label], check, state, timing, cell, header, extra))
                        for label, state in order]
             where = (f"{check.name} at {RELATED} {timing.related_slew:g}, "
                      f"{CONSTRAINED} {timing.constrained_slew:g}")
-            best = worst_of_states(probers, timing.bracket, header.time_scale, where,
-                                   guesses.get(point))
-            results[point] = best
+
+            # the push-out reference stays the one of the whole bracket's pass end
+            if narrow and not probers[0][1].start():
+                raise ConstraintError(f"{where}: the pass end fails on a narrower search")
+            results[point] = worst_of_states(probers, ends, header.time_scale, where, guess,
+                                             STOP_S / factor, STOP_FRACTION / factor)
     with CPU_LOCK:
         runner.cpu[STAGE] = runner.cpu.get(STAGE, 0.0) + sum(
             session.cpu_seconds for session in sessions.values())
@@ -640,6 +675,16 @@ def run_jobs(runner, function, jobs, stage="constraints", unit="sessions"):
     return [future.result() for future in futures]
 
 
+def job_size(total, workers):
+    """Points per job for a round of TOTAL points on WORKERS."""
+    return max(1, min(MAX_POINTS_PER_JOB, math.ceil(total / (JOBS_PER_WORKER * workers))))
+
+
+def point_jobs(points, size):
+    """A round's points of one table in jobs of SIZE, in order."""
+    return [points[start:start + size] for start in range(0, len(points), size)]
+
+
 def leading_states(refinement, points):
     """Per point, the state that won most of the kept grid points around it."""
     leaders = {}
@@ -654,28 +699,61 @@ def leading_states(refinement, points):
 
 def characterise_checks(checks, cells, header, kit, runner, loads, fast):
     """Search every check on the kit's grid, then level by level on the midpoints that
-    refinement asks for, each point at its worst side state."""
+    refinement asks for, each point at its worst side state. A level with an undecided miss
+    searches its points again at narrower brackets before the table goes on, and each round
+    splits every table's points into jobs of a size that gives each worker two."""
     refinements = {id(check): levels.Refinement(check.indices, header.time_scale)
                    for check in checks}
-    level = 0
+    workers = runner.workers or worker_count()
+    rounds = 0
     while True:
-        wanted = {id(check): refinements[id(check)].points() for check in checks}
-        busy = [check for check in checks if wanted[id(check)][0]]
-        if not busy:
-            break
-        searches = sum(len(wanted[id(check)][0]) for check in busy)
-        print(f"constraints: level {level}, {searches} points in {len(busy)} tables", flush=True)
-        jobs = []
-        for check in busy:
+        # tables with an undecided miss search its points again, the others go on
+        wanted = {}
+        for check in checks:
+            refinement = refinements[id(check)]
+            undecided, factor = refinement.narrowing()
+            wanted[id(check)] = (undecided, factor) if undecided else refinement.points()
+        size = job_size(sum(len(points) for points, _ in wanted.values()), workers)
+        jobs, owners, searches, narrowed = [], [], 0, 0
+        for check in checks:
+            refinement = refinements[id(check)]
+            undecided, factor = refinement.narrowing()
             points, guesses = wanted[id(check)]
-            leaders = leading_states(refinements[id(check)], points) if guesses else {}
-            jobs.append((check, cells[check.cell], header, kit, loads[check.cell], runner, points,
-                         fast[check.cell], guesses, leaders))
-        results = run_jobs(runner, search_check, jobs, stage=f"constraints level {level}",
-                           unit="tables")
-        for check, found in zip(busy, results):
-            refinements[id(check)].add(merge_points(check, found, wanted[id(check)][0]))
-        level += 1
+            if undecided:
+                narrowed += len(undecided)
+                narrow = {point: refinement.found[point] for point in undecided}
+                parts = [(part, {}, {}, narrow, factor) for part in point_jobs(undecided, size)]
+            else:
+                searches += len(points)
+                leaders = leading_states(refinement, points) if guesses else {}
+                parts = [(part, guesses, leaders, None, 1) for part in point_jobs(points, size)]
+            for number, (part, part_guesses, leaders, narrow, factor) in enumerate(parts):
+                jobs.append((check, cells[check.cell], header, kit, loads[check.cell], runner,
+                             part, fast[check.cell], part_guesses, leaders, 0.0,
+                             f"round{rounds}.part{number}", narrow, factor))
+                owners.append(check)
+        if not jobs:
+            break
+        print(f"constraints: round {rounds}, {searches} new points and {narrowed} at narrower "
+              f"brackets in {len(set(map(id, owners)))} tables", flush=True)
+
+        # the most probes first, so no worker waits on a long job at the end
+        order = longest_first([len(job[6]) * len(job[0].states) for job in jobs])
+        results = run_jobs(runner, search_check, [jobs[position] for position in order],
+                           stage=f"constraints round {rounds}", unit="jobs")
+        found = {}
+        for position, result in zip(order, results):
+            found.setdefault(id(owners[position]), {}).update(result)
+        for check in checks:
+            if id(check) not in found:
+                continue
+            refinement = refinements[id(check)]
+            undecided, _ = refinement.narrowing()
+            if undecided:
+                refinement.narrow(merge_points(check, found[id(check)], undecided))
+            else:
+                refinement.add(merge_points(check, found[id(check)], refinement.points()[0]))
+        rounds += 1
 
     done = []
     for check in checks:

@@ -11,6 +11,12 @@ REFINE_S = 1e-12
 # interval), where one level left most tables of the CI sample missing the bound.
 LEVELS = 4
 
+# A miss between the margin and the margin plus the bracket widths is undecided. Its three
+# points are searched again with the bisection's stop divided by NARROW_FACTOR each round,
+# and after NARROW_ROUNDS rounds what is still undecided counts as a miss.
+NARROW_FACTOR = 4
+NARROW_ROUNDS = 2
+
 
 class LevelError(Exception):
     pass
@@ -34,6 +40,10 @@ class Judged:
     value: float
     interpolated: float
     allowed: float
+    margin: float = 0.0
+    neighbours: tuple = ()
+    # after the last narrowing round the margin alone decides
+    strict: bool = False
 
     @property
     def error(self):
@@ -45,7 +55,12 @@ class Judged:
 
     @property
     def missed(self):
-        return self.error > self.allowed
+        return self.error > (self.margin if self.strict else self.allowed)
+
+    @property
+    def undecided(self):
+        """Past the margin but within the bracket widths, so narrower brackets decide it."""
+        return not self.strict and self.margin < self.error <= self.allowed
 
 
 @dataclass
@@ -53,6 +68,8 @@ class Level:
     number: int
     searched: int
     judged: list = field(default_factory=list)
+    # searches at narrower brackets, per round
+    narrowed: list = field(default_factory=list)
 
     @property
     def missed(self):
@@ -112,7 +129,7 @@ def interpolate(axes, found, point):
     return total
 
 
-def judge(axes, found, point, axis, time_scale):
+def judge(axes, found, point, axis, time_scale, strict=False):
     """Interpolation along one axis between the point's two kept neighbours, against its
     searched value. The allowance adds the bracket widths of the three points, so that the
     bisection's resolution alone cannot keep a point."""
@@ -121,25 +138,27 @@ def judge(axes, found, point, axis, time_scale):
         raise LevelError(f"{point} is kept on axis {axis}, not a midpoint")
     low, high = interval
     share = (point[axis] - low) / (high - low)
-    ends = []
+    ends, neighbours = [], []
     for x in (low, high):
         neighbour = point[:axis] + (x,) + point[axis + 1:]
         if neighbour not in found:
             raise LevelError(f"neighbour {neighbour} of {point} has no value")
         ends.append(found[neighbour])
+        neighbours.append(neighbour)
     interpolated = (1 - share) * ends[0].value + share * ends[1].value
     widths = (1 - share) * ends[0].width + share * ends[1].width
     value = found[point].value
-    allowed = margin(value, time_scale) + found[point].width + 2 * widths
-    return Judged(point, axis, value, interpolated, allowed)
+    least = margin(value, time_scale)
+    allowed = least + found[point].width + 2 * widths
+    return Judged(point, axis, value, interpolated, allowed, least, tuple(neighbours), strict)
 
 
-def judge_all(axes, found, point, time_scale):
+def judge_all(axes, found, point, time_scale, strict=False):
     """One judgement on each axis where the point is a midpoint."""
     between = [axis for axis, x in enumerate(point) if x not in axes[axis]]
     if not between:
         raise LevelError(f"{point} is a kept grid point, not a midpoint")
-    return [judge(axes, found, point, axis, time_scale) for axis in between]
+    return [judge(axes, found, point, axis, time_scale, strict) for axis in between]
 
 
 def midpoints(intervals):
@@ -174,41 +193,80 @@ def adjacent(axis_values, added):
 
 class Refinement:
     """The kit's grid first, then up to LEVELS levels of midpoints, each kept where it
-    misses; a kept midpoint's two new intervals are searched at the next level."""
+    misses; a kept midpoint's two new intervals are searched at the next level. An
+    undecided miss holds its level open until narrower brackets decide it."""
 
-    def __init__(self, indices, time_scale, levels=LEVELS):
+    def __init__(self, indices, time_scale, levels=LEVELS, rounds=NARROW_ROUNDS):
         self.axes = [sorted(float(x) for x in index) for index in indices]
         self.time_scale = time_scale
         self.count = levels
+        self.rounds = rounds
         self.found = {}
         self.levels = []
         self.candidates = [list(zip(axis, axis[1:])) for axis in self.axes]
         self.waiting = list(itertools.product(*self.axes))
         self.base = len(self.waiting)
+        self.undecided = []
         self.done = False
 
     def points(self):
-        """Points to search next with their guesses (None on the kit's grid); empty once
-        refinement has ended."""
-        if self.done:
+        """Points to search next with their guesses (None on the kit's grid); empty while a
+        level waits for narrower brackets and once refinement has ended."""
+        if self.done or self.undecided:
             return [], {}
         if not self.found:
             return list(self.waiting), {}
         return list(self.waiting), {point: interpolate(self.axes, self.found, point)
                                     for point in self.waiting}
 
+    def narrowing(self):
+        """Points to search again and the factor by which their stop is divided."""
+        if not self.undecided:
+            return [], None
+        return list(self.undecided), NARROW_FACTOR ** (len(self.levels[-1].narrowed) + 1)
+
     def add(self, found):
+        if self.undecided:
+            raise LevelError("the level waits for narrower brackets")
         missing = [point for point in self.waiting if point not in found]
         if missing:
             raise LevelError(f"no search result at {missing[0]}")
         first = not self.found
         self.found.update({point: found[point] for point in self.waiting})
-        if not first:
-            level = Level(len(self.levels) + 1, len(self.waiting),
-                          [judged for point in self.waiting
-                           for judged in judge_all(self.axes, self.found, point, self.time_scale)])
-            self.levels.append(level)
-            added = level.kept(len(self.axes))
+        if first:
+            self.advance([[] for _ in self.axes])
+            return
+        self.levels.append(Level(len(self.levels) + 1, len(self.waiting), self.judged()))
+        self.decide()
+
+    def narrow(self, found):
+        """Results of the undecided points at narrower brackets; judges the level again."""
+        missing = [point for point in self.undecided if point not in found]
+        if missing:
+            raise LevelError(f"no narrower search result at {missing[0]}")
+        level = self.levels[-1]
+        self.found.update({point: found[point] for point in self.undecided})
+        level.narrowed.append(len(self.undecided))
+        level.judged = self.judged(strict=len(level.narrowed) == self.rounds)
+        self.decide()
+
+    def judged(self, strict=False):
+        return [judged for point in self.waiting
+                for judged in judge_all(self.axes, self.found, point, self.time_scale, strict)]
+
+    def decide(self):
+        level = self.levels[-1]
+        points = set()
+        if len(level.narrowed) < self.rounds:
+            for judged in level.judged:
+                if judged.undecided:
+                    points.update((judged.point,) + judged.neighbours)
+        self.undecided = sorted(points)
+        if not self.undecided:
+            self.advance(level.kept(len(self.axes)))
+
+    def advance(self, added):
+        if self.levels:
             self.axes = [sorted(set(axis) | set(new)) for axis, new in zip(self.axes, added)]
             unknown = [point for point in itertools.product(*self.axes) if point not in self.found]
             if unknown:

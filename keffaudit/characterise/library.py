@@ -102,7 +102,7 @@ def check_summary(result, time_scale):
         "indices": [list(index) for index in result.check.indices], "added": result.added,
         "converged": result.converged,
         "levels": [{"level": level.number, "searched": level.searched,
-                    "missed": len(level.missed), "kept": level.kept(len(refinement.axes)),
+                    "narrowed": level.narrowed, "missed": len(level.missed), "kept": level.kept(len(refinement.axes)),
                     "worst": judged_summary(level.worst(), time_scale)}
                    for level in refinement.levels],
         "bound_points": bound_points,
@@ -122,6 +122,15 @@ def searches_by_level(check_results):
         counts["0"] = counts.get("0", 0) + result.refinement.base
         for level in result.refinement.levels:
             counts[str(level.number)] = counts.get(str(level.number), 0) + level.searched
+    return counts
+
+
+def narrowed_by_level(check_results):
+    """Points searched again at narrower brackets per level, every round added up."""
+    counts = {}
+    for result in check_results:
+        for level in result.refinement.levels:
+            counts[str(level.number)] = counts.get(str(level.number), 0) + sum(level.narrowed)
     return counts
 
 
@@ -150,7 +159,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
     stages["delay and slew tables"] = time.monotonic() - start
 
     start = time.monotonic()
-    slews = {name: min(a.slews[0] for a in arcs if a.cell == name) for name in cells}
+    slews, loads = constraint.fast_slews_and_loads(arcs, cells)
     decks = [capacitance.capacitance_deck(kit_cells[name], header, kit, slews[name])
              for name in cells]
     found = runner.run_all([deck for deck, _, _ in decks], stage="pin capacitance")
@@ -164,7 +173,6 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
               for check in constraint.find_checks(kit_cells[name], pins)
               if (check.cell, check.pin, check.timing_type, check.table) not in skipped
               and (constraints != "sample" or constraint.in_sample(check))]
-    loads = {name: min(a.loads[0] for a in arcs if a.cell == name) for name in cells}
     check_results = constraint.characterise_checks(checks, kit_cells, header, kit, runner,
                                                    loads, slews)
     stages["constraints"] = time.monotonic() - start
@@ -200,6 +208,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
                         "left_out": ["/".join(table) for table in sorted(skipped)],
                         "levels": levels.LEVELS,
                         "searches_by_level": searches_by_level(check_results),
+                        "narrowed_by_level": narrowed_by_level(check_results),
                         "unconverged": [unconverged(r, header.time_scale) for r in check_results
                                         if not r.converged],
                         "checks": [check_summary(r, header.time_scale) for r in check_results]},

@@ -1,9 +1,11 @@
-"""The settling study and the time-step convergence run of the delay and slew tables."""
+"""The settling studies and the time-step convergence run."""
 
-from dataclasses import replace
+import itertools
+from dataclasses import dataclass, replace
 
 from ..arcs import arc_states
-from . import delay
+from . import constraint, delay
+from .jobs import worker_count
 from .stimulus import RULE
 
 # a value may move by 0.1 ps or 0.1%, whichever is larger
@@ -136,4 +138,88 @@ def write_rows(rows, path, time_scale):
             for name, before, after, over in found:
                 writer.writerow([describe(rule), name, f"{before * time_scale * 1e12:.4f}",
                                  f"{after * time_scale * 1e12:.4f}", f"{over:.3f}"])
+    return path
+
+
+# constraint schedule
+@dataclass
+class Moved:
+    table: str
+    point: tuple
+    state: str
+    rule: float
+    longer: float
+    stop: float
+
+    @property
+    def ratio(self):
+        return abs(self.rule - self.longer) / self.stop
+
+
+def kit_points(check):
+    return list(itertools.product(*(tuple(float(x) for x in index) for index in check.indices)))
+
+
+def constraint_settling(cells, header, kit, runner, longer=LONGER, checks=None):
+    """Every kit grid point of the CI sample's constraint tables searched with the schedule
+    in use and with every wait LONGER (library time unit). Returns one Moved per point,
+    largest move over the bisection's stop first; the stop is taken at the longer value."""
+    arcs = [arc for cell in cells.values() for arc in arc_states(cell)]
+    fast, loads = constraint.fast_slews_and_loads(arcs, list(cells))
+    checks = checks if checks is not None else constraint.sample_checks(cells)
+    if not checks:
+        raise ValueError("no constraint table to study")
+    size = constraint.job_size(2 * sum(len(kit_points(check)) for check in checks),
+                               runner.workers or worker_count())
+    jobs, owners = [], []
+    for check in checks:
+        for name, extra in (("rule", 0.0), ("longer", longer)):
+            for number, part in enumerate(constraint.point_jobs(kit_points(check), size)):
+                jobs.append((check, cells[check.cell], header, kit, loads[check.cell], runner,
+                             part, fast[check.cell], None, None, extra,
+                             f"settling.{name}.part{number}"))
+                owners.append((id(check), name))
+    results = constraint.run_jobs(runner, constraint.search_check, jobs,
+                                  stage="constraint settling", unit="jobs")
+    found = {}
+    for owner, result in zip(owners, results):
+        found.setdefault(owner, {}).update(result)
+    rows = []
+    for check in checks:
+        table = "/".join((check.cell, check.pin, check.timing_type, check.table))
+        for point in kit_points(check):
+            rule, wait = found[id(check), "rule"][point], found[id(check), "longer"][point]
+            rows.append(Moved(table, point, wait.state, rule.value, wait.value,
+                              constraint.resolution(wait.value, header.time_scale)))
+    return sorted(rows, key=lambda row: -row.ratio)
+
+
+def print_moved(rows, time_scale, stream=None):
+    scale = time_scale / 1e-12
+    past = [row for row in rows if row.ratio > 1]
+    print(f"constraint points = {len(rows)}", file=stream)
+    print(f"constraint_past_stop = {len(past)}", file=stream)
+    for row in past[:20]:
+        print(f"#   {row.table} at {row.point}: {row.rule * scale:.2f} ps, "
+              f"{row.longer * scale:.2f} ps with every wait longer ({row.ratio:.2f} of the stop)",
+              file=stream)
+    print(f"constraint_settling_worst_ratio = {rows[0].ratio:.4f}", file=stream)
+
+
+def write_moved(rows, path, time_scale):
+    import csv
+    from pathlib import Path
+
+    scale = time_scale / 1e-12
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["table", "related_pin_transition", "constrained_pin_transition", "state",
+                         "rule_ps", "longer_ps", "stop_ps", "move_over_stop"])
+        for row in rows:
+            point = list(row.point) + [""] * (2 - len(row.point))
+            writer.writerow([row.table, *point, row.state, f"{row.rule * scale:.4f}",
+                             f"{row.longer * scale:.4f}", f"{row.stop * scale:.4f}",
+                             f"{row.ratio:.3f}"])
     return path
