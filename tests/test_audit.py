@@ -384,8 +384,8 @@ def settle_case(cells, header, kit):
     return arc, load, slews, responses, deck, copies, wait
 
 
-def linear_results(deck, header, wait, late_by):
-    """Every value the deck prints; the driver's rise settles LATE_BY (library unit) after the
+def linear_results(deck, header, wait, late_by, node="drv"):
+    """Every value the deck prints; the rise at NODE settles LATE_BY (library unit) after the
     next edge starts."""
     from keffaudit.characterise.stimulus import settled_at
 
@@ -396,7 +396,7 @@ def linear_results(deck, header, wait, late_by):
     found = {}
     for name in deck.expected:
         if name.endswith("_delay_rise"):
-            found[name] = (rise_delay if "_drv_" in name else 0.3) * scale
+            found[name] = (rise_delay if f"_{node}_" in name else 0.3) * scale
         elif "_slew_" in name:
             found[name] = slew * scale
         elif "_delay_" in name:
@@ -419,6 +419,53 @@ def test_driver_settling_just_after_the_next_edge_is_named(library, kit, late_by
         assert problem is None
     else:
         assert "lin_segment_drv" in problem and "rise edge" in problem
+
+
+@pytest.mark.parametrize("late_by, settled", [(0.002, False), (-0.002, True)])
+def test_load_settling_just_after_the_next_edge_is_named(library, kit, late_by, settled):
+    from keffaudit.audit.run import NetRun, unsettled_node
+
+    header, cells = library
+    arc, load, slews, responses, deck, copies, wait = settle_case(cells, header, kit)
+    net = NetRun(arc, load, slews, responses, {"linear": copies},
+                 {"linear": linear_results(deck, header, wait, late_by, node="u1d")})
+    problem = unsettled_node(net, header)
+    if settled:
+        assert problem is None
+    else:
+        assert problem is not None
+        assert "lin_segment_u1d" in problem and "rise edge" in problem
+        assert "lin_segment_drv" not in problem
+
+
+@pytest.mark.parametrize("late_runs", [1, 2, 3])
+def test_audit_reruns_an_unsettled_net_twice_by_default(library, kit, tmp_path, late_runs):
+    from keffaudit.audit.run import NetRun, run_nets
+
+    header, cells = library
+    arc, load, slews, responses, deck, copies, wait = settle_case(cells, header, kit)
+    net = NetRun(arc, load, slews, list(responses))
+
+    class LateThenSettled(Runner):
+        decks = []
+
+        def run_all(self, decks, stage=None):
+            late_by = 0.002 if len(self.decks) < late_runs else -0.002
+            self.decks.append(decks)
+            plan = capture_schedule(arc, header, slews[0], net.responses[0]).plan
+            now = next(settle for settle in plan.settles if settle.edges == ("rise",))
+            return [linear_results(deck, header, now, late_by) for deck in decks]
+
+    runner = LateThenSettled(tmp_path)
+    if late_runs > 2:
+        with pytest.raises(AuditError, match="not settled after 2 reruns"):
+            run_nets([net], header, kit, cells, runner, ("linear",))
+        assert len(runner.decks) == 3
+    else:
+        points = run_nets([net], header, kit, cells, runner, ("linear",))
+        assert len(runner.decks) == late_runs + 1
+        assert net.responses[0] == responses[0].scaled(2.0 ** late_runs)
+        assert {point.edge for point in points} == {"rise", "fall"}
 
 
 def test_unsettled_net_runs_again_with_twice_its_waits_then_fails(library, kit, tmp_path):

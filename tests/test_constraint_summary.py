@@ -20,13 +20,13 @@ def knee(point):
     return 0.1 + 0.4 * max(0.0, x - 0.255) + 0.02 * y
 
 
-def result(count):
+def result(count, surface=knee):
     refinement = levels.Refinement((GRID, GRID), NS, count)
     while True:
         points, _ = refinement.points()
         if not points:
             break
-        refinement.add({point: levels.Found(knee(point), 0.0002, "Q0", 5) for point in points})
+        refinement.add({point: levels.Found(surface(point), 0.0002, "Q0", 5) for point in points})
     check = Check("sky130_fd_sc_hd__dfxtp_1", "D", "CLK", "setup_rising", None, "fall_constraint",
                   "t", VARIABLES, tuple(refinement.grid()), "Q", "flop_data")
     grid = list(itertools.product(*refinement.axes))
@@ -59,6 +59,28 @@ def test_a_table_one_level_short_is_reported_with_its_error():
     assert entry["point"][0] == 0.255
     assert entry["error_ps"] > entry["allowed_ps"]
     assert entry["ratio"] > 1
+
+
+def late_knee(point):
+    # bent at the midpoint that the last level searches, 0.01 + (0.5 - 0.01) / 2 ** LEVELS,
+    # so every level keeps a point
+    x, y = point
+    return 0.1 + 0.4 * max(0.0, x - (0.01 + 0.49 / 2 ** levels.LEVELS)) + 0.02 * y
+
+
+@pytest.mark.parametrize("short_first", [True, False])
+def test_a_table_one_level_short_is_left_out_of_the_liberty(short_first):
+    converged = result(levels.LEVELS)
+    short = result(levels.LEVELS, late_knee)
+    assert converged.converged
+    assert short.refinement.done and not short.converged
+    assert len(short.refinement.levels) == levels.LEVELS
+    assert short.refinement.levels[-1].missed
+
+    written = library.written_tables([short, converged] if short_first else [converged, short])
+
+    assert len(written) == 1
+    assert written[0] is converged
 
 
 def test_searches_by_level_count_the_kit_grid_and_every_level():

@@ -143,6 +143,32 @@ def test_settled_point_passes(kit_library, clock_arc, kit, tmp_path):
     assert len(runner.runs) == 1
 
 
+@pytest.mark.parametrize("late_runs", [1, 2, 3])
+def test_characterisation_reruns_an_unsettled_point_twice_by_default(kit_library, clock_arc, kit,
+                                                                     tmp_path, late_runs):
+    header, cells = kit_library
+    response = clock_response()
+    sweep = one_point(clock_arc, cells, response)
+    step = library_step(response, header)
+    answers = []
+    for attempt in range(3):
+        # each rerun doubles the waits, so its answer is late against its own schedule
+        waits = response.scaled(2.0 ** attempt)
+        wait = rise_wait(stimulus.schedule(clock_arc, header, sweep.slews[0], waits))
+        settles = wait.next_start + (step if attempt < late_runs else -step)
+        answers.append(results(header, rise_settling_at(header, wait, settles)))
+    runner = Replies(tmp_path, answers=answers)
+
+    if late_runs > 2:
+        with pytest.raises(ArcError, match="after 2 reruns"):
+            delay.run_sweeps([sweep], header, kit, runner, "settling")
+        assert len(runner.runs) == 3
+    else:
+        delay.run_sweeps([sweep], header, kit, runner, "settling")
+        assert len(runner.runs) == late_runs + 1
+        assert sweep.responses[0, 0] == response.scaled(2.0 ** late_runs)
+
+
 def test_delay_without_a_crossing_raises_without_a_rerun(kit_library, clock_arc, kit, tmp_path):
     header, cells = kit_library
     sweep = one_point(clock_arc, cells, clock_response())

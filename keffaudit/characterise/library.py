@@ -125,6 +125,11 @@ def searches_by_level(check_results):
     return counts
 
 
+def written_tables(check_results):
+    """The constraint tables whose refinement converged, the only ones written."""
+    return [result for result in check_results if result.converged]
+
+
 def ngspice_cpu(runner, stages):
     """CPU seconds of fresh ngspice runs per stage, its bound decks and reruns included."""
     return {stage: round(sum(seconds for name, seconds in runner.cpu.items()
@@ -169,7 +174,7 @@ def build(build_dir, cells=CELLS, workers=0, leave_out=(), constraints="sample",
                                                    loads, slews)
     stages["constraints"] = time.monotonic() - start
 
-    written = [r for r in check_results if r.converged]
+    written = written_tables(check_results)
     models = [cell_model(kit, kit_cells[name], [r for r in results if r.arc.cell == name],
                          capacitances[name], [r for r in written if r.check.cell == name])
               for name in cells if name not in leave_out]
