@@ -292,7 +292,7 @@ def table_response(arc, cell, header, slew, load):
     fastest = values(arc.slews[0])
     return stimulus.Response({edge: (margin * delay_value, margin * slew)
                               for edge, (delay_value, slew) in values(slew).items()},
-                             delay.either_edge(fastest, margin),
+                             stimulus.either_edge(fastest, margin),
                              min(slew for _, slew in fastest.values()))
 
 
@@ -359,7 +359,7 @@ def test_old_settling_of_fanout3_s20007_fails_the_check(kit, six_cells, audit_ca
     stop = fall_from + stimulus.full_swing(header, slew) + settle_ns
     plan = SimpleNamespace(settles=[stimulus.Settle(rise_from, slew, True, ("rise",), "measured", fall_from),
                                     stimulus.Settle(fall_from, slew, False, ("fall",), "measured", stop)])
-    found = stimulus.unsettled(header, plan, measured, delay.either_edge(measured))
+    found = stimulus.unsettled(header, plan, measured, stimulus.either_edge(measured))
     assert found is not None
     edge, done, start = found
     assert edge == "rise"

@@ -5,8 +5,9 @@ from dataclasses import dataclass, field, replace
 
 from .. import spice
 from ..arcs import ArcError, flop_states, gate_pins, input_pins, strip_bar
-from ..characterise.stimulus import (RULE, Response, Settle, Source, driven_pins, full_swing,
-                                     last_crossing_line, max_step, schedule, stop_line, supplies)
+from ..characterise.stimulus import (RULE, Response, Settle, Source, driven_pins, either_edge,
+                                     full_swing, last_crossing_line, max_step, schedule, stop_line,
+                                     supplies)
 from ..kit import device_models, subcircuit_ports
 from ..nets.graph import GROUND, NetError, merge_series
 from ..reduce.subcircuit import pi_subcircuit, subcircuit_name
@@ -130,7 +131,6 @@ def first_bound(arc, cells, header, slew, load):
     """The response that sizes the waits of one net at one slew, from the driver arc's
     tables in CELLS at the net's total capacitance of each edge."""
     from ..ceff import lookup
-    from ..characterise.delay import either_edge
     from ..liberty.read import LibertyError
 
     try:

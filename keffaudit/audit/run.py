@@ -7,8 +7,7 @@ from pathlib import Path
 from ..arcs import AUDITED_TYPES, delay_arcs
 from ..nets.generate import FANOUTS, Spec
 from ..reduce.moments import EDGES, pin_capacitances, reduce_net
-from ..characterise.delay import either_edge
-from ..characterise.stimulus import unsettled
+from ..characterise.stimulus import either_edge, unsettled
 from .decks import VARIANTS, AuditError, Load, audit_deck, capture_schedule, first_bound, stop_times
 
 # The gate's fixed list: seeds that no development test or benchmark draws, and the kit's third

@@ -8,8 +8,8 @@ from .. import spice
 from ..arcs import EDGE_TABLES, ArcError, ArcState
 from ..kit import device_models, subcircuit_ports
 from ..liberty.table import Table
-from .stimulus import (RULE, Response, crossing_offset, driven_pins, last_crossing_line, max_step,
-                       schedule, state_edge, stop_line, supplies, unsettled)
+from .stimulus import (RULE, Response, crossing_offset, driven_pins, either_edge, last_crossing_line,
+                       max_step, schedule, state_edge, stop_line, supplies, unsettled)
 
 MEASURES = {"cell_rise": "delay_rise", "cell_fall": "delay_fall",
             "rise_transition": "slew_rise", "fall_transition": "slew_fall"}
@@ -353,13 +353,6 @@ def bound_sweep(arc, cell, header, slews, loads, netlist=None):
     responses = {(i, j): first_guess(header, load, max(loads)) for i in range(len(ends))
                  for j, load in enumerate(every_other)}
     return Sweep(arc, cell, ends, every_other, responses, "bound.", netlist, "all", BOUND_STEP_SCALE)
-
-
-def either_edge(values, factor=1.0):
-    """Both output edges at the larger delay and the larger slew of VALUES."""
-    delay = factor * max(delay for delay, _ in values.values())
-    slew = factor * max(slew for _, slew in values.values())
-    return {"rise": (delay, slew), "fall": (delay, slew)}
 
 
 def between(low, high, share):

@@ -319,6 +319,13 @@ def schedule(arc, header, slew, response, rule=RULE):
     raise ArcError(f"{arc.name}: kind {arc.kind} has no schedule")
 
 
+def either_edge(values, factor=1.0):
+    """Both output edges at the larger delay and the larger slew of VALUES."""
+    delay = factor * max(delay for delay, _ in values.values())
+    slew = factor * max(slew for _, slew in values.values())
+    return {"rise": (delay, slew), "fall": (delay, slew)}
+
+
 def unsettled(header, plan, measured, fast, tail_slews=TAIL_SLEWS):
     """The first wait of PLAN that ends before the output settled, judged on the measured
     delay and slew of each output edge ({edge: (delay, slew)} at the table slew, and at the fast
