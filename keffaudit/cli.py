@@ -178,6 +178,33 @@ def constraint_bound(arguments):
     return 0
 
 
+def sweep(arguments):
+    from dataclasses import replace
+
+    from .characterise import sweep as second
+
+    waits = second.WAITS.scaled(arguments.waits)
+    if arguments.lead is not None:
+        waits = replace(waits, lead=arguments.lead)
+    solver = second.Solver(arguments.max_step * 1e-12, arguments.method)
+    print(f"# waits {waits}, maximum step {arguments.max_step:g} ps, {arguments.method}")
+    failed = 0
+    for number in arguments.points or range(len(second.POINTS)):
+        agreement = second.run_point(arguments.library, *second.POINTS[number], arguments.build,
+                                     workers=arguments.workers, waits=waits, solver=solver)
+        scale = agreement.time_scale * 1e12
+        flips = ", ".join(f"{label} " + (f"{value * scale:.2f}" if value is not None else "below")
+                          for label, value in agreement.flips.items())
+        try:
+            result = f"{agreement.judge():+.2f} ps, passes"
+        except second.SweepError as error:
+            result, failed = f"fails: {error}", failed + 1
+        print(f"{agreement.check}: written {agreement.written * scale:.2f} ps, flip "
+              f"{agreement.flip * scale:.2f} ps ({flips}), {agreement.cpu_s:.1f} CPU s of "
+              f"ngspice, {result}", flush=True)
+    return 1 if failed else 0
+
+
 def study_inputs(arguments):
     from .characterise.jobs import Runner
     from .kit import CELLS, open_kit
@@ -292,6 +319,20 @@ def main(argv=None):
                               "its last refinement level")
     command.add_argument("--output", default="build/reports/constraint_bound.csv")
     command.set_defaults(handler=constraint_bound)
+
+    command = commands.add_parser("sweep", help="the second method at one point of each "
+                                                "table of the CI sample")
+    command.add_argument("--library", default="liberty/keffaudit_plain_tt.lib")
+    command.add_argument("--build", default="build")
+    command.add_argument("--workers", type=int, default=0, help="default: usable cores")
+    command.add_argument("--points", type=int, nargs="+",
+                         help="positions in the sweep's list of points; default: all six")
+    command.add_argument("--waits", type=float, default=1.0, help="factor on every wait")
+    command.add_argument("--lead", type=float,
+                         help="ns from the edges that set the state to the measured edges")
+    command.add_argument("--max-step", type=float, default=2.0, help="ps")
+    command.add_argument("--method", choices=("gear", "trap"), default="gear")
+    command.set_defaults(handler=sweep)
 
     command = commands.add_parser("report", help="short report from signoff's report.json")
     command.add_argument("--build", default="build")

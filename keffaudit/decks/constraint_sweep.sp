@@ -2,15 +2,13 @@
 @@models@@
 .include "cell.sp"
 .temp @@temperature@@
-.option seed=1 klu
+.option seed=1 klu method=@@method@@
 
 * supplies
 @@supplies@@
 
-* clock with one prior cycle, data with its swept edge
-vclock @@clock@@ 0 pwl(@@clock_pwl@@)
-vdata @@pin@@ 0 pwl(@@data_pwl@@)
-@@ties@@
+* inputs with the prior cycle and the swept edge
+@@sources@@
 
 xdut @@ports@@ @@cell@@
 cload @@output@@ 0 @@load@@
