@@ -556,7 +556,7 @@ class Prober:
 
 
 def worst_of_states(probers, ends, time_scale, where, guess=None, stop_s=STOP_S,
-                    stop_fraction=STOP_FRACTION):
+                    stop_fraction=STOP_FRACTION, max_steps=MAX_STEPS):
     """The largest smallest-passing value over the side states, each (label, prober) in
     turn: the first is searched in full, and every later one only above the value found so
     far, where it fails there."""
@@ -565,8 +565,8 @@ def worst_of_states(probers, ends, time_scale, where, guess=None, stop_s=STOP_S,
         here = f"{where} [{label}]"
         if best is None:
             margin = levels.margin(guess, time_scale) if guess is not None else None
-            low, high, steps = bracket_search(prober, ends, time_scale, here, guess=guess,
-                                              margin=margin, stop_s=stop_s,
+            low, high, steps = bracket_search(prober, ends, time_scale, here, max_steps,
+                                              guess=guess, margin=margin, stop_s=stop_s,
                                               stop_fraction=stop_fraction)
             best = PointResult(high, steps, prober.reference, high - low, label)
             continue
@@ -575,7 +575,7 @@ def worst_of_states(probers, ends, time_scale, where, guess=None, stop_s=STOP_S,
         if prober(best.value):
             continue
         low, high, steps = bracket_search(prober, (best.value, ends[1]), time_scale, here,
-                                          guess=best.value,
+                                          max_steps, guess=best.value,
                                           margin=levels.margin(best.value, time_scale),
                                           stop_s=stop_s, stop_fraction=stop_fraction)
         best = PointResult(high, max(steps, best.steps), prober.reference, high - low, label)
@@ -619,8 +619,10 @@ def search_check(check, cell, header, kit, load, runner, points, fast, guesses=N
             # the push-out reference stays the one of the whole bracket's pass end
             if narrow and not probers[0][1].start():
                 raise ConstraintError(f"{where}: the pass end fails on a narrower search")
+            # a finer stop takes as many more halvings as it divides the stop by two
             results[point] = worst_of_states(probers, ends, header.time_scale, where, guess,
-                                             STOP_S / factor, STOP_FRACTION / factor)
+                                             STOP_S / factor, STOP_FRACTION / factor,
+                                             MAX_STEPS + math.ceil(math.log2(factor)))
     with CPU_LOCK:
         runner.cpu[STAGE] = runner.cpu.get(STAGE, 0.0) + sum(
             session.cpu_seconds for session in sessions.values())

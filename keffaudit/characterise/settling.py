@@ -13,6 +13,9 @@ LIMIT_S = 0.1e-12
 LIMIT_FRACTION = 1e-3
 # the longer wait that every rule is compared with (library time unit)
 LONGER = 10.0
+# Both runs of the constraint study search to an eighth of the bisection's stop, because a
+# move of the flip far below the stop can move a written value by a whole bracket.
+FINER = 8
 
 
 def same_names(reference, values):
@@ -160,10 +163,11 @@ def kit_points(check):
     return list(itertools.product(*(tuple(float(x) for x in index) for index in check.indices)))
 
 
-def constraint_settling(cells, header, kit, runner, longer=LONGER, checks=None):
+def constraint_settling(cells, header, kit, runner, longer=LONGER, checks=None, finer=FINER):
     """Every kit grid point of the CI sample's constraint tables searched with the schedule
-    in use and with every wait LONGER (library time unit). Returns one Moved per point,
-    largest move over the bisection's stop first; the stop is taken at the longer value."""
+    in use and with every wait LONGER (library time unit), both to the stop divided by
+    FINER. Returns one Moved per point, largest move over the bisection's stop first; the
+    stop is taken at the longer value."""
     arcs = [arc for cell in cells.values() for arc in arc_states(cell)]
     fast, loads = constraint.fast_slews_and_loads(arcs, list(cells))
     checks = checks if checks is not None else constraint.sample_checks(cells)
@@ -177,7 +181,7 @@ def constraint_settling(cells, header, kit, runner, longer=LONGER, checks=None):
             for number, part in enumerate(constraint.point_jobs(kit_points(check), size)):
                 jobs.append((check, cells[check.cell], header, kit, loads[check.cell], runner,
                              part, fast[check.cell], None, None, extra,
-                             f"settling.{name}.part{number}"))
+                             f"settling.{name}.part{number}", None, finer))
                 owners.append((id(check), name))
     results = constraint.run_jobs(runner, constraint.search_check, jobs,
                                   stage="constraint settling", unit="jobs")
