@@ -70,7 +70,7 @@ def late_knee(point):
     # bent at the midpoint that the last level searches, 0.01 + (0.5 - 0.01) / 2 ** LEVELS,
     # so every level keeps a point
     x, y = point
-    return 0.1 + 0.4 * max(0.0, x - (0.01 + 0.49 / 2 ** levels.LEVELS)) + 0.02 * y
+    return 0.1 + 2.0 * max(0.0, x - (0.01 + 0.49 / 2 ** levels.LEVELS)) + 0.02 * y
 
 
 @pytest.mark.parametrize("short_first", [True, False])

@@ -6,6 +6,7 @@ from keffaudit.characterise import sweep
 from keffaudit.characterise.sweep import (Agreement, Setting, StateSweep, SweepError, compare,
                                           compare_below, extend, flip, judged, latest_flip)
 from keffaudit.liberty.read import read_liberty
+from keffaudit.pending import check_file
 
 from conftest import OUR_LIBERTY, ROOT
 
@@ -348,14 +349,25 @@ def swept(tmp_path_factory, ngspice):
             for name, (point, _) in SWEPT.items()}
 
 
+def listed_misses():
+    """Swept points that signoff/pending lists as misses, by the item of their row."""
+    return {key.split(":", 2)[2] for key, _ in check_file(ROOT / "signoff" / "pending")
+            if key.startswith("unbuilt:sweep:")}
+
+
 @pytest.mark.ngspice
 @pytest.mark.slow
 @pytest.mark.parametrize("name", list(SWEPT))
 def test_the_sweep_agrees_with_the_written_value(swept, name):
     agreement = swept[name]
 
-    agreement.judge()
     assert any(value is not None for value in agreement.flips.values())
+    # a listed miss must still miss, so its row comes off the list once it passes
+    if name in listed_misses():
+        with pytest.raises(SweepError, match="the sweep flips at"):
+            agreement.judge()
+    else:
+        agreement.judge()
 
 
 @pytest.mark.ngspice

@@ -7,9 +7,10 @@ from dataclasses import dataclass, field
 REFINE_FRACTION = 0.025
 REFINE_S = 1e-12
 
-# Three levels reach an eighth of each kit interval (0.01 to 0.071 ns in the first slew
-# interval), where one level left most tables of the CI sample missing the bound.
-LEVELS = 4
+# Five levels reach a thirty-second of each kit interval. Once misses within the bracket
+# widths were decided by narrower searches, four levels left three tables of the CI sample
+# missing by up to 1.51 times their allowance, each within 0.01 to 0.07 ns of a slew axis.
+LEVELS = 5
 
 # A miss between the margin and the margin plus the bracket widths is undecided. Its three
 # points are searched again with the bisection's stop divided by NARROW_FACTOR each round,
