@@ -7,10 +7,11 @@ from dataclasses import dataclass, field
 REFINE_FRACTION = 0.025
 REFINE_S = 1e-12
 
-# Five levels reach a thirty-second of each kit interval. Once misses within the bracket
+# Six levels reach a sixty-fourth of each kit interval. Once misses within the bracket
 # widths were decided by narrower searches, four levels left three tables of the CI sample
-# missing by up to 1.51 times their allowance, each within 0.01 to 0.07 ns of a slew axis.
-LEVELS = 5
+# missing by up to 1.51 times their allowance, each within 0.01 to 0.07 ns of a slew axis,
+# and five levels left the dlxtp_1 setup missing by 1.05 times at 0.025 ns.
+LEVELS = 6
 
 # A miss between the margin and the margin plus the bracket widths is undecided. Its three
 # points are searched again with the bisection's stop divided by NARROW_FACTOR each round,

@@ -72,13 +72,15 @@ Each setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, re
 | hold_rising, hold_falling, removal_rising | the stored or reset value survives | the maximum (minimum) over the whole window stays below the lower (above the upper) slew threshold |
 | min_pulse_width | the output reaches the new value | as for setup, with the delay taken from the edge that moves the output |
 
-Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is about 60 ps longer than over a stored 0, so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
+Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is 50 to 105 ps longer than over a stored 0 (181.89 against 131.56 ps at related and constrained slew 0.01 ns, 419.92 against 355.47 ps at 0.5 ns and 694.34 against 588.87 ps at 1.5 ns, each state searched alone to an eighth of the stop in a script run on 2026-12-21), so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
 
 Each point is searched at its worst side state. The state that won most of the kept points around it goes first, and every other state is probed once at the value found. A state that passes there cannot be the worst, so it costs only its pass end and that probe, and one that fails is searched above it and becomes the worst. In a cold run of all eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D (before the steps away from a missed guess were added), the losing states took 2.0 to 3.5 probes a point, where a point searched in full from its bracket takes about 13 (two ends and eleven or twelve halvings).
 
 A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). The pass end is simulated first, and it also gives the reference delay for the push-out. On the kit's grid the fail end follows, and the two must disagree. A point added by refinement starts from its interpolated value instead: probes a margin either side of it (2.5% or 1 ps), then steps of twice, four times and more that margin away from it while both land on one side, then halving. Its fail end is simulated only if the search reaches down to it, because any failing probe already shows that the two sides disagree. ngspice 45 now and then stops with "Timestep too small" exactly at the stop time, so a probe runs five steps past its window and lets that message, and the abort after it, through only when it names a time past the window. Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
 
-The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. Refinement ends when a level keeps nothing, or after four levels. Three were not enough: in a run of the eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D, six still kept a point at the third level, all in the interval from 0.01 to 0.1325 ns, where each level about halved the miss. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
+The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. A miss past 2.5% or 1 ps that lies within that allowance is undecided. The level then waits while the three points of every undecided miss are searched again inside their last brackets with the stop divided by four, and it is judged again. A second round divides the stop by sixteen, and a miss still undecided after it is kept. A narrower search keeps the reference delay of the whole bracket's pass end, so its criterion is the one of the first search. Before this rule the `make full` run of 2026-12-21 let four tables through with a miss inside the allowance, and each then failed the constraint bound. Refinement ends when a level keeps nothing, or after five levels. With misses decided this way, four levels left the dfxtp_1 setup and the dlxtp_1 setup and hold of the CI sample missing by up to 1.51 times their allowance, each between 0.01 and 0.07 ns of one slew axis, in a `make sample` run of this code with four levels. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
+
+Every round of searches is split into jobs of at most eight points of one table, small enough that each worker gets two jobs where the points allow, and the jobs with the most points and side states start first. A round holds the next level of every table that has one and the narrower searches of every table that waits for them, so no worker waits for the slowest table of a level. Each job loads the models once per side state, which is all that the split costs. The split changes no value. The CI sample's six tables, searched cold on two workers once with one job per table (commit 025f998) and once with jobs of four points, gave the same value, bracket width and worst state at all 402 points, and took 545 and 616 CPU s of ngspice. `tests/test_levels.py` runs the whole refinement with a made-up search, once in one job per table and once in jobs of two points, and the tables agree.
 
 CI characterises six tables, a setup and a hold of a flop and of the latch and the reset's removal and pulse width (`CI_SAMPLE` in `keffaudit/characterise/constraint.py`). The other five tables of these pins (dfxtp_1 D setup_rising and hold_rising rise_constraint, dfrtp_4 RESET_B recovery_rising, dlxtp_1 D setup_falling and hold_falling fall_constraint) are dropped from CI for time and built by `make full` only. With four levels all eleven took 1291 CPU s of ngspice in one cold run on 8 workers, more than twice the constraints row of 300 s wall on 2 cores, and the six took 520 CPU s in the cold `make sample` run that wrote the committed Liberty. The dropped tables stand in `signoff/pending` under `unbuilt:constraints`. In that `make sample` run all six converged and were written, signoff's arcs check passed all 82 items, and the bench passed every table:
 
@@ -112,6 +114,30 @@ The bench reuses the characterisation's criterion and deck, so on the grid it ch
 | `build/reports/plain_tt.md` | `python -m keffaudit report`, from the two files above |
 | `liberty/keffaudit_plain_tt.lib`, `doc/reports/plain_tt.md` | committed samples, copied by `make sample` |
 | `liberty/full/keffaudit_plain_tt.lib` | the whole library, committed by `make full-sample` |
+
+### Waits of the constraint schedule
+
+A probe starts with a clock cycle (for a latch, the gate opening) at 0.1 ns that stores the side state. The other inputs take their measured levels 0.5 ns after the clock falls, and a clear is asserted there too. The earlier measured edge starts 0.5 ns after that, so the dfrtp_4 removal asserts its clear 0.52 ns before the clock ramp. `python -m keffaudit settling --constraints` judges these waits. It searches every kit grid point of the six tables of the CI sample twice, with the schedule in use and with each of its three waits 10 ns longer, both to an eighth of the bisection's stop so that where a bracket happened to end can neither hide a move nor make one. It lists every value that moved by more than the stop (1 ps or 1% of the value) and writes all of them to `build/reports/constraint_settling.csv`.
+
+| table (run of `python -m keffaudit settling --constraints --workers 5` on 2026-12-21) | kit points | past the stop | worst move over the stop |
+|---|---|---|---|
+| dfxtp_1 D setup_rising fall_constraint | 9 | 0 | 0.40 |
+| dfxtp_1 D hold_rising fall_constraint | 9 | 1 | 1.06 (−166.34 against −168.13 ps at 0.5 and 0.5 ns) |
+| dfrtp_4 RESET_B removal_rising rise_constraint | 9 | 0 | 0.05 (419.90 against 419.80 ps at 0.5 and 0.5 ns) |
+| dfrtp_4 RESET_B min_pulse_width fall_constraint | 3 | 0 | 0.20 |
+| dlxtp_1 D setup_falling rise_constraint | 9 | 5 | 2.15 (30.37 against 32.52 ps at 1.5 and 0.01 ns) |
+| dlxtp_1 D hold_falling rise_constraint | 9 | 5 | 1.83 (20.78 against 18.95 ps at 1.5 and 1.5 ns) |
+
+The clear's wait is long enough, because 30 ns more moved no removal or pulse width by more than a fifth of the stop. The eleven values past the stop drift with the time that a latch stays transparent. In dlxtp_1 the node between the keeper's two PMOS devices (`a_644_413#`) floats while the gate is open. The opening edge lifts it above VPWR, and from there it decays about logarithmically: a transient with the gate open and D low puts it at 2.22 V after 1 ns, 2.13 V after 10 ns, 2.05 V after 100 ns and 1.97 V after 1 µs. When the gate closes the node joins the storage node, so a setup grows and a hold shrinks the longer the gate was open. The master latch of dfxtp_1 is open while CLK is low, and its hold moves the same way with the low time before the measured edge.
+
+| point, searched to an eighth of the stop (script run on 2026-12-21) | each wait as in use | 1 ns longer | 2 ns longer | 5 ns longer | 10 ns longer |
+|---|---|---|---|---|---|
+| dlxtp_1 setup at 1.5 and 0.01 ns | 30.37 ps | | 31.23 ps | 31.98 ps | 32.52 ps |
+| dlxtp_1 hold at 1.5 and 1.5 ns | 20.78 ps | | 19.78 ps | 19.32 ps | 18.95 ps |
+| dfxtp_1 hold at 0.5 and 0.5 ns | −166.34 ps | −166.99 ps | −167.32 ps | −167.81 ps | −168.13 ps |
+| dlxtp_1 setup above, ngspice CPU of its search | 2.6 s | | 5.0 s | 8.7 s | 13.3 s |
+
+No wait settles a node that decays logarithmically. A wait after which 10 ns more moves the latch values by less than the stop would keep the gate open for about 15 ns, which costs about four times the CPU of a latch search, as the last row shows. We keep the schedule in use, which opens the latch about 1.5 ns before its earlier measured edge, and the eleven values stand in `signoff/pending` as `unbuilt:constraints:slow_drift`. The written values are therefore those of a latch that was opened 1.5 ns before it closes. The setup of a latch left open 30 ns longer is up to 2.2 ps larger, and its hold up to 1.8 ps smaller.
 
 ## Nets
 
