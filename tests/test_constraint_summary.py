@@ -1,4 +1,5 @@
 import itertools
+import math
 from pathlib import Path
 
 import numpy as np
@@ -67,10 +68,10 @@ def test_a_table_one_level_short_is_reported_with_its_error():
 
 
 def late_knee(point):
-    # bent at the midpoint that the last level searches, 0.01 + (0.5 - 0.01) / 2 ** LEVELS,
-    # so every level keeps a point
+    # a square root bends at every scale above 0.01 ns, so every level keeps the midpoint
+    # of the first interval: it misses by 0.29 * sqrt(h) ns, 26 ps at the sixth level
     x, y = point
-    return 0.1 + 2.0 * max(0.0, x - (0.01 + 0.49 / 2 ** levels.LEVELS)) + 0.02 * y
+    return 0.1 + math.sqrt(x - 0.01) + 0.02 * y
 
 
 @pytest.mark.parametrize("short_first", [True, False])
