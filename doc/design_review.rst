@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1 to V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1 to V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for, and T2 the constraint case that the constraint-methods repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,8 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - high
      - Every wait after an edge that can move the output lasts until the output's delay threshold plus three of its slews, sized from bound decks before the tables and from our Liberty's lookup in the audit. Each point is judged afterwards on its own measured delay and slew, at every measured node in the audit, and runs again with twice its waits, at most twice, before it is an error.
      - ``tests/test_settling.py`` fails the old wait of that case on the measured ground truth, holds the new wait's fall delay within 0.1 ps or 0.1% of a run given 12 ns more, fails a point whose output settles one step after its next edge and passes one that settles a step before, and ends a point far past max_capacitance after two reruns with no value written. ``python -m keffaudit settling`` judges the rule against waits 10 ns longer on the corners of every arc state (README, Settling and time step).
+   * - T2
+     - A separately written deck (the whole ``tt`` section, its own stimulus and measurements, the constrained edge stepped by 1 ps, gear at 2 ps) put the dfrtp_4 removal at related and constrained slew 0.5 ns at 412.44 to 413.44 ps against the written 421.44 ps, and the dlxtp_1 setup of a rising D at 104.72 to 105.72 ps against the written 108.72 ps, each further than the bisection's stop plus the step. Asserting the clear only 0.52 ns before the clock ramp, as the schedule does, moved that deck's removal flip by up to 4 ps, which pointed at waits that end before the cell has settled.
+     - medium
+     - The waits of the constraint schedule are judged as the delay tables' are: every kit grid point of the CI sample is searched again with each wait 10 ns longer, both runs to an eighth of the stop, and a value may move by no more than the bisection's stop. A second, separately written method sweeps one point of every check kind of the CI sample, and its flip must lie at or below the written value and within the stop and a step of it.
+     - ``python -m keffaudit settling --constraints`` (README, Waits of the constraint schedule): 30 ns more moved no removal or pulse width by more than 0.20 of the stop, so the clear's wait stands, while 11 of 48 values of the latch and the dfxtp_1 hold drift with the time a latch stays transparent and stand in ``signoff/pending`` as ``unbuilt:constraints:slow_drift``. ``python -m keffaudit sweep`` and the slow tests of ``tests/test_sweep.py`` sweep the six tables of the CI sample at 0.5 ns with waits of 3 ns or more (README, Constraints), and their flips are recorded there.

@@ -33,9 +33,11 @@ START_NS = 0.1
 SETTLE_NS = 0.5
 MARGIN_NS = 0.5
 WINDOW_NS = 1.0
-# dfxtp_1 D setup and hold at three points moved by at most the 1 ps stop between 2, 5 and
-# 10 ps steps, and by up to 1.1 ps at 20 ps.
-MAX_STEP_S = 10e-12
+# At 10 ps the dlxtp_1 setup of a rising D under a 1.4375 ns gate edge scattered by 1.5 ps
+# between neighbouring constrained slews (34.57, 33.91, 33.45 and 34.87 ps from 0.01 to
+# 0.0215 ns), more than refinement to 1 ps can follow; at 5 ps it rises smoothly (33.22,
+# 34.12, 35.12 and 36.24 ps).
+MAX_STEP_S = 5e-12
 
 # the transient runs past the observed window by a few steps
 STOP_PAD_STEPS = 5
