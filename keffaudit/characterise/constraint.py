@@ -73,8 +73,8 @@ def sample_pins():
 
 
 # A job opens one session per side state, which loads the models (about 0.4 CPU s), and a
-# point took 1.36 CPU s over its states in the CI sample. Jobs of at most eight points keep
-# the loads a small share, and two jobs per worker keep every worker busy to a round's end.
+# point takes one to two CPU s over its states. Jobs of at most eight points keep the loads
+# a small share, and two jobs per worker keep every worker busy to a round's end.
 MAX_POINTS_PER_JOB = 8
 JOBS_PER_WORKER = 2
 

@@ -6,7 +6,7 @@ Made by `make sample`, which runs `python -m keffaudit characterise` and `signof
 
 | figure | value | bound |
 |---|---|---|
-| kit_median_error_tt_constraints_pct | 34.3% | none, signoff does not judge constraints against the kit |
+| kit_median_error_tt_constraints_pct | 35.1% | none, signoff does not judge constraints against the kit |
 | kit_median_error_tt_plain_pct | 19.4% | 25% (the specification's, plain view) |
 
 signoff: tt/plain pass: 19.44 % (at most 25), the median of 1544 entries; sky130_fd_sc_hd__dfxtp_1 is furthest, at 24.7%
@@ -62,16 +62,16 @@ Midpoints kept where linear interpolation missed by more than 2.5% or 1 ps, and 
 
 ## Constraint grids
 
-Refined by levels from the kit's grid, at most 4: a midpoint is kept where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the three points. The last level's worst miss is given over its allowance; a table whose last level still kept a point is not written.
+Refined by levels from the kit's grid, at most 6: a midpoint is kept where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the three points. A miss past 2.5% or 1 ps but within the widths is decided by searching its three points again to narrower brackets (in parentheses). The last level's worst miss is given over its allowance; a table whose last level still kept a point is not written.
 
 | table | grid | added related (ns) | added constrained (ns) | points by level | last level's worst | written |
 |---|---|---|---|---|---|---|
-| dfxtp_1/D/setup_rising/fall_constraint | 7 x 4 | 0.07125, 0.1325, 0.255, 1 | 0.255 | 16, 34, 8, 8 | 0.43 (1.83 ps) | yes |
-| dfxtp_1/D/hold_rising/fall_constraint | 8 x 5 | 0.07125, 0.1325, 0.255, 0.75, 1 | 0.1325, 0.255 | 16, 34, 42, 10 | 0.28 (1.54 ps) | yes |
-| dfrtp_4/RESET_B/removal_rising/rise_constraint | 4 x 3 | 0.255 | none | 16, 6 | 0.67 (6.63 ps) | yes |
-| dfrtp_4/RESET_B/min_pulse_width/fall_constraint | 3 | none | none | 2 | 0.63 (30.72 ps) | yes |
-| dlxtp_1/D/setup_falling/rise_constraint | 5 x 6 | 0.1325, 0.255 | 0.1325, 0.255, 1 | 16, 34, 26 | 0.87 (3.50 ps) | yes |
-| dlxtp_1/D/hold_falling/rise_constraint | 5 x 7 | 0.1325, 0.255 | 0.07125, 0.1325, 0.255, 1 | 16, 34, 26, 10 | 0.30 (1.00 ps) | yes |
+| dfxtp_1/D/setup_rising/fall_constraint | 10 x 6 | 0.07125, 0.1325, 0.255, 0.3775, 0.75, 1, 1.25 | 0.1325, 0.255, 1 | 16 (15), 56 (35), 82 (15), 12 (3) | 0.72 (1.72 ps) | yes |
+| dfxtp_1/D/hold_rising/fall_constraint | 11 x 6 | 0.040625, 0.07125, 0.1325, 0.255, 0.3775, 0.75, 1, 1.25 | 0.1325, 0.255, 1 | 16 (18), 56 (34), 82 (28), 12 (8), 12 | 0.32 (0.50 ps) | yes |
+| dfrtp_4/RESET_B/removal_rising/rise_constraint | 5 x 3 | 0.1325, 0.255 | none | 16 (6), 6 (3), 6 | 0.35 (2.50 ps) | yes |
+| dfrtp_4/RESET_B/min_pulse_width/fall_constraint | 4 | 1 | none | 2 (3), 2 | 0.53 (15.83 ps) | yes |
+| dlxtp_1/D/setup_falling/rise_constraint | 7 x 9 | 0.07125, 0.1325, 0.255, 1 | 0.07125, 0.1325, 0.255, 0.3775, 0.75, 1 | 16 (21), 56 (6), 64 (46), 36 (3) | 0.60 (0.88 ps) | yes |
+| dlxtp_1/D/hold_falling/rise_constraint | 7 x 10 | 0.07125, 0.1325, 0.255, 1 | 0.040625, 0.07125, 0.1325, 0.255, 0.3775, 0.75, 1 | 16 (18), 56 (30), 64 (28), 36 (8), 14 | 0.25 (1.00 ps) | yes |
 
 ## Stage times
 
@@ -79,7 +79,7 @@ Wall time with 8 ngspice workers; a cached deck takes no time.
 
 | stage | wall s |
 |---|---|
-| kit reading | 1.1 |
-| delay and slew tables | 203.0 |
-| pin capacitance | 9.1 |
-| constraints | 271.6 |
+| kit reading | 1.0 |
+| delay and slew tables | 168.1 |
+| pin capacitance | 8.2 |
+| constraints | 373.6 |
