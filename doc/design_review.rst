@@ -126,4 +126,4 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - A separately written deck (the whole ``tt`` section, its own stimulus and measurements, the constrained edge stepped by 1 ps, gear at 2 ps) put the dfrtp_4 removal at related and constrained slew 0.5 ns at 412.44 to 413.44 ps against the written 421.44 ps, and the dlxtp_1 setup of a rising D at 104.72 to 105.72 ps against the written 108.72 ps, each further than the bisection's stop plus the step. Asserting the clear only 0.52 ns before the clock ramp, as the schedule does, moved that deck's removal flip by up to 4 ps, which pointed at waits that end before the cell has settled.
      - medium
      - The waits of the constraint schedule are judged as the delay tables' are: every kit grid point of the CI sample is searched again with each wait 10 ns longer, both runs to an eighth of the stop, and a value may move by no more than the bisection's stop. A second, separately written method sweeps one point of every check kind of the CI sample, and its flip must lie at or below the written value and within the stop and a step of it.
-     - ``python -m keffaudit settling --constraints`` (README, Waits of the constraint schedule): 30 ns more moved no removal or pulse width by more than 0.20 of the stop, so the clear's wait stands, while 11 of 48 values of the latch and the dfxtp_1 hold drift with the time a latch stays transparent and stand in ``signoff/pending`` as ``unbuilt:constraints:slow_drift``. ``python -m keffaudit sweep`` and the slow tests of ``tests/test_sweep.py`` sweep the six tables of the CI sample at 0.5 ns with waits of 3 ns or more (README, Constraints), and their flips are recorded there.
+     - ``python -m keffaudit settling --constraints`` (README, Waits of the constraint schedule): 30 ns more moved no removal or pulse width by more than 0.20 of the stop, so the clear's wait stands, while 10 of 48 values of the latch and the dfxtp_1 hold drift with the time a latch stays transparent and stand in ``signoff/pending`` as ``unbuilt:constraints:slow_drift``. ``python -m keffaudit sweep`` and the slow tests of ``tests/test_sweep.py`` sweep the six tables of the CI sample at 0.5 ns with waits of 3 ns or more (README, Constraints), and their flips are recorded there.

@@ -82,22 +82,43 @@ The grid starts as the kit's index values and is refined by levels (`keffaudit/c
 
 Every round of searches is split into jobs of at most eight points of one table, small enough that each worker gets two jobs where the points allow, and the jobs with the most points and side states start first. A round holds the next level of every table that has one and the narrower searches of every table that waits for them, so no worker waits for the slowest table of a level. Each job loads the models once per side state, which is all that the split costs. The split changes no value. The CI sample's six tables, searched cold on two workers once with one job per table (commit 025f998) and once with jobs of four points, gave the same value, bracket width and worst state at all 402 points, and took 545 and 616 CPU s of ngspice. `tests/test_levels.py` runs the whole refinement with a made-up search, once in one job per table and once in jobs of two points, and the tables agree.
 
-CI characterises six tables, a setup and a hold of a flop and of the latch and the reset's removal and pulse width (`CI_SAMPLE` in `keffaudit/characterise/constraint.py`). The other five tables of these pins (dfxtp_1 D setup_rising and hold_rising rise_constraint, dfrtp_4 RESET_B recovery_rising, dlxtp_1 D setup_falling and hold_falling fall_constraint) are dropped from CI for time and built by `make full` only. With four levels all eleven took 1291 CPU s of ngspice in one cold run on 8 workers, more than twice the constraints row of 300 s wall on 2 cores, and the six took 520 CPU s in the cold `make sample` run that wrote the committed Liberty. The dropped tables stand in `signoff/pending` under `unbuilt:constraints`. In that `make sample` run all six converged and were written, signoff's arcs check passed all 82 items, and the bench passed every table:
+CI characterises six tables, a setup and a hold of a flop and of the latch and the reset's removal and pulse width (`CI_SAMPLE` in `keffaudit/characterise/constraint.py`). The other five tables of these pins (dfxtp_1 D setup_rising and hold_rising rise_constraint, dfrtp_4 RESET_B recovery_rising, dlxtp_1 D setup_falling and hold_falling fall_constraint) are dropped from CI for time and built by `make full` only. With four levels and the former rules all eleven took 1291 CPU s of ngspice in one cold run on 8 workers, more than twice the constraints row of 300 s wall on 2 cores. The dropped tables stand in `signoff/pending` under `unbuilt:constraints`. The six took 1540 CPU s of ngspice in the cold `make sample` run that wrote the committed Liberty (8 workers, with the settling study running beside it), where the former rules took 520 CPU s. Of the added cost, the 5 ps step accounts for about half: the same six tables, searched cold on 8 workers with narrower brackets and six levels, took 1024 CPU s at 10 ps, where the dlxtp_1 setup did not converge, and 1470 CPU s at 5 ps. In the `make sample` run all six converged and were written, signoff's arcs check passed all 82 items, and the bench passed every table:
 
-| table (CI sample) | grid | points searched per level | bound, worst over the allowed error |
+| table (CI sample) | grid | points searched per level (again at narrower brackets) | bound, worst over the allowed error |
 |---|---|---|---|
-| dfxtp_1/D/setup_rising/fall_constraint | 7 x 4 | 16, 34, 8, 8 | 0.73 (2.58 ps at slews 0.0406 and 0.01 ns) |
-| dfxtp_1/D/hold_rising/fall_constraint | 8 x 5 | 16, 34, 42, 10 | 0.72 (10.46 ps at 1.25 and 1.0 ns) |
-| dfrtp_4/RESET_B/removal_rising/rise_constraint | 4 x 3 | 16, 6 | 0.57 (6.25 ps at 0.1325 and 0.01 ns) |
-| dfrtp_4/RESET_B/min_pulse_width/fall_constraint | 3 | 2 | 0.59 (29.95 ps at 1.0 ns) |
-| dlxtp_1/D/setup_falling/rise_constraint | 5 x 6 | 16, 34, 26 | 0.81 (2.94 ps at 1.0 and 1.25 ns) |
-| dlxtp_1/D/hold_falling/rise_constraint | 5 x 7 | 16, 34, 26, 10 | 0.66 (1.31 ps at 1.5 and 0.0406 ns) |
+| dfxtp_1/D/setup_rising/fall_constraint | 10 x 6 | 16 (15), 56 (35), 82 (15), 12 (3) | 0.54 (2.63 ps at slews 0.0406 and 0.0713 ns) |
+| dfxtp_1/D/hold_rising/fall_constraint | 11 x 6 | 16 (18), 56 (34), 82 (28), 12 (8), 12 | 0.32 (0.95 ps at 0.0253 and 0.0713 ns) |
+| dfrtp_4/RESET_B/removal_rising/rise_constraint | 5 x 3 | 16 (6), 6 (3), 6 | 0.57 (16.35 ps at 1.0 and 1.0 ns) |
+| dfrtp_4/RESET_B/min_pulse_width/fall_constraint | 4 | 2 (3), 2 | 0.26 (11.21 ps at 0.75 ns) |
+| dlxtp_1/D/setup_falling/rise_constraint | 7 x 9 | 16 (21), 56 (6), 64 (46), 36 (3) | 0.44 (0.88 ps at 1.5 and 0.0406 ns) |
+| dlxtp_1/D/hold_falling/rise_constraint | 7 x 10 | 16 (18), 56 (30), 64 (28), 36 (8), 14 | 0.50 (1.00 ps at 1.0 and 0.0253 ns) |
 
 OpenSTA times both a setup and a hold check of a dfxtp_1 capture flop with this Liberty (`tests/test_sta_checks.py`), each the lookup of our table at the slews it reports.
 
 The own exact bound (`python -m keffaudit constraint-bound`, the signoff bench `constraint_bound` and its spec row) searches each written constraint again at the first and last grid point, at the middles of the first and last intervals, and on each axis at the point where the characterisation's last level missed most, which it reads from the characterisation report. It searches ten times finer, starting from a band of 5% or 2 ps around the written value, and a missing report, a table that the report lacks or a report of another grid is an error. Its figure is the worst difference over the allowed 5% or 2 ps. A table that misses is left out of the written Liberty by a `left_out:constraint:CELL/PIN/TIMING_TYPE/TABLE` row in `signoff/pending`, with its measured error, and `python -m keffaudit characterise` neither searches nor writes it.
 
-The bench reuses the characterisation's criterion and deck, so on the grid it checks only the bisection. A second method checks one point. `tests/test_sweep.py` runs a separately written deck (`keffaudit/decks/constraint_sweep.sp`, `keffaudit/characterise/sweep.py`) for the dfxtp_1 setup and hold of a falling D at related and constrained slew 0.5 ns, with the data edge stepped by 1 ps across the committed sample's value, five steps either side. Each step is its own batch run at a 5 ps time step, with a reference run 1 ns on the passing side, and is judged by its own `.measure` lines: Q at the reference delay plus 10% and after it, and the minimum and maximum of Q from the clock edge on. The latest flip over both stored values must lie within 2 ps of the written value, and the test fails the comparison when the written value is doubled or taken from the other data edge's table of the whole library. On the committed sample the setup flips at 216.87 ps, the written value, and the hold at -166.36 ps, 1.0 ps below the written -165.36 ps, since the bisection writes the passing end of its last bracket.
+The bench reuses the characterisation's criterion and deck, so on the grid it checks only the bisection. A second method checks one point of each table of the CI sample at related and constrained slew 0.5 ns (`python -m keffaudit sweep`, `keffaudit/characterise/sweep.py`, `keffaudit/decks/constraint_sweep.sp`, and the slow tests of `tests/test_sweep.py`). It steps the constrained edge by 1 ps across the value in the Liberty file, runs each step as its own ngspice batch deck (gear, 2 ps maximum step) and judges it by that deck's `.measure` lines. Its schedule is its own and longer than the bisection's. The prior clock (or the opening gate) rises at 0.5 ns and stays high for 2 ns, the edges that set the state follow 2 ns after it falls, and the measured edges start 3 ns after those, so RESET_B is asserted 3 ns before the clock. Each run ends 2 ns after its last edge, and the reference run puts the constrained edge 2 ns on the passing side. With every wait doubled no flip moved by a step.
+
+| check | stored before | passes when |
+|---|---|---|
+| dfxtp_1 D setup and hold | 0 and 1 | as the bisection's criteria above |
+| dfrtp_4 RESET_B removal | 0 and 1, then D rises as RESET_B falls | Q stays below the lower slew threshold through the clock |
+| dfrtp_4 RESET_B low pulse | 1 | Q falls within 10% of its delay under a 2 ns pulse, ends below the lower slew threshold and does not come back past 50% |
+| dlxtp_1 D setup | 0, gate open | Q rises within 10% of the D-to-Q delay with D 2 ns earlier and holds |
+| dlxtp_1 D hold | 0, gate open | Q stays below the lower slew threshold |
+
+The latest flip over the stored values counts. At the dfxtp_1 points it must lie within 2 ps of the written value either way. Elsewhere it must lie at or below the written value, and below it by no more than the bisection's stop (1 ps or 1% of the value) plus one step. A planted value, the written one doubled or the other table of the same pin from the whole library, must fail the comparison.
+
+| point at related and constrained slew 0.5 ns (run of `python -m keffaudit sweep --workers 3` on the committed sample, 2026-12-21) | written | flip | ngspice CPU s | result |
+|---|---|---|---|---|
+| dfxtp_1 D setup_rising fall_constraint | 216.30 ps | 217.30 ps (stored 1) | 13.1 | +1.00 ps, passes |
+| dfxtp_1 D hold_rising fall_constraint | −166.02 ps | −166.02 ps (stored 0) | 13.9 | passes |
+| dfrtp_4 RESET_B removal_rising rise_constraint | 421.44 ps | 420.44 ps (stored 1, stored 0 below the sweep) | 29.8 | −1.00 ps, passes |
+| dfrtp_4 RESET_B min_pulse_width fall_constraint | 674.48 ps | 674.48 ps | 19.3 | passes |
+| dlxtp_1 D setup_falling rise_constraint | 108.72 ps | 109.72 ps | 6.8 | +1.00 ps, misses |
+| dlxtp_1 D hold_falling rise_constraint | −90.98 ps | −90.98 ps | 5.1 | passes |
+
+The dlxtp_1 setup flips above its written value. With D 108.72 ps before GATE its D-to-Q is 283.01 ps against the 282.45 ps allowed (1.1 times 256.77 ps), which puts the flip near 109.17 ps. The sweep opens the gate 7 ns before its measured edges and the bisection 1.5 ns before, and a latch left open longer needs a longer setup (see the waits below). The bisection itself, searched to an eighth of its stop, puts this point at 108.64 ps with the schedule in use and at 109.70 ps with every wait 10 ns longer, so the miss is of the size of that drift. Neither a 5 ps step, trap integration, doubled waits nor a lead of 0.5 to 6 ns moved the sweep's flip by a step. The miss stands in `signoff/pending` as `unbuilt:sweep:dlxtp_1_setup`, and its slow test passes only while the miss stands, so the row must come off once the two agree.
 
 `make full` characterises every constraint table of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its run of 2026-12-21 on 8 cores (commit 394bf21, with no `left_out:constraint:` row yet) took 1473 s of constraint searches, 7140 CPU s of ngspice over 3771 points (375 on the kit's grids, then 630, 1476, 984 and 306 by level). All 49 tables converged: 6 after one level, 5 after two, 19 after three and 19 after four. Signoff's liberty and arcs checks passed all 22 and 125 items, and the constraint bound passed 45 of the 49 written tables. The four that missed (worst 1.31 times the allowed error, the dlclkp_4 setup of a rising GATE at related slew 0.071 ns) had stopped refining at a point whose miss lay inside the allowance of three bracket widths but past the bound. They stand in `signoff/pending` as `left_out:constraint:` rows with their errors, and `unbuilt:constraints:bracket_allowance` names the cause. The whole library without them is committed as `liberty/full/keffaudit_plain_tt.lib` by the `make full-sample` run that followed on the same day, which ended SIGNOFF PASS: liberty 22 of 22, arcs 121 of 121, and the constraint bound at 0.99 of the allowed error over 253 bench points of the 45 tables (2.21 ps, the dlclkp_4 hold of a rising GATE at related slew 0.255 ns and constrained slew 0.071 ns). The fault runs now build the library of the run's own scope (`--constraints $scope --output $library` in the fault's build line), so the dfrtp_4 fault is caught on the whole library too. In the `make full` run before that change the fault built only the CI sample, and signoff reported it missed.
 
@@ -119,25 +140,25 @@ The bench reuses the characterisation's criterion and deck, so on the grid it ch
 
 A probe starts with a clock cycle (for a latch, the gate opening) at 0.1 ns that stores the side state. The other inputs take their measured levels 0.5 ns after the clock falls, and a clear is asserted there too. The earlier measured edge starts 0.5 ns after that, so the dfrtp_4 removal asserts its clear 0.52 ns before the clock ramp. `python -m keffaudit settling --constraints` judges these waits. It searches every kit grid point of the six tables of the CI sample twice, with the schedule in use and with each of its three waits 10 ns longer, both to an eighth of the bisection's stop so that where a bracket happened to end can neither hide a move nor make one. It lists every value that moved by more than the stop (1 ps or 1% of the value) and writes all of them to `build/reports/constraint_settling.csv`.
 
-| table (run of `python -m keffaudit settling --constraints --workers 5` on 2026-12-21) | kit points | past the stop | worst move over the stop |
+| table (run of `python -m keffaudit settling --constraints --workers 4` on 2026-12-21, 2216 CPU s of ngspice) | kit points | past the stop | worst move over the stop |
 |---|---|---|---|
 | dfxtp_1 D setup_rising fall_constraint | 9 | 0 | 0.40 |
-| dfxtp_1 D hold_rising fall_constraint | 9 | 1 | 1.06 (−166.34 against −168.13 ps at 0.5 and 0.5 ns) |
-| dfrtp_4 RESET_B removal_rising rise_constraint | 9 | 0 | 0.05 (419.90 against 419.80 ps at 0.5 and 0.5 ns) |
+| dfxtp_1 D hold_rising fall_constraint | 9 | 1 | 1.02 (25.97 against 24.95 ps at 0.5 and 0.01 ns) |
+| dfrtp_4 RESET_B removal_rising rise_constraint | 9 | 0 | 0.06 (419.90 against 419.80 ps at 0.5 and 0.5 ns) |
 | dfrtp_4 RESET_B min_pulse_width fall_constraint | 3 | 0 | 0.20 |
-| dlxtp_1 D setup_falling rise_constraint | 9 | 5 | 2.15 (30.37 against 32.52 ps at 1.5 and 0.01 ns) |
-| dlxtp_1 D hold_falling rise_constraint | 9 | 5 | 1.83 (20.78 against 18.95 ps at 1.5 and 1.5 ns) |
+| dlxtp_1 D setup_falling rise_constraint | 9 | 3 | 1.65 (43.67 against 45.32 ps at 1.5 and 1.5 ns) |
+| dlxtp_1 D hold_falling rise_constraint | 9 | 6 | 1.74 (20.87 against 19.13 ps at 1.5 and 1.5 ns) |
 
-The clear's wait is long enough, because 30 ns more moved no removal or pulse width by more than a fifth of the stop. The eleven values past the stop drift with the time that a latch stays transparent. In dlxtp_1 the node between the keeper's two PMOS devices (`a_644_413#`) floats while the gate is open. The opening edge lifts it above VPWR, and from there it decays about logarithmically: a transient with the gate open and D low puts it at 2.22 V after 1 ns, 2.13 V after 10 ns, 2.05 V after 100 ns and 1.97 V after 1 µs. When the gate closes the node joins the storage node, so a setup grows and a hold shrinks the longer the gate was open. The master latch of dfxtp_1 is open while CLK is low, and its hold moves the same way with the low time before the measured edge.
+The clear's wait is long enough, because 30 ns more moved no removal or pulse width by more than a fifth of the stop. The ten values past the stop drift with the time that a latch stays transparent. In dlxtp_1 the node between the keeper's two PMOS devices (`a_644_413#`) floats while the gate is open. The opening edge lifts it above VPWR, and from there it decays about logarithmically: a transient with the gate open and D low puts it at 2.22 V after 1 ns, 2.13 V after 10 ns, 2.05 V after 100 ns and 1.97 V after 1 µs. When the gate closes the node joins the storage node, so a setup grows and a hold shrinks the longer the gate was open. The master latch of dfxtp_1 is open while CLK is low, and its hold moves the same way with the low time before the measured edge.
 
-| point, searched to an eighth of the stop (script run on 2026-12-21) | each wait as in use | 1 ns longer | 2 ns longer | 5 ns longer | 10 ns longer |
+| point, searched to an eighth of the stop (script run on 2026-12-21, at the former 10 ps step) | each wait as in use | 1 ns longer | 2 ns longer | 5 ns longer | 10 ns longer |
 |---|---|---|---|---|---|
 | dlxtp_1 setup at 1.5 and 0.01 ns | 30.37 ps | | 31.23 ps | 31.98 ps | 32.52 ps |
 | dlxtp_1 hold at 1.5 and 1.5 ns | 20.78 ps | | 19.78 ps | 19.32 ps | 18.95 ps |
 | dfxtp_1 hold at 0.5 and 0.5 ns | −166.34 ps | −166.99 ps | −167.32 ps | −167.81 ps | −168.13 ps |
 | dlxtp_1 setup above, ngspice CPU of its search | 2.6 s | | 5.0 s | 8.7 s | 13.3 s |
 
-No wait settles a node that decays logarithmically. A wait after which 10 ns more moves the latch values by less than the stop would keep the gate open for about 15 ns, which costs about four times the CPU of a latch search, as the last row shows. We keep the schedule in use, which opens the latch about 1.5 ns before its earlier measured edge, and the eleven values stand in `signoff/pending` as `unbuilt:constraints:slow_drift`. The written values are therefore those of a latch that was opened 1.5 ns before it closes. The setup of a latch left open 30 ns longer is up to 2.2 ps larger, and its hold up to 1.8 ps smaller.
+No wait settles a node that decays logarithmically. A wait after which 10 ns more moves the latch values by less than the stop would keep the gate open for about 15 ns, which costs about four times the CPU of a latch search, as the last row shows. We keep the schedule in use, which opens the latch about 1.5 ns before its earlier measured edge, and the ten values stand in `signoff/pending` as `unbuilt:constraints:slow_drift`. The written values are therefore those of a latch that was opened 1.5 ns before it closes. The setup of a latch left open 30 ns longer is up to 1.7 ps larger, and its hold up to 1.7 ps smaller.
 
 ## Nets
 
