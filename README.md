@@ -209,7 +209,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 
 ## Ground truth and playback
 
-`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 4`, 3379 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.73 of the limit (dlxtp_1 D to Q into fanout3_s20003, playback fall delay at the driver). The audit at the step in use needed no rerun there and took 1325 CPU s of ngspice.
+`python -m keffaudit audit` drives each net with its arc's cell in ngspice, with the same stimulus, thresholds and model section as the characterisation. The seven audited arcs are the timing groups that `ceff` takes (clock-to-Q of the four flops, GATE to Q and D to Q of dlxtp_1, CLK to GCLK of dlclkp_4), and sdfxtp_2 is driven in its first side state (D with SCE and SCD low). Each net gets one deck per variant, which covers both input slews, and its waits follow the characterisation's settling rule, which the audit takes from `keffaudit/characterise/stimulus.py` with the waits, settling check and time step. The first bound of a net's waits is our Liberty's lookup at the net's total capacitance, with the largest Elmore delay of its loads added to the delay and twice that to the slew, plus 20%. After the run every measured node (the driver, each receiving pin and the lumped copies) must have settled before each later edge, judged on the delay and slew measured at that node, and a net that fails runs again in all three variants with twice its waits, at most twice, so the variants always share one stimulus. The maximum time step follows the characterisation's rule on half the lookup's slew and on its delay at the fastest input slew, because shielding makes the driver pin's edge faster than the lumped load's. `python -m keffaudit convergence audit` runs the fixed list again at half that step with the same waits: in its run (`--workers 4`, 3379 CPU s of ngspice for both steps) no value of the 224 points moved past 0.1 ps or 0.1%, and the worst moved 0.73 of the limit (dlxtp_1 D to Q into fanout3_s20003, playback fall delay at the driver). The audit at the step in use needed no rerun there and took 1325 CPU s of ngspice.
 
 | deck | load on the driver | measured |
 |---|---|---|
@@ -275,7 +275,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/decks/` | ngspice deck templates |
 | `keffaudit/spice.py` | rendering, running, cache and result parsing |
 | `keffaudit/arcs.py` | each cell's delay arcs and checks from its timing groups and function, with the side states and pin levels of every one, and the table of them (`python -m keffaudit arcs`) |
-| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, waits, settling check, time step, supplies and stop lines that the audit shares (`stimulus.py`), bound and table decks with their reruns and refinement (`delay.py`), the settling study and the convergence run (`settling.py`), pin capacitance, constraints and their ngspice session (`constraint.py`, `session.py`), their refinement by levels (`levels.py`), the constraint bound (`bound.py`), the swept second method (`sweep.py`), the constraint plot (`plot.py`), the library build |
+| `keffaudit/characterise/` | stimulus edges with the delay arcs' schedule, waits, settling check, time step, supplies and stop lines that the audit shares (`stimulus.py`), bound and table decks with their reruns and refinement (`delay.py`), the settling studies of the delay tables and of the constraint schedule and the convergence run (`settling.py`), pin capacitance, constraints and their ngspice session (`constraint.py`, `session.py`), their refinement by levels (`levels.py`), the constraint bound (`bound.py`), the swept second method of every check kind of the CI sample (`sweep.py`, `python -m keffaudit sweep`), the constraint plot (`plot.py`), the library build |
 | `keffaudit/nets/` | net graph, tech LEF wires, generator, SPEF and Verilog |
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
