@@ -76,12 +76,12 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
      - high
      - A disable passes only when the maximum of GCLK over the whole CLK-high phase stays below the lower slew threshold. The same whole-window test is used wherever the correct output does not switch.
-     - An output that must not move passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 checks are built with this rule by ``make full``. In its run of 2026-12-21 signoff's arcs check passed them and four of the five tables passed the constraint bound, and the setup of a rising GATE is left out by its ``left_out:constraint:`` row.
+     - An output that must not move passes only while its extreme over the whole window stays beyond the slew threshold on its own side, and ``tests/test_constraint.py`` fails a runt of 25% of the swing that never crosses 50%. The dlclkp_4 checks are built with this rule by ``make full``. In its last run of 2026-12-21 signoff's arcs check passed them and all five tables passed the constraint bound.
    * - S2
      - Bisection that stops at 10% of the value resolves a constraint only to 10% (a 200 ps setup to 20 ps), and no row holds constraint values to 5% or 2 ps.
      - medium
      - Bisection stops at 1 ps or 1% of the value, whichever is larger. A bench with a spec row re-simulates constraints on and off the grid and holds them to 5% or 2 ps.
-     - Bisection stops at 1 ps or 1%, and the bench ``constraint_bound`` of ``signoff run signoff/keffaudit.toml`` searches the written constraints again on and between the grid points, ten times finer, under the spec row ``constraint_bound``. After refinement by levels (V3) every table of the CI sample passes it, and 45 of the 49 tables of ``make full`` in its run of 2026-12-21. The other four are left out of the written library by ``left_out:constraint:`` rows with their errors.
+     - Bisection stops at 1 ps or 1%, and the bench ``constraint_bound`` of ``signoff run signoff/keffaudit.toml`` searches the written constraints again on and between the grid points, ten times finer, under the spec row ``constraint_bound``. After refinement by levels (V3) every table of the CI sample passes it, and all 49 tables of ``make full`` in its last run of 2026-12-21, at 0.68 of the allowed error at worst.
    * - S3
      - A shielding table in Rpi and total capacitance cannot tell a far-heavy net from a near-heavy one. At Rpi = 500 Ω and 100 fF in total, C1 = 83 fF with C2 = 17 fF gives a Ceff of about 52 fF, while C1 = 20 fF with C2 = 80 fF gives about 96 fF.
      - medium
@@ -105,8 +105,8 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
    * - V3
      - The plan still said 10% while the code and S2 stop bisection at 1%. At 1% or 1 ps a hold near zero can be refined or not depending on where its brackets ended, and every level of refinement adds a row of searches.
      - medium
-     - A midpoint is kept only where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the three points involved, and the number of levels is capped by a count.
-     - ``keffaudit/characterise/levels.py`` judges every midpoint on each axis where it is one, against its two kept neighbours, with that allowance, and searches the two halves of each kept interval at the next level up to ``LEVELS``. ``tests/test_levels.py`` keeps a miss just past the allowance and not one just inside, does not keep a miss within the three widths alone, needs exactly two levels for a knee in the first interval and reports the table with its error when one level short. A table that still misses at the last level is not written and ``python -m keffaudit characterise`` fails until it has a ``left_out:constraint:`` row.
+     - A midpoint is kept only where interpolation misses it by more than 2.5% or 1 ps plus the bracket widths of the three points involved, and the number of levels is capped by a count. A miss between 2.5% or 1 ps and that allowance is decided by searching its three points again to narrower brackets.
+     - ``keffaudit/characterise/levels.py`` judges every midpoint on each axis where it is one, against its two kept neighbours, with that allowance, and searches the two halves of each kept interval at the next level up to ``LEVELS``. ``tests/test_levels.py`` keeps a miss just past the allowance and not one just inside, does not keep a miss within the three widths alone, searches an undecided miss again at a quarter and a sixteenth of the stop and keeps it only where it stays past 2.5% or 1 ps, needs exactly two levels for a knee in the first interval and reports the table with its error when one level short. A table that still misses at the last level is not written and ``python -m keffaudit characterise`` fails until it has a ``left_out:constraint:`` row.
    * - V4
      - With DE low an edfxtp_1 receiver's pulse stores its own value again, and a dlclkp_4 receiver with CLK low is transparent, so its GCLK stays low whatever its latch does. On generator seed 47005 a dfxtp_1 receiver settling from its operating point failed a held check taken over the whole run.
      - medium

@@ -2,7 +2,7 @@
 
 keffaudit tells delay-calculation developers how far a Liberty lookup lands from ngspice when sky130_fd_sc_hd sequential cells drive real RC nets. It characterises its own Liberty for those cells from ngspice runs on the kit's netlists, so that the error of a table can be told apart from the error of the delay calculation that uses it.
 
-Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, of which 45 pass the constraint bound and are committed. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
+Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, all of which pass the constraint bound and are committed. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
 
 ## How a table is made
 
@@ -120,7 +120,7 @@ The latest flip over the stored values counts. At the dfxtp_1 points it must lie
 
 The dlxtp_1 setup flips above its written value. With D 108.72 ps before GATE its D-to-Q is 283.01 ps against the 282.45 ps allowed (1.1 times 256.77 ps), which puts the flip near 109.17 ps. The sweep opens the gate 7 ns before its measured edges and the bisection 1.5 ns before, and a latch left open longer needs a longer setup (see the waits below). The bisection itself, searched to an eighth of its stop, puts this point at 108.64 ps with the schedule in use and at 109.70 ps with every wait 10 ns longer, so the miss is of the size of that drift. Neither a 5 ps step, trap integration, doubled waits nor a lead of 0.5 to 6 ns moved the sweep's flip by a step. The miss stands in `signoff/pending` as `unbuilt:sweep:dlxtp_1_setup`, and its slow test passes only while the miss stands, so the row must come off once the two agree.
 
-`make full` characterises every constraint table of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its run of 2026-12-21 on 8 cores (commit 394bf21, with no `left_out:constraint:` row yet) took 1473 s of constraint searches, 7140 CPU s of ngspice over 3771 points (375 on the kit's grids, then 630, 1476, 984 and 306 by level). All 49 tables converged: 6 after one level, 5 after two, 19 after three and 19 after four. Signoff's liberty and arcs checks passed all 22 and 125 items, and the constraint bound passed 45 of the 49 written tables. The four that missed (worst 1.31 times the allowed error, the dlclkp_4 setup of a rising GATE at related slew 0.071 ns) had stopped refining at a point whose miss lay inside the allowance of three bracket widths but past the bound. They stand in `signoff/pending` as `left_out:constraint:` rows with their errors, and `unbuilt:constraints:bracket_allowance` names the cause. The whole library without them is committed as `liberty/full/keffaudit_plain_tt.lib` by the `make full-sample` run that followed on the same day, which ended SIGNOFF PASS: liberty 22 of 22, arcs 121 of 121, and the constraint bound at 0.99 of the allowed error over 253 bench points of the 45 tables (2.21 ps, the dlclkp_4 hold of a rising GATE at related slew 0.255 ns and constrained slew 0.071 ns). The fault runs now build the library of the run's own scope (`--constraints $scope --output $library` in the fault's build line), so the dfrtp_4 fault is caught on the whole library too. In the `make full` run before that change the fault built only the CI sample, and signoff reported it missed.
+`make full` characterises every constraint table of the six cells into `build/full/keffaudit_plain_tt.lib` and judges it with signoff; CI does not run it. Its run of 2026-12-21 on 8 cores (commit 128f076, with no `left_out:constraint:` row) took 3062 s of constraint searches, 19,492 CPU s of ngspice over 7335 points (375 on the kit's grids, then 630, 2034, 2732, 1248, 300 and 16 by level) and 3378 searches again at narrower brackets, which kept 6.4 of the 8 cores busy on average. All 49 tables converged: 4 after one level, 3 after two, 2 after three, 22 after four, 17 after five and 1 after six. The library was then committed as `liberty/full/keffaudit_plain_tt.lib`, and `signoff run` with the variables of `make full` passed liberty 22 of 22, arcs 125 of 125 and every spec row, with the constraint bound at 0.68 of the allowed error over 279 bench points of the 49 tables (4.38 ps, the dfrtp_4 recovery at related slew 1.25 ns and constrained slew 1.0 ns). In the run before this repair (commit 394bf21) 1473 s and 7140 CPU s of searches over 3771 points kept 4.8 cores busy, and 4 of the 49 tables missed the bound by up to 1.31 times, each after refinement had stopped at a miss inside the allowance of three bracket widths. The fault runs build the library of the run's own scope (`--constraints $scope --output $library` in the fault's build line), so the dfrtp_4 fault is caught on the whole library too.
 
 | output | made by |
 |---|---|
