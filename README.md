@@ -160,6 +160,8 @@ The clear's wait is long enough, because 30 ns more moved no removal or pulse wi
 
 No wait settles a node that decays logarithmically. A wait after which 10 ns more moves the latch values by less than the stop would keep the gate open for about 15 ns, which costs about four times the CPU of a latch search, as the last row shows. We keep the schedule in use, which opens the latch about 1.5 ns before its earlier measured edge, and the ten values stand in `signoff/pending` as `unbuilt:constraints:slow_drift`. The written values are therefore those of a latch that was opened 1.5 ns before it closes. The setup of a latch left open 30 ns longer is up to 1.7 ps larger, and its hold up to 1.7 ps smaller.
 
+The waits were therefore not changed, and the written values of the CI sample moved only with the 5 ps step and the narrower brackets. Against the sample committed before (commit 025f998), at the 148 grid points that both hold, 130 values moved, by at most 2.93 ps (the dfrtp_4 pulse width at 1.5 ns, 1289.06 to 1286.13 ps, 0.23%) and by at most 2.73 ps in a setup or hold (the dfxtp_1 setup at 0.255 and 1.5 ns, 502.01 to 499.29 ps, and the dlxtp_1 setup at 1.5 and 0.1325 ns, 48.56 to 51.29 ps). The removal moved by at most 1.24 ps (183.42 to 182.18 ps at 0.01 ns). The removal at 0.5 and 0.5 ns stayed at 421.44 ps and the latch setup there at 108.72 ps. In the whole library the largest move was 4.37 ps (the edfxtp_1 DE setup at 0.5 and 1.5 ns, 499.88 to 495.50 ps, 0.9%).
+
 ## Nets
 
 A net is a graph after KLayout's `db::Net`. Each node keeps its device terminals (resistor and capacitor ends), its outgoing pins (ports of the net) and its subcircuit pins (the driver's Q or GCLK and each receiving pin) in three lists, and networkx holds the resistor topology. A node is internal when it has exactly two terminals and no pin of either kind, and series resistors are merged only there. A node with no terminal and no subcircuit pin is floating. A net with a floating node, a piece that the driver cannot reach, a loop or a receiving pin on no node is rejected, and the error names the node or pin.
