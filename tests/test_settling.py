@@ -384,3 +384,81 @@ def test_fall_delay_of_fanout3_s20007_holds_with_12_ns_more_settling(kit, six_ce
     value, reference = found[0][name], found[1][name]
     allowed = max(settling.LIMIT_S, settling.LIMIT_FRACTION * abs(reference))
     assert abs(value - reference) <= allowed, (name, value, reference)
+
+
+# the constraint schedule's study
+
+PULSE = "sky130_fd_sc_hd__dfrtp_4"
+
+
+@pytest.fixture(scope="module")
+def pulse_check(six_cells):
+    from keffaudit.characterise.constraint import find_checks
+
+    _, cells = six_cells
+    return next(check for check in find_checks(cells[PULSE], ["RESET_B"])
+                if check.timing_type == "min_pulse_width")
+
+
+def study(monkeypatch, six_cells, check, longer_values, missing=False):
+    """The study with a stand-in search: the rule's runs find 0.5 ns at every point, the
+    longer runs LONGER_VALUES (ns) in the order of the kit's points."""
+    from keffaudit.characterise import constraint
+    from keffaudit.characterise.constraint import PointResult
+
+    header, cells = six_cells
+    points = settling.kit_points(check)
+    longer = dict(zip(points, longer_values))
+
+    def search(check, cell, header, kit, load, runner, part, fast, guesses, leaders, extra,
+               label, narrow, factor):
+        assert factor == settling.FINER
+        values = {point: (longer[point] if extra else 0.5) for point in part}
+        if missing and extra:
+            values.pop(part[0])
+        return {point: PointResult(value, 20, 1e-10, 1e-5, "Q=1")
+                for point, value in values.items()}
+
+    monkeypatch.setattr(constraint, "search_check", search)
+    return settling.constraint_settling({PULSE: cells[PULSE]}, header, None, Runner("build", 1),
+                                        checks=[check])
+
+
+@pytest.mark.parametrize("factor, past", [(1.01, True), (0.99, False)],
+                         ids=["just_past", "just_inside"])
+def test_a_constraint_move_past_the_stop_is_listed(monkeypatch, six_cells, pulse_check, factor,
+                                                   past):
+    # 1% of the longer value is the stop, because it is above 1 ps: 0.5 ns moves by
+    # FACTOR stops when the longer run finds 0.5 / (1 - 0.01 FACTOR) ns
+    longer = 0.5 / (1 - 0.01 * factor)
+    rows = study(monkeypatch, six_cells, pulse_check, [0.5, longer, 0.5])
+
+    assert rows[0].point == settling.kit_points(pulse_check)[1]
+    assert rows[0].ratio == pytest.approx(factor)
+    assert (rows[0].ratio > 1) == past
+    assert rows[0].stop == pytest.approx(0.01 * longer)
+
+
+@pytest.mark.parametrize("order", [(0.501, 0.503), (0.503, 0.501)], ids=["rising", "falling"])
+def test_constraint_moves_come_largest_first_in_either_order(monkeypatch, six_cells, pulse_check,
+                                                             order):
+    rows = study(monkeypatch, six_cells, pulse_check, [order[0], 0.5, order[1]])
+
+    points = settling.kit_points(pulse_check)
+    assert rows[0].point == (points[0] if order[0] > order[1] else points[2])
+    assert [row.ratio for row in rows] == sorted((row.ratio for row in rows), reverse=True)
+
+
+def test_a_missing_constraint_result_fails(monkeypatch, six_cells, pulse_check):
+    with pytest.raises(ValueError, match="no search result at"):
+        study(monkeypatch, six_cells, pulse_check, [0.5, 0.5, 0.5], missing=True)
+
+
+def test_a_study_without_tables_or_points_fails(six_cells):
+    header, cells = six_cells
+
+    with pytest.raises(ValueError, match="no constraint table"):
+        settling.constraint_settling({PULSE: cells[PULSE]}, header, None, Runner("build", 1),
+                                     checks=[])
+    with pytest.raises(ValueError, match="no point to print"):
+        settling.print_moved([], header.time_scale)

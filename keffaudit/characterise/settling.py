@@ -192,13 +192,18 @@ def constraint_settling(cells, header, kit, runner, longer=LONGER, checks=None, 
     for check in checks:
         table = "/".join((check.cell, check.pin, check.timing_type, check.table))
         for point in kit_points(check):
-            rule, wait = found[id(check), "rule"][point], found[id(check), "longer"][point]
+            try:
+                rule, wait = found[id(check), "rule"][point], found[id(check), "longer"][point]
+            except KeyError:
+                raise ValueError(f"{table}: no search result at {point}") from None
             rows.append(Moved(table, point, wait.state, rule.value, wait.value,
                               constraint.resolution(wait.value, header.time_scale)))
     return sorted(rows, key=lambda row: -row.ratio)
 
 
 def print_moved(rows, time_scale, stream=None):
+    if not rows:
+        raise ValueError("the constraint study has no point to print")
     scale = time_scale / 1e-12
     past = [row for row in rows if row.ratio > 1]
     print(f"constraint points = {len(rows)}", file=stream)

@@ -320,4 +320,4 @@ The tables stage was compared with the code before the windows repair (commit 35
 
 Two earlier pairs in the same session gave 0.436 (1739.6 and 758.8 CPU s, one deck per arc state) and 0.444 (1657.1 and 735.7 s, the same code), and the commit before the last changes of the repair took 783.7 s beside the second (0.473). Those changes are worth about 6% of the stage: the tables run two decks per arc state instead of one per load index, so the models load twice instead of 13 times, and the first edge starts at 0.02 ns instead of 0.1 ns. They moved no value of the Liberty by more than 0.001 ps, and the change from one deck to two moved none at all. The code before took 1458.9 to 1789.9 CPU s in four runs of this session and 1584.9 s in the session before, so the host moves these figures by a tenth, and we hold the repair to the side-by-side pairs. In the session before, counted with ngspice's rusage on copies of the dfxtp_1 CLK-to-Q decks, the smallest load took 0.38 of its former timepoints, the middle one 0.41 and the largest 0.88, because the settling rule's waits at large loads are about as long as the old windows, which left the fall early. The reference deck changed with the schedule as well (48.3 CPU s before and 21.8 after on one host), so reference decks do not compare across this change. The benchmark keeps one deck per load index, so its unit is the same workload as before the change of split.
 
-A cold `make` on 8 cores of the same host (commit f4c6eec, a fresh clone with an empty HOME, venv install included) took 732 s wall and ended SIGNOFF PASS: 314 s of characterisation (101 s of them the tables and 200 s the constraints), 199 s of audit, 148 s of signoff and about 59 s of install. That is 132 s past the goal of under 10 minutes, and it stands in `signoff/pending` as `unbuilt:make:time`. The constraints run one job per table, so six tables, and three at the fourth level, keep at most six of the 8 workers busy. The same make took 609 s for commit 30f1016 in the session before, 542 s for commit 80762da and 740 s before the windows repair (commit 4c6698b).
+A cold `make` on 8 cores of a fresh clone with an empty HOME (commit 619b232, venv install included) took 831 s wall and ended SIGNOFF PASS: 416 s of characterisation (99 s of them the tables and 307 s the constraints, 1724 CPU s of ngspice), 169 s of audit, 169 s of signoff and about 68 s of install and the rest. That is 231 s past the goal of under 10 minutes, and it stands in `signoff/pending` as `unbuilt:make:time`. The constraint searches now keep 5.6 of the 8 workers busy on average (1724 CPU s in 307 s), where one job per table could keep at most six busy on the CI sample. The cold make of commit f4c6eec took 732 s with 200 s of constraints, and the searches at a 5 ps step with narrower brackets and six levels now cost about three times the CPU of that code's (1540 against 520 CPU s of ngspice in the two `make sample` runs).
