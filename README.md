@@ -293,22 +293,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit f4c6eec), limited to 2 cores with taskset and with an empty HOME, took 1804 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 843 tests passed. The run of the commit before it (1ed63a5) took 2257 s, 545 s of them in the unit tests, because the sweep decks of `tests/test_sweep.py` ran without `set num_threads=1`, and two of them side by side on 2 cores took about 20 s each instead of 0.4 s. The same CI took 1654 s for commit 30f1016 in the session before, when it searched three constraint tables with one level of refinement, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit 619b232), limited to 2 cores with taskset and with an empty HOME, took 1993 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 959 tests passed. The reference deck took 16.1 CPU s there, against 25.5 CPU s in the run of commit f4c6eec (1804 s) in the session before, so the host ran about 1.6 times faster, and the same run on the slower host would come near the limit. The same CI took 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
 | stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
 |---|---|---|---|---|
-| install and unit tests (843 tests in 169 s) | about 257 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 15 | 26 | 1.13 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 858 CPU s of ngspice) and pin capacitance (25 CPU s) | 464 | | 39.3 | 450 |
-| constraints of the CI sample (six tables, 402 points over four levels, 515 CPU s of ngspice) | 325 | | 23.0 | 300 |
-| characterise as a whole (the three rows above) | 796 | 1514 | 67.4 | |
-| audit, 224 points in 168 decks | 541 | 1070 | 47.7 | 500 |
-| signoff with its benches and four fault runs | 186 | 311 | 13.8 | 250 |
-| Yosys mapping, Ceff and report | 10 | 10 | 0.5 | 80 |
+| install and unit tests (959 tests in 158 s) | about 213 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 9 | 16 | 1.14 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 489 CPU s of ngspice) and pin capacitance (20 CPU s) | 271 | | 36.1 | 450 |
+| constraints of the CI sample (six tables, 782 points on the kit grids and five levels and 328 searches at narrower brackets, 1300 CPU s of ngspice) | 746 | | 92.2 | 300 |
+| characterise as a whole (the three rows above) | 1021 | 1985 | 140.8 | |
+| audit, 224 points in 168 decks | 490 | 972 | 68.9 | 500 |
+| signoff with its benches and four fault runs | 251 | 441 | 31.3 | 250 |
+| Yosys mapping, Ceff and report | 8 | 9 | 0.6 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 1804 | | | 2668 |
+| total | 1993 | | | 2668 |
 
-Three stages stand over their budget rows in this run, each listed in `signoff/pending`: the tables (`unbuilt:ci:tables_budget`), the constraints (`unbuilt:ci:constraints_budget`) and the audit (`unbuilt:ci:audit_budget`). The constraints row of 300 s was set for one level of refinement on three tables, and the six tables with four levels took 325 s here and 317 s in the run of 1ed63a5. The tables and the audit run the same decks as in the run of 30f1016, yet the tables took 726, 775 and 858 CPU s of ngspice in the runs of 30f1016, 1ed63a5 and f4c6eec, and the audit 1360, 1272 and 1070 CPU s, while the reference deck took 22.7, 24.8 and 25.5 CPU s. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+The constraints stand far over their row, because searches at a 5 ps step with narrower brackets and six levels cost 2.5 times the CPU of the four-level searches at 10 ps (1300 against 515 CPU s of ngspice in the runs of 619b232 and f4c6eec), and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The tables and the audit ran within their wall-second rows on this faster host, the tables in reference decks as well (36.1 against 39.3), but the audit took 68.9 reference decks against 47.7 for the same decks in the run of f4c6eec, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 251 s against its 250 s row, because the constraint bound now runs at the 5 ps step too, and it is listed as `unbuilt:ci:signoff_budget`. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
