@@ -78,7 +78,7 @@ Each point is searched at its worst side state. The state that won most of the k
 
 A probe is one transient in an ngspice session that loads the models once (`ngspice -p`, commands on stdin, `keffaudit/characterise/session.py`). The earlier measured edge starts after the prior cycle, the output waveform is written as a raw file and read with spicelib, and the observation is cached under the deck, the probe's commands and the observer's version. The bracket runs from the constrained edge a full swing and 0.5 ns after the related one to the same distance before it (a pulse: from one that only touches 50% to one 0.5 ns longer than its edges). The pass end is simulated first, and it also gives the reference delay for the push-out. On the kit's grid the fail end follows, and the two must disagree. A point added by refinement starts from its interpolated value instead: probes a margin either side of it (2.5% or 1 ps), then steps of twice, four times and more that margin away from it while both land on one side, then halving. Its fail end is simulated only if the search reaches down to it, because any failing probe already shows that the two sides disagree. ngspice 45 now and then stops with "Timestep too small" exactly at the stop time, so a probe runs five steps past its window and lets that message, and the abort after it, through only when it names a time past the window. Every probe runs at a maximum time step of 5 ps. At 10 ps the dlxtp_1 setup of a rising D under a gate edge of 1.4375 ns scattered by up to 1.5 ps between neighbouring constrained slews (34.57, 33.91, 33.45 and 34.87 ps from 0.01 to 0.0215 ns), which refinement to 1 ps could not follow, and at 5 ps the same points rise smoothly (33.22, 34.12, 35.12 and 36.24 ps). Bisection stops at 1 ps or 1% of the value, whichever is larger, within 14 halvings. A bracket whose ends agree, a search past 14 halvings, a transient that ends early and an unreadable raw file are errors that name the check, pin and point.
 
-The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. A miss past 2.5% or 1 ps that lies within that allowance is undecided. The level then waits while the three points of every undecided miss are searched again inside their last brackets with the stop divided by four, and it is judged again. A second round divides the stop by sixteen, and a miss still undecided after it is kept. A narrower search keeps the reference delay of the whole bracket's pass end, so its criterion is the one of the first search. Before this rule the `make full` run of 2026-12-21 let four tables through with a miss inside the allowance, and each then failed the constraint bound. Refinement ends when a level keeps nothing, or after five levels. With misses decided this way, four levels left the dfxtp_1 setup and the dlxtp_1 setup and hold of the CI sample missing by up to 1.51 times their allowance, each between 0.01 and 0.07 ns of one slew axis, in a `make sample` run of this code with four levels. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
+The grid starts as the kit's index values and is refined by levels (`keffaudit/characterise/levels.py`). The first level searches every midpoint of the doubled grid. Each later level searches the two halves of every interval that the level before split, at every kept position of the other axis and at the midpoints of that axis's own new intervals. A midpoint is judged on each axis where it is one, against linear interpolation between its two kept neighbours, and kept where it misses by more than 2.5% or 1 ps plus the bracket widths of the three points, so that the bisection's resolution alone cannot keep a point. A miss past 2.5% or 1 ps that lies within that allowance is undecided. The level then waits while the three points of every undecided miss are searched again inside their last brackets with the stop divided by four, and it is judged again. A second round divides the stop by sixteen, and a miss still undecided after it is kept. A narrower search keeps the reference delay of the whole bracket's pass end, so its criterion is the one of the first search. Before this rule the `make full` run of 2026-12-21 let four tables through with a miss inside the allowance, and each then failed the constraint bound. Refinement ends when a level keeps nothing, or after six levels. With misses decided this way, four levels left the dfxtp_1 setup and the dlxtp_1 setup and hold of the CI sample missing by up to 1.51 times their allowance, each between 0.01 and 0.07 ns of one slew axis, and five levels left the dlxtp_1 setup missing by 1.05 times, in `make sample` runs of this code with four and five levels at the former 10 ps step. In the final `make sample` run every table of the CI sample ended within five levels, and in the `make full` run below one table of 49 needed the sixth. A table whose last level still keeps a point is not written, and `python -m keffaudit characterise` fails until it has a `left_out:constraint:` row. `build/reports/characterise.json` records each table's levels, and `build/reports/characterise_constraints.png` plots every table over the related slew with the added points marked.
 
 Every round of searches is split into jobs of at most eight points of one table, small enough that each worker gets two jobs where the points allow, and the jobs with the most points and side states start first. A round holds the next level of every table that has one and the narrower searches of every table that waits for them, so no worker waits for the slowest table of a level. Each job loads the models once per side state, which is all that the split costs. The split changes no value. The CI sample's six tables, searched cold on two workers once with one job per table (commit 025f998) and once with jobs of four points, gave the same value, bracket width and worst state at all 402 points, and took 545 and 616 CPU s of ngspice. `tests/test_levels.py` runs the whole refinement with a made-up search, once in one job per table and once in jobs of two points, and the tables agree.
 
