@@ -712,22 +712,19 @@ def characterise_checks(checks, cells, header, kit, runner, loads, fast):
     rounds = 0
     while True:
         # tables with an undecided miss search its points again, the others go on
-        wanted = {}
-        for check in checks:
-            refinement = refinements[id(check)]
-            undecided, factor = refinement.narrowing()
-            wanted[id(check)] = (undecided, factor) if undecided else refinement.points()
-        size = job_size(sum(len(points) for points, _ in wanted.values()), workers)
+        wanted = {id(check): refinements[id(check)].narrowing() for check in checks}
+        size = job_size(sum(len(refinements[id(check)].points()[0] or wanted[id(check)][0])
+                            for check in checks), workers)
         jobs, owners, searches, narrowed = [], [], 0, 0
         for check in checks:
             refinement = refinements[id(check)]
-            undecided, factor = refinement.narrowing()
-            points, guesses = wanted[id(check)]
+            undecided, factor = wanted[id(check)]
             if undecided:
                 narrowed += len(undecided)
                 narrow = {point: refinement.found[point] for point in undecided}
                 parts = [(part, {}, {}, narrow, factor) for part in point_jobs(undecided, size)]
             else:
+                points, guesses = refinement.points()
                 searches += len(points)
                 leaders = leading_states(refinement, points) if guesses else {}
                 parts = [(part, guesses, leaders, None, 1) for part in point_jobs(points, size)]
@@ -752,7 +749,7 @@ def characterise_checks(checks, cells, header, kit, runner, loads, fast):
             if id(check) not in found:
                 continue
             refinement = refinements[id(check)]
-            undecided, _ = refinement.narrowing()
+            undecided, _ = wanted[id(check)]
             if undecided:
                 refinement.narrow(merge_points(check, found[id(check)], undecided))
             else:

@@ -102,7 +102,8 @@ def check_summary(result, time_scale):
         "indices": [list(index) for index in result.check.indices], "added": result.added,
         "converged": result.converged,
         "levels": [{"level": level.number, "searched": level.searched,
-                    "narrowed": level.narrowed, "missed": len(level.missed), "kept": level.kept(len(refinement.axes)),
+                    "narrowed": level.narrowed, "missed": len(level.missed),
+                    "kept": level.kept(len(refinement.axes)),
                     "worst": judged_summary(level.worst(), time_scale)}
                    for level in refinement.levels],
         "bound_points": bound_points,
