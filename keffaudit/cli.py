@@ -169,6 +169,23 @@ def audit(arguments):
     return run_audit(arguments)
 
 
+def paths(arguments):
+    import os
+
+    from .sta.paths import plot_errors, print_figures, run_paths, write_summary
+
+    workers = arguments.workers or os.cpu_count() or 1
+    rows, names = run_paths(arguments.build, arguments.our_liberty, arguments.audit, workers,
+                            arguments.output)
+    reports = Path(arguments.output).parent
+    command = f"python -m keffaudit paths --audit {arguments.audit} --our-liberty {arguments.our_liberty}"
+    write_summary(rows, names, reports / "paths.md", command)
+    plot_errors(rows, reports / "paths.png")
+    print_figures(rows, names)
+    print(f"# wrote {arguments.output}, {reports / 'paths.md'} and {reports / 'paths.png'}")
+    return 0
+
+
 def constraint_bound(arguments):
     from .characterise.bound import print_figures, run_bound, write_rows
 
@@ -409,6 +426,15 @@ def main(argv=None):
     command.add_argument("--output", default="build/reports/audit.csv")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=audit)
+
+    command = commands.add_parser("paths", help="OpenSTA's calculators and our SDF on the fixed list")
+    command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")
+    command.add_argument("--audit", default="build/reports/audit.csv",
+                         help="the audit's points, whose ground truth the paths are judged by")
+    command.add_argument("--workers", type=int, default=0)
+    command.add_argument("--output", default="build/reports/paths.csv")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=paths)
 
     command = commands.add_parser("benchmark", help="CPU seconds of one arc deck, nets per second or reduction time")
     command.add_argument("what", nargs="?", choices=("arc", "nets", "reduction", "ceff", "audit"), default="arc")

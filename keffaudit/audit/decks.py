@@ -37,6 +37,11 @@ class Copy:
         return f"{SHORT[self.variant]}_{self.net}{edge}"
 
 
+def place_name(pin_name):
+    """A receiving pin's name in measurement names: u1:D gives u1d."""
+    return re.sub(r"[^a-z0-9]", "", pin_name.lower())
+
+
 def node_name(prefix, name):
     return f"{prefix}_{re.sub(r'[^A-Za-z0-9_]', '_', name)}"
 
@@ -242,7 +247,7 @@ def measure_lines(copy, arc, header, capture, tag, at_receivers):
 
     places = {"drv": copy.driver_node}
     if at_receivers:
-        places.update({re.sub(r"[^a-z0-9]", "", name.lower()): node
+        places.update({place_name(name): node
                        for name, node in copy.receivers.items()})
     lines, names = [], []
     for edge in copy.edges:

@@ -23,7 +23,7 @@ def tcl_word(value):
 
 def tcl_value(value):
     if isinstance(value, (list, tuple)):
-        return "[list " + " ".join(tcl_word(item) for item in value) + "]"
+        return "[list " + " ".join(tcl_value(item) for item in value) + "]"
     return tcl_word(value)
 
 
@@ -40,6 +40,8 @@ def run_script(script, variables, work_dir, executable="sta"):
     work_dir.mkdir(parents=True, exist_ok=True)
     top = work_dir / "run.tcl"
     lines = [f"set {name} {tcl_value(value)}" for name, value in variables.items()]
+    # a failed DMP solve is printed only under this flag
+    lines.append("sta::set_debug dcalc_error 1")
     lines.append(f"source {tcl_word(script.resolve())}")
     top.write_text("\n".join(lines) + "\n")
 
