@@ -537,7 +537,7 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
     OpenSTA annotated every arc of the path and timed it as the SDF's sum."""
     from ..reduce.moments import reduce_net
 
-    entries, launch_of, driver_of, owners, values = [], {}, {}, {}, {}
+    owners, values = {}, {}
     for design in designs:
         reductions = {r.edge: r for r in reduce_net(design.net, cells, header.capacitance_scale)}
         for position in range(len(design.slews)):
@@ -545,21 +545,9 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
             iopath, interconnects, ceffs = sdf_values(design, position, our_arc, reductions, header)
             design.sdf_path(position).write_text(write_sdf(
                 design.top, design.instance, our_arc, iopath, interconnects, header.units["time_unit"]))
-            entries.append([name, design.folder / f"{design.top}.v", design.top,
-                            design.sdf_path(position), design.setup_path(position), design.launch,
-                            design.driver, design.receivers, design.through])
-            launch_of[name], driver_of[name] = design.launch, design.driver
             owners[name] = (design, position)
             values[name] = (iopath, interconnects, ceffs)
-    work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    points_file = work_dir / "points.tcl"
-    points_file.write_text(points_text(entries))
-    lines = run_script(SCRIPTS / "readback.tcl", {"liberty_files": [Path(liberty)],
-                                                  "points_file": points_file}, work_dir)
-    sections = parse_sections(lines, launch_of, driver_of)
-    if set(sections) != {(name, "sdf") for name in owners}:
-        raise StaError(f"{work_dir}: OpenSTA printed no read-back of some points")
+    sections = readback_sections(liberty, list(owners.values()), work_dir)
     results = []
     for name, (design, position) in sorted(owners.items()):
         section = sections[(name, "sdf")]
@@ -579,6 +567,28 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
                                    f"with our SDF, which gives {expected:.9g}")
         results.append((design, position, section))
     return results
+
+
+def readback_sections(liberty, points, work_dir):
+    """OpenSTA's read-back of the SDF already written for each (design, position) of POINTS,
+    keyed by (point, "sdf")."""
+    entries, launch_of, driver_of = [], {}, {}
+    for design, position in points:
+        name = design.point_name(position)
+        entries.append([name, design.folder / f"{design.top}.v", design.top,
+                        design.sdf_path(position), design.setup_path(position), design.launch,
+                        design.driver, design.receivers, design.through])
+        launch_of[name], driver_of[name] = design.launch, design.driver
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    points_file = work_dir / "points.tcl"
+    points_file.write_text(points_text(entries))
+    lines = run_script(SCRIPTS / "readback.tcl", {"liberty_files": [Path(liberty)],
+                                                  "points_file": points_file}, work_dir)
+    sections = parse_sections(lines, launch_of, driver_of)
+    if set(sections) != {(name, "sdf") for name in launch_of}:
+        raise StaError(f"{work_dir}: OpenSTA printed no read-back of some points")
+    return sections
 
 
 def check_annotation(section, design):
