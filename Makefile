@@ -14,7 +14,7 @@ STAGES := $(BUILD)/reports/stages.jsonl
 STAGE_REFERENCE :=
 STAGE = @$(PY) -m keffaudit.stages --record $(STAGES) $(if $(STAGE_REFERENCE),--reference $(STAGE_REFERENCE)) "$(2)" -- $(1)
 
-.PHONY: all characterise audit ceff signoff map report test ci sample full full-sample benchmark clean
+.PHONY: all characterise audit ceff paths signoff map report test ci sample full full-sample benchmark clean
 
 all: report
 
@@ -36,10 +36,14 @@ ceff: $(BUILT)
 audit: $(BUILT)
 	$(call STAGE,$(PY) -m keffaudit audit --build $(BUILD),audit)
 
+# every OpenSTA calculator and our SDF on the fixed list, judged by the audit's ground truth
+paths: audit
+	$(call STAGE,$(PY) -m keffaudit paths --build $(BUILD),opensta paths)
+
 signoff: $(BUILT) audit
 	$(call STAGE,signoff run signoff/keffaudit.toml,signoff)
 
-report: signoff map ceff
+report: signoff map ceff paths
 	$(call STAGE,$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md,report)
 
 # the whole library: every constraint group, its own bound and signoff
@@ -73,6 +77,7 @@ sample: $(VENV)/installed
 	cp $(LIBRARY) liberty/
 	$(MAKE) --no-print-directory report BUILT=$(VENV)/installed
 	cp $(BUILD)/reports/plain_tt.md doc/reports/plain_tt.md
+	cp $(BUILD)/reports/paths.md doc/reports/paths.md
 
 benchmark: $(VENV)/installed
 	$(PY) -m keffaudit benchmark arc --build $(BUILD)/benchmark --reference $(BUILD)/benchmark/reference.json

@@ -20,8 +20,8 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
    * - R2
      - An ideal clock gives report_dcalc an input transition of zero. dfrtp_4 launching into a dfxtp_1 D pin through 20 fF arrives at 0.4849 ns, against 0.5780 ns with a clock transition of 0.2823 ns. The two are 16% apart, past the 10% path bound.
      - high
-     - Clock and launching-port transitions are set, rise and fall, to the slew of the ngspice run, and a test reads them back from report_dcalc. The path gate names dmp_ceff_elmore.
-     - Not built yet (``unbuilt:opensta``, ``unbuilt:paths``).
+     - Clock and launching-port transitions are set, rise and fall, to the slew of the ngspice run, and a test reads them back from report_dcalc. The path gate was to name dmp_ceff_elmore, but it is carried by OpenSTA timing our SDF instead, because on the fixed list the DMP solver fails on three points with our Liberty, prints so only under its dcalc debug flag and then uses the total capacitance, up to 24.70% late (``python -m keffaudit paths``, run recorded in the README).
+     - Every path design of ``python -m keffaudit paths`` sets the clock or input transition, rise and fall, to the audit's input slew, and the run fails where report_dcalc's input_net_transition differs from it by more than 1e-7 ns. ``tests/test_paths.py`` reads it back for a flop, the latch's D and the clock gate at both slews of the fixed list. The gate itself comes with the driver model (``unbuilt:paths``).
    * - R3
      - One capacitance per pin does not match OpenSTA's per-edge reduction. 300 µm of met1 to two dlxtp_1 D pins gives C1 of 24.164 fF with ``capacitance``, 24.293 fF with rise_capacitance and 24.035 fF with fall_capacitance. A fan-out-4 dfrtp_4 net gives find_elmore 20.546 ps rise and 20.112 ps fall against 20.325 ps with one value. Both miss 1e-6 by orders of magnitude.
      - medium
@@ -71,7 +71,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - With dfrtp_4 left out of the plain library the Yosys shift register loses its reset flop, and OpenSTA prints "Warning 198: module sky130_fd_sc_hd__dfrtp_4 not found" on every path that uses it, so the path gate cannot run. Paths timed with the kit's Liberty would miss 10% by construction.
      - medium
      - The path gate uses our Liberty of the same view, and kit-Liberty paths are findings. Path designs, receivers, SDF and the Yosys design use only cells present in the written library, and a dropped cell is carried by its present row. S4 keeps the kit-Liberty audit whole.
-     - All six cells are in the written library, and a cell that misses would be left out by its present row, which ``python -m keffaudit misses`` prints from signoff's report (``tests/test_cells.py`` on a made-up miss). ``tests/test_mapping.py`` maps the shift register with reset, enable, scan and a clock gate onto our cells only. Paths and SDF are not built yet (``unbuilt:paths``, ``unbuilt:sdf``).
+     - All six cells are in the written library, and a cell that misses would be left out by its present row, which ``python -m keffaudit misses`` prints from signoff's report (``tests/test_cells.py`` on a made-up miss). ``tests/test_mapping.py`` maps the shift register with reset, enable, scan and a clock gate onto our cells only. ``python -m keffaudit paths`` times the own-Liberty path designs and our SDF only where every cell of the design is in our Liberty, and fails with the cell's name otherwise. The path gate comes with the driver model (``unbuilt:paths``).
    * - S1
      - For GATE falling setup of dlclkp_4 a correct disable produces no GCLK edge. A criterion that only looks for a crossing can then pass a runt pulse on GCLK, and only a test over the whole window decides.
      - high
@@ -91,7 +91,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - A miss in our own table removes the cell from our library, and with R12 as written the same cell then drops out of the OpenSTA audit of the shipped library, whose tables are not affected by our miss.
      - medium
      - Every net and receiver is kept fixed, the kit-Liberty audit runs for all six cells whatever our library holds, and only the own-Liberty runs that a missing cell prevents are listed, each by name.
-     - Not built yet (``unbuilt:findings:kit_liberty`` carries the rule).
+     - ``python -m keffaudit paths`` writes the kit-Liberty path designs for the arcs of all six cells from the kit's own cells, whatever our library holds. Their ground truth still comes from the audit, which needs every cell in our Liberty, so the rule is not met yet (``unbuilt:findings:kit_liberty``).
    * - V1
      - A dfrtp_4 RESET_B removal probe on its passing side has no Q crossing, so stopped at its last measured crossing it never shows the failing side's Q one clock-to-Q later. Internal power stopped at an 80% crossing has drawn only 0.8·C·VDD², 15 fJ short for dfxtp_1 at 23.6 fF.
      - high

@@ -244,7 +244,8 @@ def opensta_rows(label, liberty, cells, net, case_dir, rows, work_dir, calculato
                           "calculator": calculator, "opensta_ceff": values["ceff"],
                           "ceff_delay": row.delay.ceff, "ceff_slew": row.slew_solution.ceff,
                           "opensta_delay": values["delay"], "delay_ceff": row.ceff_delay_lookup.value,
-                          "opensta_slew": values["slew"], "slew_ceff": row.ceff_slew_lookup.value})
+                          "opensta_slew": values["slew"], "slew_ceff": row.ceff_slew_lookup.value,
+                          "opensta_failure": "; ".join(sorted(set(values["failures"])))})
     return found
 
 

@@ -141,9 +141,13 @@ def ceff(arguments):
             print(f"{label}_most_steps = {steps}")
             print(f"{label}_extrapolated_rows = {flagged}")
             besides = [record for record in beside if record["library"] == label]
+            # a point where OpenSTA's solver failed gives no Ceff to compare with
+            converged = [record for record in besides if not record["opensta_failure"]]
             if besides:
-                (least, _), (most, _) = ratio_range(besides, "ceff_delay", "opensta_ceff")
                 print(f"{label}_opensta_rows = {len(besides)}")
+                print(f"{label}_opensta_failed_rows = {len(besides) - len(converged)}")
+            if converged:
+                (least, _), (most, _) = ratio_range(converged, "ceff_delay", "opensta_ceff")
                 print(f"{label}_ceff_delay_over_opensta_least = {least:.4f}")
                 print(f"{label}_ceff_delay_over_opensta_most = {most:.4f}")
     print(f"wrote {path} and {opensta_path}")

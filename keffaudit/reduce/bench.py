@@ -54,6 +54,9 @@ def parse_opensta(lines, edges=EDGES):
     pi, elmore = {}, {edge: {} for edge in edges}
     for line in lines:
         words = line.split()
+        # a failed DMP solve changes delays, not the pi model or Elmore delays read here
+        if line.startswith("delay_calc: "):
+            continue
         if words[:1] == ["pi"] and len(words) == 5 and words[1] in edges:
             pi[words[1]] = tuple(_float(word, line) for word in words[2:])
         elif words[:1] == ["elmore"] and len(words) == 4 and words[1] in edges:

@@ -17,5 +17,8 @@ foreach slew $slews {
         set_clock_transition $slew [get_clocks clk]
     }
     puts "slew $slew"
+    # the graph's own calculation first, so that report_dcalc's failures name their edge
+    sta::find_delays
+    puts "dcalc"
     report_dcalc -from $from_pin -to $to_pin -digits 8
 }

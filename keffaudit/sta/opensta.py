@@ -10,6 +10,7 @@ from ..nets.spef import read_spef_file
 SCRIPTS = Path(__file__).parent
 TIMEOUT_SECONDS = 300
 ALARM = re.compile(r"\b(warning|error)\b", re.IGNORECASE)
+SOLVER_MESSAGE = "delay_calc: "
 
 
 class StaError(Exception):
@@ -55,7 +56,9 @@ def run_script(script, variables, work_dir, executable="sta"):
         raise StaError(f"{executable} ran past {TIMEOUT_SECONDS} s on {top}") from None
     output = done.stdout + done.stderr
     log.write_text(output)
-    alarms = [line for line in output.splitlines() if ALARM.search(line)]
+    # the delay calculator's debug messages are read by the callers, which record them
+    alarms = [line for line in output.splitlines()
+              if ALARM.search(line) and not line.startswith(SOLVER_MESSAGE)]
     if done.returncode != 0 or alarms:
         shown = alarms or output.splitlines()[-5:]
         raise StaError(f"{executable} exited with {done.returncode} on {top}; output in {log}\n"
@@ -120,21 +123,29 @@ def annotate(verilog, spef, top, nets, liberty_files, work_dir, script=SCRIPTS /
 
 
 def parse_dcalc(lines):
-    """Per input slew and output edge: OpenSTA's pi model, Ceff, delay and slew (library units)."""
-    results, slew, edge = {}, None, None
+    """Per input slew and output edge: OpenSTA's pi model, Ceff, delay and slew (library units),
+    and the solver's failure messages. A failure of the graph's calculation that report_dcalc
+    does not repeat belongs to both edges, because its message names no edge."""
+    results, graph, slew, edge = {}, {}, None, None
     for line in lines:
         text = line.strip()
         heading = re.fullmatch(r"slew (\S+)", text)
         arc = re.fullmatch(r"\S+ [\^v] -> \S+ ([\^v])", text)
         pi = re.fullmatch(r"Pi model C2=(\S+) Rpi=(\S+) C1=(\S+), Ceff=(\S+)", text)
         value = re.fullmatch(r"(Delay|Slew) = (\S+)", text)
+        failure = re.fullmatch(r"delay_calc: (.+)", text)
         if heading:
-            slew = float(heading.group(1))
+            slew, edge = float(heading.group(1)), None
+            graph[slew] = []
         elif arc:
             if slew is None:
                 raise StaError(f"report_dcalc arc {text!r} before any slew")
             edge = "rise" if arc.group(1) == "^" else "fall"
-            results[(slew, edge)] = {}
+            results[(slew, edge)] = {"failures": []}
+        elif failure:
+            if slew is None:
+                raise StaError(f"solver message {text!r} before any slew")
+            (results[(slew, edge)]["failures"] if edge else graph[slew]).append(failure.group(1))
         elif pi and edge:
             names = ("c2", "rpi", "c1", "ceff")
             results[(slew, edge)].update(zip(names, map(float, pi.groups())))
@@ -146,4 +157,9 @@ def parse_dcalc(lines):
             raise StaError(f"report_dcalc at slew {key[0]} {key[1]} printed no {' '.join(sorted(missing))}")
     if not results:
         raise StaError("report_dcalc printed no arc")
+    for slew, messages in graph.items():
+        edges = [found for (at, _), found in results.items() if at == slew]
+        if messages and not any(found["failures"] for found in edges):
+            for found in edges:
+                found["failures"] = list(messages)
     return results

@@ -259,7 +259,7 @@ def dcalc_line(section, edge, line, where):
             section.dcalc[edge].tables = True
         return edge
     if edge is None:
-        raise StaError(f"{where}: report_dcalc line before any arc: {line!r}")
+        raise StaError(f"{where}: unparsed report_dcalc line before any arc: {line!r}")
     found = section.dcalc[edge]
     failure = FAILURE.fullmatch(text)
     pi = PI.fullmatch(text)

@@ -2,7 +2,7 @@
 
 keffaudit tells delay-calculation developers how far a Liberty lookup lands from ngspice when sky130_fd_sc_hd sequential cells drive real RC nets. It characterises its own Liberty for those cells from ngspice runs on the kit's netlists, so that the error of a table can be told apart from the error of the delay calculation that uses it.
 
-Six parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, and the ngspice ground truth with the pi playback gate. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, all of which pass the constraint bound and are committed. Leakage, power, timed paths and the findings stand in `signoff/pending` until they are built.
+Seven parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, the ngspice ground truth with the pi playback gate, and OpenSTA's side of the audit. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, all of which pass the constraint bound and are committed. OpenSTA times the fixed list's paths with every calculator it offers and with our SDF. Leakage, power, the timed-path gate and the findings stand in `signoff/pending` until they are built.
 
 ## How a table is made
 
@@ -207,7 +207,7 @@ Two planted faults are patches in `tests/faults/` that signoff applies to a copy
 | output | contents |
 |---|---|
 | `build/reports/ceff.csv` | library, arc, edge, net, input slew, C_total, C2, Rpi, C1, both Ceffs and their steps, total-C and Ceff lookups of delay and slew, extrapolation flags |
-| `build/reports/ceff_opensta.csv` | OpenSTA's dmp_ceff_elmore Ceff, delay and slew from `report_dcalc` beside ours, for each committed net's own driving arcs (a finding) |
+| `build/reports/ceff_opensta.csv` | OpenSTA's dmp_ceff_elmore Ceff, delay and slew from `report_dcalc` beside ours, for each committed net's own driving arcs, with the solver's failure message where it failed (a finding, and a failed row is left out of the printed Ceff ratios) |
 
 ## Ground truth and playback
 
@@ -243,7 +243,46 @@ The fixed list is eight nets per arc from the generator with seeds 20001 to 2000
 
 When the batched decks gave way to one deck per net (an earlier change), the largest move of any audit value was 8.2 ps (edfxtp_1 CLK to Q, tap2_s20004, ground-truth rise slew at the driver, 798.6 to 806.8 ps), because its edfxtp_1 receivers then began to hold DE high.
 
+A second deck checks the ground truth at one point (`tests/test_arrival_second_deck.py`). It is written apart from the audit's deck builder, with its own sources, ramp conversion and `.measure` lines, for dfxtp_1 driving one 600 Ω segment (10 fF at the driver, 20 fF at the far end) into one dfxtp_1 D pin at an input slew of 0.122 ns. Its receiver arrivals agreed with the audit's within 0.003% on both edges (0.43956 and 0.29924 ns) when the test was written, and the test holds them to 1%.
+
 The committed case line1_s1 shields: the ground truth moves the driver delay 11.0% away from the lumped run, and its playback passes the gate (spec rows `playback_shielded_shift` and `playback_shielded`). The fault `c1_c2_swap` puts C1 at the driver in the pi subcircuit writer, which gave a playback error of 2.41 times the allowed error on that net in a patched copy, and the spec row `playback_shielded` catches it. `python -m keffaudit benchmark audit` prints the CPU seconds of one uncached ground-truth point (the transistor-receiver copy and its two lumped copies) at fan-out 1 and 4 and the share of the model load.
+
+## OpenSTA paths and our SDF
+
+`python -m keffaudit paths` times the audit's fixed list in OpenSTA. Each arc and net of the fixed list becomes a path design under `build/paths/`: the Verilog module and SPEF that our writers make from the generator's graph (the launch cell, the net and its receiving cells, every other cell pin a port) and one Tcl setup per input slew. The clock is ideal, and its transition, or the input transition of the launching port, is set rise and fall to the input slew of the ngspice run it is compared with. The run fails where `report_dcalc` reads back an `input_net_transition` more than 1e-7 ns away from that slew.
+
+| arc kind | clock | launching input | side inputs |
+|---|---|---|---|
+| clock to Q of the four flops, GATE to Q of dlxtp_1 | on the clock or gate port, with the transition | the clock | `set_case_analysis` at the arc's levels (RESET_B high, SCE and SCD low, DE high) |
+| D to Q of dlxtp_1 | on GATE | D, with an input delay of 1 ns into the open phase, so that the path runs through D to Q | none |
+| CLK to GCLK of dlclkp_4 | a virtual clock | CLK, with an input delay of 0, because an ideal clock through the gate would reach the loads with no delay | none |
+
+The installed OpenSTA (3.1.0) offers the delay calculators arnoldi, ccs_ceff, dmp_ceff_elmore, dmp_ceff_two_pole, lumped_cap, prima and unit, and the run takes them from `sta::delay_calc_names` at run time. One `sta` process per arc and library reads the Liberty once and loops over the arc's designs. For each calculator it runs the graph's delay calculation, prints `report_dcalc` of the driving arc (delay, the table slew and the driver waveform slew where the calculator has one, Ceff and the pi model) and `report_checks` through every receiving pin on each edge. The arrival of a pin is its time in that path less the time of the launching pin, so it runs from the launching input's threshold crossing as the ground truth does. A path that misses the launching, driving or receiving pin, a receiver without a path and any line that the parser does not know are errors.
+
+OpenSTA's DMP solver can fail on a pi with a small C2 behind a large Rpi, and it then uses the total capacitance without a warning. It prints the failure ("DMP failed - LU decomposition: no non-zero row element", with the pi and the drive resistance) only under `sta::set_debug dcalc_error 1`, so every OpenSTA run of the project sets that flag. The runner takes those lines out of the Warning and Error check, and each failure is recorded on its point with its message and pi. A failure that `report_dcalc` prints under an edge belongs to that edge. A failure of the graph's calculation that `report_dcalc` does not repeat (ccs_ceff and prima report the table at the total capacitance) belongs to both edges, because the message names no edge, so those two calculators count the converged edge of such a point as failed too.
+
+Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, the lookup of our delay table at the delay's Ceff on the edge's pi model, and an INTERCONNECT to each load with its Elmore delay, both edges. OpenSTA reads it back with our Liberty, the lumped_cap calculator and no SPEF, so that no delay outside the SDF comes from a solver. `report_annotated_delay` must list the driving arc and every wire of the path as annotated, because OpenSTA fills a missing entry with its own value and says nothing, and every arrival must equal IOPATH plus INTERCONNECT to 1e-6 of the path's time (OpenSTA keeps times in single precision). The driver model will replace these delays (`unbuilt:paths`).
+
+| output | contents |
+|---|---|
+| `build/reports/paths.csv` | one row per library, arc, net, input slew, output edge, receiving pin and calculator (and `sdf`): status, failure message and pi, the read-back input slew, report_dcalc's delay, slew, driver waveform slew, Ceff and pi, the path's driver and wire delays, the arrival and the ground truth's, the signed error and the error in ps |
+| `build/reports/paths.md` | worst signed path error per library, arc and calculator, with the failed points |
+| `build/reports/paths.png` | every path error per calculator for each library, failed points marked |
+
+The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the run of `python -m keffaudit paths --workers 8` on the build of the committed Liberty (532 receiving pins per calculator and library, 9 s wall), written to `doc/reports/paths.md`:
+
+| library | calculator | worst path error | worst where the solver converged | failed points |
+|---|---|---|---|---|
+| ours | dmp_ceff_elmore | +24.70% | −5.66% | 3 |
+| ours | ccs_ceff, prima | +24.70% | −5.66% | 6 |
+| ours | dmp_ceff_two_pole | −56.68% | −56.68% | 3 |
+| ours | arnoldi | +22.96% | +22.96% | 0 |
+| ours | lumped_cap | −25.91% | −25.91% | 0 |
+| ours | our SDF (Ceff lookup and Elmore) | −23.88% | −23.88% | 0 |
+| kit | dmp_ceff_elmore | +53.15% | +53.15% | 1 |
+| kit | lumped_cap | +49.51% | +49.51% | 0 |
+
+With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/paths/fanout3_s20007.spef` keeps the failing dfrtp_4 case for `tests/test_paths.py`.
 
 ## Mapping
 
@@ -282,7 +321,7 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
 | `keffaudit/stages.py` | wall and CPU seconds of each build stage, in reference decks too |
-| `keffaudit/sta/` | OpenSTA scripts and runner, setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
+| `keffaudit/sta/` | OpenSTA scripts and runner, path designs with every calculator and our SDF read back (`paths.py`, `sdf.py`), setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `doc/` | review table and reports |
