@@ -36,3 +36,18 @@ def six_cells(kit, tmp_path_factory):
     from keffaudit.kit import CELLS as SIX
 
     return read_liberty(kit.liberty, list(SIX), tmp_path_factory.mktemp("six_cells"))
+
+
+def segment_net(name, cell, ohms, near_farads, far_farads):
+    """CELL's Q through one resistor into one D pin of CELL, with capacitance at both ends."""
+    from keffaudit.nets.graph import Net, SubcircuitPin
+
+    net = Net(name)
+    net.add_node("1")
+    net.add_node("2")
+    net.add_subcircuit_pin("1", SubcircuitPin("u0", "Q", cell, "output"))
+    net.add_subcircuit_pin("2", SubcircuitPin("u1", "D", cell, "input"))
+    net.add_resistor("R1", "1", "2", ohms)
+    net.add_capacitor("C1", "1", near_farads)
+    net.add_capacitor("C2", "2", far_farads)
+    return net.check()

@@ -8,7 +8,8 @@ import pytest
 from keffaudit.audit.run import audited_arcs, make_load, run_arc
 from keffaudit.characterise.jobs import Runner
 from keffaudit.kit import subcircuit_ports
-from keffaudit.nets.graph import Net, SubcircuitPin
+
+from conftest import segment_net
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 OHMS = 600.0
@@ -33,15 +34,7 @@ class Disagreement(Exception):
 
 
 def one_segment_net():
-    net = Net("second_deck")
-    net.add_node("1")
-    net.add_node("2")
-    net.add_subcircuit_pin("1", SubcircuitPin("u0", "Q", FLOP, "output"))
-    net.add_subcircuit_pin("2", SubcircuitPin("u1", "D", FLOP, "input"))
-    net.add_resistor("R1", "1", "2", OHMS)
-    net.add_capacitor("C1", "1", NEAR_FARADS)
-    net.add_capacitor("C2", "2", FAR_FARADS)
-    return net.check()
+    return segment_net("second_deck", FLOP, OHMS, NEAR_FARADS, FAR_FARADS)
 
 
 def ramp_seconds(header, slew):

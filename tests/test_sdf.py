@@ -7,14 +7,13 @@ import pytest
 from keffaudit.arcs import AUDITED_TYPES, delay_arcs
 from keffaudit.audit.run import audited_arcs
 from keffaudit.liberty.read import read_liberty
-from keffaudit.nets.graph import Net, SubcircuitPin
 from keffaudit.reduce.moments import reduce_net
 from keffaudit.sta.opensta import StaError
 from keffaudit.sta.paths import (EDGES, check_annotation, readback_sections, run_readback, sdf_values,
                                  write_design)
 from keffaudit.sta.sdf import port_spec, write_sdf
 
-from conftest import OUR_LIBERTY
+from conftest import OUR_LIBERTY, segment_net
 
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_4"
@@ -40,15 +39,7 @@ def ours(tmp_path_factory):
 
 
 def one_segment_net():
-    net = Net("sdf_hand")
-    net.add_node("1")
-    net.add_node("2")
-    net.add_subcircuit_pin("1", SubcircuitPin("u0", "Q", FLOP, "output"))
-    net.add_subcircuit_pin("2", SubcircuitPin("u1", "D", FLOP, "input"))
-    net.add_resistor("R1", "1", "2", OHMS)
-    net.add_capacitor("C1", "1", NEAR_FARADS)
-    net.add_capacitor("C2", "2", FAR_FARADS)
-    return net.check()
+    return segment_net("sdf_hand", FLOP, OHMS, NEAR_FARADS, FAR_FARADS)
 
 
 def flop_design(ours, folder):
@@ -62,7 +53,7 @@ def flop_design(ours, folder):
     return design, arc, reductions
 
 
-# Liberty text by hand
+# Liberty text, read with our own patterns
 
 def group(text, head):
     """The body of the first group that starts with HEAD, braces matched."""

@@ -177,7 +177,7 @@ MARK = re.compile(r"keffaudit (point|graph|dcalc|arrival|annotation)(?: (.*))?")
 FAILURE = re.compile(r"delay_calc: (.+)")
 FAILURE_PI = re.compile(rf"c2=({NUMBER}) rpi=({NUMBER}) c1=({NUMBER})")
 HEADING = re.compile(r"(\S+) ([\^v]) -> (\S+) ([\^v])")
-DCALC_VALUE = re.compile(rf"(Delay|Slew|Driver waveform slew) = ({NUMBER})")
+DCALC_VALUE = re.compile(rf"(Delay|Slew|Driver waveform slew|Annotated value) = ({NUMBER})")
 PI = re.compile(rf"Pi model C2=({NUMBER}) Rpi=({NUMBER}) C1=({NUMBER}), Ceff=({NUMBER})")
 INPUT = re.compile(rf"-+ input_net_transition = ({NUMBER})")
 DCALC_OTHER = [re.compile(pattern) for pattern in (
@@ -270,7 +270,8 @@ def dcalc_line(section, edge, line, where):
     elif pi:
         found.values.update(zip(("c2", "rpi", "c1", "ceff"), map(float, pi.groups())))
     elif value:
-        name = {"Delay": "delay", "Slew": "slew", "Driver waveform slew": "waveform_slew"}[value.group(1)]
+        name = {"Delay": "delay", "Slew": "slew", "Driver waveform slew": "waveform_slew",
+                "Annotated value": "annotated"}[value.group(1)]
         found.values[name] = float(value.group(2))
     elif given:
         slew = float(given.group(1))
@@ -555,9 +556,16 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
         iopath, interconnects, ceffs = values[name]
         for edge in EDGES:
             row = ceffs[edge]
-            section.dcalc[edge] = Dcalc(edge, input_slew=design.slews[position], values={
+            # the input slew stays as report_dcalc read it back; the delays are the SDF's
+            if edge not in section.dcalc:
+                raise StaError(f"{name}: report_dcalc printed no {edge} edge")
+            annotated = section.dcalc[edge].values.get("annotated")
+            if annotated is None or abs(annotated - iopath[edge]) > SDF_SUM_TOLERANCE * max(1.0, iopath[edge]):
+                raise StaError(f"{name} {edge}: report_dcalc shows {annotated} annotated, "
+                               f"the SDF's IOPATH is {iopath[edge]:.9g}")
+            section.dcalc[edge].values = {
                 "delay": iopath[edge], "slew": row.ceff_slew_lookup.value, "ceff": row.delay.ceff,
-                "c2": row.c2, "rpi": row.rpi, "c1": row.c1})
+                "c2": row.c2, "rpi": row.rpi, "c1": row.c1}
             for receiver in design.receivers:
                 found = section.arrivals.get((receiver, edge))
                 expected = iopath[edge] + interconnects[receiver][edge]

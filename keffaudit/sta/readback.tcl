@@ -17,6 +17,8 @@ foreach point $points {
     read_sdf $sdf
     puts "keffaudit point $name sdf"
 
+    puts "keffaudit dcalc"
+    report_dcalc -from [get_pins $launch] -to [get_pins $driver] -digits 8
     puts "keffaudit annotation"
     report_annotated_delay -cell -net -report_annotated -report_unannotated -max_lines 10000
 

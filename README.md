@@ -261,7 +261,7 @@ The installed OpenSTA (3.1.0) offers the delay calculators arnoldi, ccs_ceff, dm
 
 OpenSTA's DMP solver can fail on a pi with a small C2 behind a large Rpi, and it then uses the total capacitance without a warning. It prints the failure ("DMP failed - LU decomposition: no non-zero row element", with the pi and the drive resistance) only under `sta::set_debug dcalc_error 1`, so every OpenSTA run of the project sets that flag. The runner takes those lines out of the Warning and Error check, and each failure is recorded on its point with its message and pi. A failure that `report_dcalc` prints under an edge belongs to that edge. A failure of the graph's calculation that `report_dcalc` does not repeat (ccs_ceff and prima report the table at the total capacitance) belongs to both edges, because the message names no edge, so those two calculators count the converged edge of such a point as failed too.
 
-Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, the lookup of our delay table at the delay's Ceff on the edge's pi model, and an INTERCONNECT to each load with its Elmore delay, both edges. OpenSTA reads it back with our Liberty, the lumped_cap calculator and no SPEF, so that no delay outside the SDF comes from a solver. `report_annotated_delay` must list the driving arc and every wire of the path as annotated, because OpenSTA fills a missing entry with its own value and says nothing, and every arrival must equal IOPATH plus INTERCONNECT to 1e-6 of the path's time (OpenSTA keeps times in single precision). The driver model will replace these delays (`unbuilt:paths`).
+Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, the lookup of our delay table at the delay's Ceff on the edge's pi model, and an INTERCONNECT to each load with its Elmore delay, both edges. OpenSTA reads it back with our Liberty, the lumped_cap calculator and no SPEF, so that no delay outside the SDF comes from a solver. `report_annotated_delay` must list the driving arc and every wire of the path as annotated, because OpenSTA fills a missing entry with its own value and says nothing. `report_dcalc` must show each IOPATH as the arc's annotated value and read back the input slew, and every arrival must equal IOPATH plus INTERCONNECT to 1e-6 of the path's time (OpenSTA keeps times in single precision). The driver model will replace these delays (`unbuilt:paths`).
 
 | output | contents |
 |---|---|
