@@ -204,3 +204,13 @@ def test_port_spec_follows_the_timing_type(ours):
     assert (gate.related_pin, gate.timing_type) == ("CLK", "combinational")
     assert port_spec(gate) == "CLK"
     assert port_spec(flop) == "(posedge CLK)"
+
+
+@pytest.mark.parametrize("value, start, agrees", [
+    (0.5 + 0.9e-6, 0.0, True), (0.5 + 1.1e-6, 0.0, False), (0.5 - 1.1e-6, 0.0, False),
+    (0.5 + 1.4e-6, 1.0, True), (0.5 + 1.6e-6, 1.0, False)])
+def test_read_back_sum_limit(value, start, agrees):
+    """OpenSTA's arrival must equal the SDF's sum to 1e-6 of the path's time."""
+    from keffaudit.sta.paths import sdf_agrees
+
+    assert sdf_agrees(value, 0.5, start) is agrees

@@ -560,7 +560,7 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
             if edge not in section.dcalc:
                 raise StaError(f"{name}: report_dcalc printed no {edge} edge")
             annotated = section.dcalc[edge].values.get("annotated")
-            if annotated is None or abs(annotated - iopath[edge]) > SDF_SUM_TOLERANCE * max(1.0, iopath[edge]):
+            if annotated is None or not sdf_agrees(annotated, iopath[edge]):
                 raise StaError(f"{name} {edge}: report_dcalc shows {annotated} annotated, "
                                f"the SDF's IOPATH is {iopath[edge]:.9g}")
             section.dcalc[edge].values = {
@@ -569,8 +569,7 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
             for receiver in design.receivers:
                 found = section.arrivals.get((receiver, edge))
                 expected = iopath[edge] + interconnects[receiver][edge]
-                allowed = SDF_SUM_TOLERANCE * max(1.0, abs(found.start if found else 0) + expected)
-                if found is not None and abs(found.arrival - expected) > allowed:
+                if found is not None and not sdf_agrees(found.arrival, expected, found.start):
                     raise StaError(f"{name} {receiver} {edge}: OpenSTA timed {found.arrival:.9g} "
                                    f"with our SDF, which gives {expected:.9g}")
         results.append((design, position, section))
@@ -597,6 +596,11 @@ def readback_sections(liberty, points, work_dir):
     if set(sections) != {(name, "sdf") for name in launch_of}:
         raise StaError(f"{work_dir}: OpenSTA printed no read-back of some points")
     return sections
+
+
+def sdf_agrees(value, expected, start=0.0):
+    """OpenSTA's time equals the SDF's to 1e-6 of the path's time, at least 1e-6."""
+    return abs(value - expected) <= SDF_SUM_TOLERANCE * max(1.0, abs(start) + abs(expected))
 
 
 def check_annotation(section, design):
