@@ -14,8 +14,8 @@ from .sdf import write_sdf
 
 EDGES = ("rise", "fall")
 MARKS = {"^": "rise", "v": "fall"}
-# clock period in library time units; a latch's D arrives this far into its open phase, so the
-# path borrows through D to Q
+# Clock period in library time units. A latch's D arrives this far into its open phase, so
+# that OpenSTA times the path through D to Q.
 PERIOD = 100.0
 LATCH_INPUT_DELAY = 1.0
 # report_dcalc and report_checks print 8 digits
@@ -35,10 +35,6 @@ class Design:
     net: object
     slews: list
     folder: Path
-
-    @property
-    def label(self):
-        return arc_label(self.arc)
 
     @property
     def top(self):
