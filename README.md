@@ -269,7 +269,7 @@ Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, 
 | `build/reports/paths.md` | worst signed path error per library, arc and calculator, with the failed points |
 | `build/reports/paths.png` | every path error per calculator for each library, failed points marked |
 
-The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the run of `python -m keffaudit paths --workers 8` on the build of the committed Liberty (532 receiving pins per calculator and library, 9 s wall), written to `doc/reports/paths.md`:
+The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the clean-clone CI of commit f8b0bad (532 receiving pins per calculator and library, 13.6 s wall on 2 cores), whose `paths.md` is committed as `doc/reports/paths.md` with the worst error of every arc:
 
 | library | calculator | worst path error | worst where the solver converged | failed points |
 |---|---|---|---|---|
@@ -282,7 +282,7 @@ The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the 
 | kit | dmp_ceff_elmore | +53.15% | +53.15% | 1 |
 | kit | lumped_cap | +49.51% | +49.51% | 0 |
 
-With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/paths/fanout3_s20007.spef` keeps the failing dfrtp_4 case for `tests/test_paths.py`.
+With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. arnoldi, ccs_ceff and prima print the table at the total capacitance in `report_dcalc` while their paths use another driver delay, so the CSV holds both (`delay_dcalc` and `driver_delay_path`). The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/paths/fanout3_s20007.spef` keeps the failing dfrtp_4 case for `tests/test_paths.py`.
 
 ## Mapping
 
@@ -332,22 +332,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit 619b232), limited to 2 cores with taskset and with an empty HOME, took 1993 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 959 tests passed. The reference deck took 16.1 CPU s there, against 25.5 CPU s in the run of commit f4c6eec (1804 s) in the session before, so the host ran about 1.6 times faster, and the same run on the slower host would come near the limit. The same CI took 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit f8b0bad), limited to 2 cores with taskset and with an empty HOME, took 2037 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 997 tests passed. The reference deck took 19.6 CPU s there, against 16.1 CPU s in the run of commit 619b232 (1993 s) and 25.5 CPU s in the run of commit f4c6eec (1804 s). The same CI took 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
 | stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
 |---|---|---|---|---|
-| install and unit tests (959 tests in 158 s) | about 213 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 9 | 16 | 1.14 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 489 CPU s of ngspice) and pin capacitance (20 CPU s) | 271 | | 36.1 | 450 |
-| constraints of the CI sample (six tables, 782 points on the kit grids and five levels and 328 searches at narrower brackets, 1300 CPU s of ngspice) | 746 | | 92.2 | 300 |
-| characterise as a whole (the three rows above) | 1021 | 1985 | 140.8 | |
-| audit, 224 points in 168 decks | 490 | 972 | 68.9 | 500 |
-| signoff with its benches and four fault runs | 251 | 441 | 31.3 | 250 |
-| Yosys mapping, Ceff and report | 8 | 9 | 0.6 | 80 |
+| install and unit tests (997 tests in 183 s) | about 252 | | | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 12 | 20 | 1.17 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 546 CPU s of ngspice) and pin capacitance (20 CPU s) | 299 | | 33.6 | 450 |
+| constraints of the CI sample (six tables, 1223 CPU s of ngspice) | 701 | | 72.6 | 300 |
+| characterise as a whole (the three rows above) | 1005 | 1950 | 115.8 | |
+| audit, 224 points in 168 decks | 502 | 995 | 59.1 | 500 |
+| signoff with its benches and four fault runs | 241 | 416 | 24.7 | 250 |
+| Yosys mapping, Ceff, OpenSTA paths (21 `sta` runs) and report | 26 | 34 | 2.0 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 1993 | | | 2668 |
+| total | 2037 | | | 2668 |
 
-The constraints stand far over their row, because searches at a 5 ps step with narrower brackets and six levels cost 2.5 times the CPU of the four-level searches at 10 ps (1300 against 515 CPU s of ngspice in the runs of 619b232 and f4c6eec), and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The tables and the audit ran within their wall-second rows on this faster host, the tables in reference decks as well (36.1 against 39.3), but the audit took 68.9 reference decks against 47.7 for the same decks in the run of f4c6eec, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 251 s against its 250 s row, because the constraint bound now runs at the 5 ps step too, and it is listed as `unbuilt:ci:signoff_budget`. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+The constraints stand far over their row, because searches at a 5 ps step with narrower brackets and six levels cost 2.4 times the CPU of the four-level searches at 10 ps (1223 against 515 CPU s of ngspice in the runs of f8b0bad and f4c6eec), and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The audit took 502 s against its 500 s row, and 59.1 reference decks against 47.7 for the same decks in the run of f4c6eec, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 241 s, within its 250 s row, where it took 251 s in the run of 619b232. The OpenSTA paths took 13.6 s of the 80 s row of OpenSTA, Yosys, Ceff, findings and report. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
