@@ -124,8 +124,7 @@ def annotate(verilog, spef, top, nets, liberty_files, work_dir, script=SCRIPTS /
 
 def parse_dcalc(lines):
     """Per input slew and output edge: OpenSTA's pi model, Ceff, delay and slew (library units),
-    and the solver's failure messages. A failure of the graph's calculation that report_dcalc
-    does not repeat belongs to both edges, because its message names no edge."""
+    and the solver's failure messages, shared out by edge_failures."""
     results, graph, slew, edge = {}, {}, None, None
     for line in lines:
         text = line.strip()
@@ -158,8 +157,15 @@ def parse_dcalc(lines):
     if not results:
         raise StaError("report_dcalc printed no arc")
     for slew, messages in graph.items():
-        edges = [found for (at, _), found in results.items() if at == slew]
-        if messages and not any(found["failures"] for found in edges):
-            for found in edges:
-                found["failures"] = list(messages)
+        found = {edge: values["failures"] for (at, edge), values in results.items() if at == slew}
+        for edge, failures in edge_failures(found, messages).items():
+            results[(slew, edge)]["failures"] = failures
     return results
+
+
+def edge_failures(by_edge, graph):
+    """Solver messages per output edge. A failure of the graph's calculation that report_dcalc
+    does not repeat belongs to every edge, because its message names no edge."""
+    if graph and not any(by_edge.values()):
+        return {edge: list(graph) for edge in by_edge}
+    return by_edge

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..audit.decks import place_name
 from ..nets.cases import write_net
-from .opensta import SCRIPTS, StaError, run_script, tcl_value
+from .opensta import SCRIPTS, StaError, edge_failures, run_script, tcl_value
 from .sdf import write_sdf
 
 EDGES = ("rise", "fall")
@@ -158,14 +158,9 @@ class Section:
     annotation_list: set = None
 
     def failures(self, edge):
-        """Solver messages that belong to EDGE. A failure of the graph's calculation that
-        report_dcalc does not show again belongs to both edges."""
-        own = self.dcalc[edge].failures if edge in self.dcalc else []
-        if own:
-            return own
-        if self.graph_failures and not any(found.failures for found in self.dcalc.values()):
-            return self.graph_failures
-        return []
+        """Solver messages that belong to EDGE, shared out by edge_failures."""
+        found = {name: dcalc.failures for name, dcalc in self.dcalc.items()}
+        return edge_failures(found, self.graph_failures).get(edge, [])
 
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
