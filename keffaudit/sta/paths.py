@@ -475,24 +475,32 @@ def calculators(work_dir):
     return found[0]
 
 
-def run_calculators(library, liberty, designs, names, work_dir):
-    """One sta process for one arc and library over its designs: every calculator."""
-    entries, launch_of, driver_of, owners = [], {}, {}, {}
-    for design in designs:
-        for position in range(len(design.slews)):
-            name = design.point_name(position)
-            entries.append([name, design.folder / f"{design.top}.v", design.top,
-                            design.folder / f"{design.top}.spef", design.setup_path(position),
-                            design.launch, design.driver, design.receivers, design.through])
-            launch_of[name], driver_of[name], owners[name] = design.launch, design.driver, (design, position)
+def run_points(script, liberty, points, parasitics, work_dir, variables=None):
+    """One sta process running SCRIPT over POINTS, (design, position) pairs, each with the
+    file that PARASITICS names for it (its SPEF or SDF). Sections keyed by (point, calculator)."""
+    entries, launch_of, driver_of = [], {}, {}
+    for design, position in points:
+        name = design.point_name(position)
+        entries.append([name, design.folder / f"{design.top}.v", design.top,
+                        parasitics(design, position), design.setup_path(position), design.launch,
+                        design.driver, design.receivers, design.through])
+        launch_of[name], driver_of[name] = design.launch, design.driver
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
     points_file = work_dir / "points.tcl"
     points_file.write_text(points_text(entries))
-    lines = run_script(SCRIPTS / "paths.tcl", {"liberty_files": [Path(liberty)],
-                                               "points_file": points_file, "calculators": names},
-                       work_dir)
-    sections = parse_sections(lines, launch_of, driver_of)
+    lines = run_script(SCRIPTS / script, {"liberty_files": [Path(liberty)], "points_file": points_file,
+                                          **(variables or {})}, work_dir)
+    return parse_sections(lines, launch_of, driver_of)
+
+
+def run_calculators(library, liberty, designs, names, work_dir):
+    """One sta process for one arc and library over its designs: every calculator."""
+    owners = {design.point_name(position): (design, position)
+              for design in designs for position in range(len(design.slews))}
+    sections = run_points("paths.tcl", liberty, owners.values(),
+                          lambda design, _: design.folder / f"{design.top}.spef", work_dir,
+                          {"calculators": names})
     expected = {(name, calculator) for name in owners for calculator in names}
     if set(sections) != expected:
         missing = sorted(expected - set(sections))
@@ -570,21 +578,9 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
 def readback_sections(liberty, points, work_dir):
     """OpenSTA's read-back of the SDF already written for each (design, position) of POINTS,
     keyed by (point, "sdf")."""
-    entries, launch_of, driver_of = [], {}, {}
-    for design, position in points:
-        name = design.point_name(position)
-        entries.append([name, design.folder / f"{design.top}.v", design.top,
-                        design.sdf_path(position), design.setup_path(position), design.launch,
-                        design.driver, design.receivers, design.through])
-        launch_of[name], driver_of[name] = design.launch, design.driver
-    work_dir = Path(work_dir)
-    work_dir.mkdir(parents=True, exist_ok=True)
-    points_file = work_dir / "points.tcl"
-    points_file.write_text(points_text(entries))
-    lines = run_script(SCRIPTS / "readback.tcl", {"liberty_files": [Path(liberty)],
-                                                  "points_file": points_file}, work_dir)
-    sections = parse_sections(lines, launch_of, driver_of)
-    if set(sections) != {(name, "sdf") for name in launch_of}:
+    sections = run_points("readback.tcl", liberty, points,
+                          lambda design, position: design.sdf_path(position), work_dir)
+    if set(sections) != {(design.point_name(position), "sdf") for design, position in points}:
         raise StaError(f"{work_dir}: OpenSTA printed no read-back of some points")
     return sections
 
