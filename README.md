@@ -269,7 +269,7 @@ Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, 
 | `build/reports/paths.md` | worst signed path error per library, arc and calculator, with the failed points |
 | `build/reports/paths.png` | every path error per calculator for each library, failed points marked |
 
-The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the clean-clone CI of commit f8b0bad (532 receiving pins per calculator and library, 13.6 s wall on 2 cores), whose `paths.md` is committed as `doc/reports/paths.md` with the worst error of every arc:
+The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the clean-clone CI of commit f8b0bad (532 receiving pins per calculator and library, 13.6 s wall on 2 cores), whose `paths.md` the CI of c4b2a22 gave again line for line and which is committed as `doc/reports/paths.md` with the worst error of every arc:
 
 | library | calculator | worst path error | worst where the solver converged | failed points |
 |---|---|---|---|---|
@@ -332,22 +332,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit f8b0bad), limited to 2 cores with taskset and with an empty HOME, took 2037 s wall against the 45-minute (2700 s) limit and ended SIGNOFF PASS, with 997 tests passed. The reference deck took 19.6 CPU s there, against 16.1 CPU s in the run of commit 619b232 (1993 s) and 25.5 CPU s in the run of commit f4c6eec (1804 s). The same CI took 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit c4b2a22), limited to 2 cores with taskset and with an empty HOME, took 2696 s wall, 4 s under the 45-minute (2700 s) limit, and ended SIGNOFF PASS, with 997 tests passed. The run of commit f8b0bad, the same code before two changes to how the paths runner is organised, took 2037 s. The reference deck took 24.7 CPU s in the first and 19.6 CPU s in the second, so the host ran about 1.26 times slower for the last run, and its constraints took 56% more CPU. For both runs, other work shared the host's remaining cores. Earlier runs took 1993 s for commit 619b232 (reference deck 16.1 CPU s), 1804 s for commit f4c6eec (25.5 CPU s), 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
-| stage | wall s on 2 cores | CPU s | reference decks | budget, wall s on 2 cores |
-|---|---|---|---|---|
-| install and unit tests (997 tests in 183 s) | about 252 | | | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 12 | 20 | 1.17 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 546 CPU s of ngspice) and pin capacitance (20 CPU s) | 299 | | 33.6 | 450 |
-| constraints of the CI sample (six tables, 1223 CPU s of ngspice) | 701 | | 72.6 | 300 |
-| characterise as a whole (the three rows above) | 1005 | 1950 | 115.8 | |
-| audit, 224 points in 168 decks | 502 | 995 | 59.1 | 500 |
-| signoff with its benches and four fault runs | 241 | 416 | 24.7 | 250 |
-| Yosys mapping, Ceff, OpenSTA paths (21 `sta` runs) and report | 26 | 34 | 2.0 | 80 |
-| leakage and internal power, pole-residue playback, extracted view, corners | not built | | | 100, 20, 350 and 300 |
-| total | 2037 | | | 2668 |
+| stage | c4b2a22, wall s on 2 cores | CPU s | reference decks | f8b0bad, wall s | budget, wall s on 2 cores |
+|---|---|---|---|---|---|
+| install and unit tests (997 tests in 237 s and 183 s) | about 301 | | | about 252 | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 15 | 25 | 1.16 | 12 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 757 CPU s of ngspice) and pin capacitance (24 CPU s) | 411 | | 36.5 | 299 | 450 |
+| constraints of the CI sample (six tables, 1905 CPU s of ngspice, 1223 in f8b0bad) | 1103 | | 89.1 | 701 | 300 |
+| characterise as a whole (the three rows above) | 1522 | 2931 | 137.2 | 1005 | |
+| audit, 224 points in 168 decks | 586 | 1155 | 54.0 | 502 | 500 |
+| signoff with its benches and four fault runs | 252 | 430 | 20.1 | 241 | 250 |
+| Yosys mapping, Ceff, OpenSTA paths (21 `sta` runs) and report | 20 | 26 | 1.2 | 26 | 80 |
+| leakage and internal power, pole-residue playback, extracted view, corners | not built | | | | 100, 20, 350 and 300 |
+| total | 2696 | | | 2037 | 2668 |
 
-The constraints stand far over their row, because searches at a 5 ps step with narrower brackets and six levels cost 2.4 times the CPU of the four-level searches at 10 ps (1223 against 515 CPU s of ngspice in the runs of f8b0bad and f4c6eec), and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The audit took 502 s against its 500 s row, and 59.1 reference decks against 47.7 for the same decks in the run of f4c6eec, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 241 s, within its 250 s row, where it took 251 s in the run of 619b232. The OpenSTA paths took 13.6 s of the 80 s row of OpenSTA, Yosys, Ceff, findings and report. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+The constraints stand far over their row. Searches at a 5 ps step with narrower brackets and six levels cost 2.4 to 3.7 times the CPU of the four-level searches at 10 ps (1223 and 1905 against 515 CPU s of ngspice in the runs of f8b0bad, c4b2a22 and f4c6eec). On the slower host they alone brought CI within 4 s of the limit, and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The audit took 586 s and 502 s against its 500 s row, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 252 s against its 250 s row in the last run and 241 s in the one before, so it stays listed as `unbuilt:ci:signoff_budget`. The OpenSTA paths took 10.1 s and 13.6 s of the 80 s row of OpenSTA, Yosys, Ceff, findings and report. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
