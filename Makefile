@@ -14,7 +14,7 @@ STAGES := $(BUILD)/reports/stages.jsonl
 STAGE_REFERENCE :=
 STAGE = @$(PY) -m keffaudit.stages --record $(STAGES) $(if $(STAGE_REFERENCE),--reference $(STAGE_REFERENCE)) "$(2)" -- $(1)
 
-.PHONY: all characterise audit ceff paths signoff map report test ci sample full full-sample benchmark clean
+.PHONY: all characterise audit ceff paths driver driver-draw signoff map report test ci sample full full-sample benchmark clean
 
 all: report
 
@@ -40,10 +40,20 @@ audit: $(BUILT)
 paths: audit
 	$(call STAGE,$(PY) -m keffaudit paths --build $(BUILD),opensta paths)
 
+# our driver model beside the Ceff lookup and OpenSTA's calculators on the fixed list
+driver: paths
+	$(call STAGE,$(PY) -m keffaudit driver --build $(BUILD) --paths $(BUILD)/reports/paths.csv,driver findings)
+
+# the same on a draw of nets with other seeds and slews, outside CI
+DRAW := --seeds 30001 30008 --slew-positions 1 4
+driver-draw: $(BUILT)
+	$(call STAGE,$(PY) -m keffaudit audit --build $(BUILD) $(DRAW) --variants ground_truth linear --output $(BUILD)/reports/audit_draw.csv,audit draw)
+	$(call STAGE,$(PY) -m keffaudit driver --build $(BUILD) --audit $(BUILD)/reports/audit_draw.csv $(DRAW) --output $(BUILD)/reports/driver_draw.csv,driver draw)
+
 signoff: $(BUILT) audit
 	$(call STAGE,signoff run signoff/keffaudit.toml,signoff)
 
-report: signoff map ceff paths
+report: signoff map ceff paths driver
 	$(call STAGE,$(PY) -m keffaudit report --build $(BUILD) --output $(BUILD)/reports/plain_tt.md,report)
 
 # the whole library: every constraint group, its own bound and signoff
@@ -78,6 +88,7 @@ sample: $(VENV)/installed
 	$(MAKE) --no-print-directory report BUILT=$(VENV)/installed
 	cp $(BUILD)/reports/plain_tt.md doc/reports/plain_tt.md
 	cp $(BUILD)/reports/paths.md doc/reports/paths.md
+	cp $(BUILD)/reports/driver.md doc/reports/driver.md
 
 benchmark: $(VENV)/installed
 	$(PY) -m keffaudit benchmark arc --build $(BUILD)/benchmark --reference $(BUILD)/benchmark/reference.json

@@ -190,6 +190,43 @@ def paths(arguments):
     return 0
 
 
+def gate(arguments):
+    import os
+
+    from .sta.paths import print_gate, run_gate
+
+    workers = arguments.workers or os.cpu_count() or 1
+    _, found, spef_error = run_gate(arguments.build, arguments.our_liberty, arguments.audit, workers,
+                                    arguments.output, arguments.cell, arguments.net,
+                                    spef=arguments.net is None)
+    print_gate(found, spef_error)
+    print(f"# wrote {arguments.output}")
+    return 0
+
+
+def driver(arguments):
+    from .audit.run import SEEDS, SLEW_POSITIONS
+    from .findings.driver import driver_rows, plot, summary, write_rows
+
+    first, last = arguments.seeds or (SEEDS[0], SEEDS[-1])
+    positions = tuple(arguments.slew_positions or SLEW_POSITIONS)
+    rows, names = driver_rows(arguments.build, arguments.our_liberty, arguments.audit,
+                              range(first, last + 1), positions, arguments.paths)
+    output = Path(arguments.output)
+    write_rows(rows, output)
+    command = (f"python -m keffaudit driver --audit {arguments.audit} --seeds {first} {last} "
+               f"--slew-positions {' '.join(map(str, positions))}"
+               + (f" --paths {arguments.paths}" if arguments.paths else ""))
+    output.with_suffix(".md").write_text(summary(rows, names, command))
+    plot(rows, names, output.with_suffix(".png"), f"seeds {first} to {last}, slew positions "
+         f"{' '.join(map(str, positions))}")
+    over = sum(abs(row["model_arrival_error"]) > 0.10 for row in rows)
+    print(f"pins = {len(rows)}")
+    print(f"model_arrivals_over_10pct = {over}")
+    print(f"# wrote {output} and its .md and .png")
+    return 0
+
+
 def constraint_bound(arguments):
     from .characterise.bound import print_figures, run_bound, write_rows
 
@@ -430,6 +467,30 @@ def main(argv=None):
     command.add_argument("--output", default="build/reports/audit.csv")
     command.add_argument("--build", default="build")
     command.set_defaults(handler=audit)
+
+    command = commands.add_parser("driver", help="driver model, Ceff lookup and OpenSTA against ngspice")
+    command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")
+    command.add_argument("--audit", default="build/reports/audit.csv",
+                         help="the audit's ground truth of the same seeds and slews")
+    command.add_argument("--seeds", type=int, nargs=2, metavar=("FIRST", "LAST"),
+                         help="generator seeds of the nets; default: the fixed list's")
+    command.add_argument("--slew-positions", type=int, nargs="+",
+                         help="input slew indices of each arc's kit table; default: the fixed list's")
+    command.add_argument("--paths", help="OpenSTA's path table of the same nets, to join its arrivals")
+    command.add_argument("--output", default="build/reports/driver.csv")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=driver)
+
+    command = commands.add_parser("gate", help="OpenSTA timing our SDF from the driver model against ngspice")
+    command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")
+    command.add_argument("--audit", default="build/reports/audit.csv",
+                         help="the audit's ground truth of the fixed list")
+    command.add_argument("--cell", help="one driving cell of the fixed list")
+    command.add_argument("--net", help="one net of the fixed list; leaves out the SPEF pi check")
+    command.add_argument("--workers", type=int, default=0)
+    command.add_argument("--output", default="build/reports/gate.csv")
+    command.add_argument("--build", default="build")
+    command.set_defaults(handler=gate)
 
     command = commands.add_parser("paths", help="OpenSTA's calculators and our SDF on the fixed list")
     command.add_argument("--our-liberty", default="build/lib/keffaudit_plain_tt.lib")

@@ -22,6 +22,9 @@ CASES = (
     Spec("line", 1, 5, driver="sky130_fd_sc_hd__dfxtp_1", floating=True),
     # its dfxtp_1 receiver settles from the DC operating point during the first nanosecond
     Spec("line", 1, 47005, driver="sky130_fd_sc_hd__dfxtp_1"),
+    # the fixed list's two nets on which OpenSTA's DMP solver fails
+    Spec("fanout", 3, 20007, driver="sky130_fd_sc_hd__dfrtp_4"),
+    Spec("fanout", 3, 20003, driver="sky130_fd_sc_hd__dlclkp_4"),
 )
 
 

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from ..audit.decks import place_name
 from ..nets.cases import write_net
+from ..driver import TOTAL_FIT_BOUND
 from .opensta import SCRIPTS, StaError, edge_failures, run_script, tcl_value
 from .sdf import write_sdf
 
@@ -69,6 +70,9 @@ class Design:
 
     def sdf_path(self, position):
         return self.folder / f"{self.point_name(position)}.sdf"
+
+    def transitions_path(self, position):
+        return self.folder / f"{self.point_name(position)}_slews.tcl"
 
 
 def arc_label(arc):
@@ -452,13 +456,13 @@ def figures(rows):
     return result
 
 
-def write_rows(rows, path):
+def write_rows(rows, path, fields=FIELDS):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     if not rows:
         raise StaError(f"no path rows to write to {path}")
     with path.open("w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=FIELDS)
+        writer = csv.DictWriter(handle, fieldnames=fields, extrasaction="ignore")
         writer.writeheader()
         writer.writerows(rows)
     return path
@@ -475,15 +479,17 @@ def calculators(work_dir):
     return found[0]
 
 
-def run_points(script, liberty, points, parasitics, work_dir, variables=None):
+def run_points(script, liberty, points, parasitics, work_dir, variables=None, extra=None):
     """One sta process running SCRIPT over POINTS, (design, position) pairs, each with the
-    file that PARASITICS names for it (its SPEF or SDF). Sections keyed by (point, calculator)."""
+    file that PARASITICS names for it (its SPEF or SDF) and the Tcl that EXTRA names, sourced
+    after it. Sections keyed by (point, calculator)."""
     entries, launch_of, driver_of = [], {}, {}
     for design, position in points:
         name = design.point_name(position)
         entries.append([name, design.folder / f"{design.top}.v", design.top,
                         parasitics(design, position), design.setup_path(position), design.launch,
-                        design.driver, design.receivers, design.through])
+                        design.driver, design.receivers, design.through,
+                        extra(design, position) if extra else ""])
         launch_of[name], driver_of[name] = design.launch, design.driver
     work_dir = Path(work_dir)
     work_dir.mkdir(parents=True, exist_ok=True)
@@ -512,49 +518,79 @@ def run_calculators(library, liberty, designs, names, work_dir):
     return [(owners[name], sections[(name, calculator)]) for name, calculator in sorted(sections)]
 
 
-def sdf_values(design, position, our_arc, reductions, header):
-    """IOPATH as the Ceff lookup of our tables and INTERCONNECT as the Elmore delay, per edge
-    (library time unit)."""
-    from ..ceff import arc_row, scale_pi
+def read_back_net(design):
+    """The design's net as our reader reads the SPEF that write_net wrote."""
+    from ..nets.spef import read_spef_file
 
-    slew = design.slews[position]
-    iopath, interconnects, ceffs = {}, {}, {}
+    nets = read_spef_file(design.folder / f"{design.top}.spef")
+    if design.top not in nets:
+        raise StaError(f"{design.folder / design.top}.spef holds no net {design.top}")
+    return nets[design.top]
+
+
+def model_timings(design, our_arc, header, cells):
+    """Our driver model per input slew and edge on the net read back from the SPEF."""
+    from ..driver import DriverError, net_timing
+
+    net = read_back_net(design)
+    timings = []
+    for slew in design.slews:
+        try:
+            timings.append(net_timing(our_arc, net, cells, header, slew))
+        except DriverError as error:
+            raise StaError(f"{design.top}: {error}") from None
+    return timings
+
+
+def sdf_values(design, timing):
+    """IOPATH as the model's driver delay and INTERCONNECT as its arrival at each load less
+    that delay, per edge (library time unit), from TIMING, the model's timing per edge."""
+    iopath, interconnects = {}, {}
     for edge in EDGES:
-        reduction = reductions[edge]
-        row = arc_row("ours", our_arc, edge, design.top, scale_pi(reduction.pi, header), slew, header)
-        iopath[edge] = row.ceff_delay_lookup.value
-        ceffs[edge] = row
+        found = timing[edge]
+        iopath[edge] = found.delay
         for pin in design.net.loads:
-            if pin.name not in reduction.elmore:
-                raise StaError(f"{design.top} {edge}: no Elmore delay at {pin.name}")
+            if pin.name not in found.arrivals:
+                raise StaError(f"{design.top} {edge}: our model gives no arrival at {pin.name}")
             interconnects.setdefault(pin.name.replace(":", "/"), {})[edge] = \
-                reduction.elmore[pin.name] / header.time_scale
-    return iopath, interconnects, ceffs
+                found.arrivals[pin.name] - found.delay
+    return iopath, interconnects
+
+
+def transitions_text(design, timing):
+    """set_assigned_transition of the model's slews at the driver pin and every load pin."""
+    lines = [f"# our driver model's slews, {design.arc.name}"]
+    for edge in EDGES:
+        found = timing[edge]
+        lines.append(f"set_assigned_transition -{edge} {found.slew:.9g} [get_pins {design.driver}]")
+        for pin in design.net.loads:
+            lines.append(f"set_assigned_transition -{edge} {found.load_slews[pin.name]:.9g} "
+                         f"[get_pins {pin.name.replace(':', '/')}]")
+    return "\n".join(lines) + "\n"
 
 
 def run_readback(liberty, designs, our_arc, header, cells, work_dir):
-    """Write each point's SDF, read it back with lumped_cap and no SPEF, and check that
-    OpenSTA annotated every arc of the path and timed it as the SDF's sum."""
-    from ..reduce.moments import reduce_net
-
+    """Write each point's SDF and slews from our driver model on the SPEF as written, read
+    them back with lumped_cap and no SPEF, and check that OpenSTA annotated every arc of the
+    path and timed it as the SDF's sum. Returns (design, position, section, timing) per point."""
     owners, values = {}, {}
     for design in designs:
-        reductions = {r.edge: r for r in reduce_net(design.net, cells, header.capacitance_scale)}
-        for position in range(len(design.slews)):
+        for position, timing in enumerate(model_timings(design, our_arc, header, cells)):
             name = design.point_name(position)
-            iopath, interconnects, ceffs = sdf_values(design, position, our_arc, reductions, header)
+            iopath, interconnects = sdf_values(design, timing)
             design.sdf_path(position).write_text(write_sdf(
                 design.top, design.instance, our_arc, iopath, interconnects, header.units["time_unit"]))
+            design.transitions_path(position).write_text(transitions_text(design, timing))
             owners[name] = (design, position)
-            values[name] = (iopath, interconnects, ceffs)
+            values[name] = (iopath, interconnects, timing)
     sections = readback_sections(liberty, list(owners.values()), work_dir)
     results = []
     for name, (design, position) in sorted(owners.items()):
         section = sections[(name, "sdf")]
         check_annotation(section, design)
-        iopath, interconnects, ceffs = values[name]
+        iopath, interconnects, timing = values[name]
         for edge in EDGES:
-            row = ceffs[edge]
+            found = timing[edge]
             # the input slew stays as report_dcalc read it back; the delays are the SDF's
             if edge not in section.dcalc:
                 raise StaError(f"{name}: report_dcalc printed no {edge} edge")
@@ -563,15 +599,21 @@ def run_readback(liberty, designs, our_arc, header, cells, work_dir):
                 raise StaError(f"{name} {edge}: report_dcalc shows {annotated} annotated, "
                                f"the SDF's IOPATH is {iopath[edge]:.9g}")
             section.dcalc[edge].values = {
-                "delay": iopath[edge], "slew": row.ceff_slew_lookup.value, "ceff": row.delay.ceff,
-                "c2": row.c2, "rpi": row.rpi, "c1": row.c1}
+                "delay": iopath[edge], "slew": found.slew, "ceff": found.ceff,
+                "c2": found.pi[0], "rpi": found.pi[1], "c1": found.pi[2]}
             for receiver in design.receivers:
-                found = section.arrivals.get((receiver, edge))
+                arrival = section.arrivals.get((receiver, edge))
                 expected = iopath[edge] + interconnects[receiver][edge]
-                if found is not None and not sdf_agrees(found.arrival, expected, found.start):
-                    raise StaError(f"{name} {receiver} {edge}: OpenSTA timed {found.arrival:.9g} "
+                if arrival is None:
+                    continue
+                if not sdf_agrees(arrival.arrival, expected, arrival.start):
+                    raise StaError(f"{name} {receiver} {edge}: OpenSTA timed {arrival.arrival:.9g} "
                                    f"with our SDF, which gives {expected:.9g}")
-        results.append((design, position, section))
+                slew = found.load_slews[receiver.replace("/", ":")]
+                if arrival.slew is None or not sdf_agrees(arrival.slew, slew):
+                    raise StaError(f"{name} {receiver} {edge}: OpenSTA's slew {arrival.slew} is not "
+                                   f"our assigned {slew:.9g}")
+        results.append((design, position, section, timing))
     return results
 
 
@@ -579,7 +621,8 @@ def readback_sections(liberty, points, work_dir):
     """OpenSTA's read-back of the SDF already written for each (design, position) of POINTS,
     keyed by (point, "sdf")."""
     sections = run_points("readback.tcl", liberty, points,
-                          lambda design, position: design.sdf_path(position), work_dir)
+                          lambda design, position: design.sdf_path(position), work_dir,
+                          extra=lambda design, position: design.transitions_path(position))
     if set(sections) != {(design.point_name(position), "sdf") for design, position in points}:
         raise StaError(f"{work_dir}: OpenSTA printed no read-back of some points")
     return sections
@@ -641,21 +684,201 @@ def run_paths(build, our_liberty, audit_csv, workers=1, output=None):
         library, arc, designs = job
         work_dir = root / arc_label(arc) / library
         if library == "sdf":
-            found = run_readback(our_liberty, designs, our_arcs[arc_key(arc)], our_header, ours, work_dir)
-            return "ours", [((design, position), section) for design, position, section in found]
+            return library, run_readback(our_liberty, designs, our_arcs[arc_key(arc)], our_header,
+                                         ours, work_dir)
         liberty = kit.liberty if library == "kit" else our_liberty
         return library, run_calculators(library, liberty, designs, names, work_dir)
 
     rows, done = [], 0
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         for library, found in pool.map(run, jobs):
-            for (design, position), section in found:
-                rows += point_rows(library, design, position, section, truth, kit_header.time_scale)
+            if library == "sdf":
+                for design, position, section, timing in found:
+                    rows += gate_rows(design, position, section, timing, truth, kit_header.time_scale)
+            else:
+                for (design, position), section in found:
+                    rows += point_rows(library, design, position, section, truth, kit_header.time_scale)
             done += 1
             print(f"paths: {done} of {len(jobs)} OpenSTA runs done", flush=True)
     if output:
-        write_rows(rows, output)
+        write_rows(rows, output, FIELDS + GATE_FIELDS)
     return rows, names
+
+
+# the timed-path gate
+
+# the specification's path bound: 10% of the ngspice arrival at each receiving pin
+PATH_BOUND = 0.10
+GATE_FIELDS = ["flagged", "steps", "source_start", "source_duration", "source_resistance",
+               "total_fit_delay", "total_fit_slew", "load_slew", "shielding_share"]
+
+
+def gate_rows(design, position, section, timing, truth, time_scale):
+    """The path rows of our SDF on one point, with the driver model's own figures."""
+    rows = point_rows("ours", design, position, section, truth, time_scale)
+    for row in rows:
+        found = timing[row["edge"]]
+        pin = row["receiver"].replace("/", ":")
+        row.update({
+            "flagged": found.source.flagged, "steps": found.steps,
+            "source_start": found.source.start, "source_duration": found.source.duration,
+            "source_resistance": found.source.resistance, "total_fit_delay": found.total_fit[0],
+            "total_fit_slew": found.total_fit[1], "load_slew": found.load_slews[pin],
+            "shielding_share": found.pi[1] * found.pi[2] / row["ground_truth_arrival"]})
+    return rows
+
+
+@dataclass
+class Gate:
+    pins: int
+    points: int
+    worst: dict
+    flagged_points: int
+    most_steps: int
+    least_shielding: dict
+    worst_total_fit: float
+    total_fit_misses: int
+
+
+def gate_figures(rows):
+    """Worst path error over the bound, with counts; no row is an error."""
+    if not rows:
+        raise StaError("no path rows to judge")
+    points = {(row["arc"], row["net"], row["input_slew"], row["edge"]): row for row in rows}
+    fits = [max(abs(row["total_fit_delay"]), abs(row["total_fit_slew"])) for row in points.values()]
+    least = None
+    for row in rows:
+        if least is None or row["shielding_share"] < least["shielding_share"]:
+            least = row
+    return Gate(len(rows), len(points), worst(rows),
+                sum(bool(row["flagged"]) for row in points.values()),
+                max(row["steps"] for row in points.values()), least, max(fits),
+                sum(fit > TOTAL_FIT_BOUND for fit in fits))
+
+
+def print_gate(gate, spef_error=None):
+    row = gate.worst
+    print(f"pins = {gate.pins}")
+    print(f"points = {gate.points}")
+    print(f"worst_ratio = {abs(row['error']) / PATH_BOUND:.4f}")
+    print(f"worst_error_pct = {100 * row['error']:+.3f}")
+    print(f"flagged_points = {gate.flagged_points}")
+    print(f"most_steps = {gate.most_steps}")
+    print(f"least_shielding_share = {gate.least_shielding['shielding_share']:.4f}")
+    print(f"worst_total_fit_pct = {100 * gate.worst_total_fit:.3f}")
+    print(f"total_fit_misses = {gate.total_fit_misses}")
+    if spef_error is not None:
+        print(f"spef_pi_worst_relative_error = {spef_error[0]:.3e}")
+    print(f"# worst at {row['arc']} {row['net']} {row['receiver']} {row['edge']} input slew "
+          f"{row['input_slew']:g}: OpenSTA {row['arrival']:.6g} against ngspice "
+          f"{row['ground_truth_arrival']:.6g} ({100 * row['error']:+.2f}%)")
+    if spef_error is not None:
+        print(f"# SPEF pi worst at {spef_error[1]}")
+
+
+def spef_pi_error(liberty, designs, cells, header, work_dir):
+    """OpenSTA's pi and Elmore delays of every written SPEF against the generator graph's own,
+    per edge: the worst relative error and where."""
+    from ..reduce.bench import Worst, parse_opensta
+    from ..reduce.moments import reduce_net
+
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    entries, owners = [], {}
+    for design in designs:
+        name = f"{arc_label(design.arc)}_{design.top}"
+        owners[name] = design
+        entries.append([name, design.folder / f"{design.top}.v", design.top,
+                        design.folder / f"{design.top}.spef", design.driver, design.receivers])
+    points_file = work_dir / "points.tcl"
+    points_file.write_text(points_text(entries))
+    lines = run_script(SCRIPTS / "spef_pi.tcl", {"liberty_files": [Path(liberty)],
+                                                 "points_file": points_file}, work_dir)
+    found, name = {}, None
+    for line in lines:
+        if line.startswith("keffaudit net "):
+            name = line.split()[2]
+            found[name] = []
+        elif name is None:
+            raise StaError(f"{work_dir}: OpenSTA line {line!r} before any net")
+        else:
+            found[name].append(line)
+    if set(found) != set(owners):
+        raise StaError(f"{work_dir}: OpenSTA printed no pi for {sorted(set(owners) - set(found))[:3]}")
+    result = Worst()
+    for name, design in owners.items():
+        pi, elmore = parse_opensta(found[name])
+        for reduction in reduce_net(design.net, cells, header.capacitance_scale):
+            where = f"{name} {reduction.edge}"
+            for label, ours, value in zip(("c2", "rpi", "c1"), (reduction.pi.c2, reduction.pi.rpi,
+                                                                reduction.pi.c1), pi[reduction.edge]):
+                result.add(ours, value, f"{where} {label}")
+            for pin, value in reduction.elmore.items():
+                if pin not in elmore[reduction.edge]:
+                    raise StaError(f"{where}: OpenSTA gave no Elmore delay at {pin}")
+                result.add(value, elmore[reduction.edge][pin], f"{where} elmore {pin}")
+    if not result.count:
+        raise StaError(f"{work_dir}: no pi compared")
+    return result.value, result.where
+
+
+def run_gate(build, our_liberty, audit_csv, workers=1, output=None, cell=None, net=None, spef=True):
+    """Our SDF from the driver model on the fixed list (or on one arc's CELL and NET), read
+    back into OpenSTA and compared with the audit's ngspice arrivals. Returns the rows, the
+    gate and the SPEF figure."""
+    from ..arcs import AUDITED_TYPES, delay_arcs
+    from ..audit.run import audited_arcs, fixed_slews, fixed_specs
+    from ..kit import open_kit
+    from ..liberty.read import cell_names_in, read_liberty
+    from ..nets.cases import open_generator
+    from ..nets.generate import CELLS
+
+    build = Path(build)
+    root = build / ("paths" if net is None else "paths_one")
+    cache = build / "cache" / "liberty"
+    _, kit_cells = read_liberty(open_kit().liberty, list(CELLS), cache)
+    if not Path(our_liberty).is_file():
+        raise StaError(f"our Liberty {our_liberty} is missing; run python -m keffaudit characterise first")
+    present = [name for name in CELLS if name in cell_names_in(our_liberty)]
+    header, ours = read_liberty(our_liberty, present, cache)
+    our_arcs = {arc_key(arc): arc for found in ours.values() for arc in delay_arcs(found, AUDITED_TYPES)}
+    truth = GroundTruth(audit_csv)
+    generator, _ = open_generator(build)
+    jobs = []
+    for arc in audited_arcs(kit_cells):
+        if cell is not None and arc.cell != cell:
+            continue
+        if arc_key(arc) not in our_arcs:
+            raise StaError(f"{arc.name} is not an arc of our Liberty")
+        nets = [generator.generate(spec) for spec in fixed_specs(arc.cell)]
+        if net is not None:
+            nets = [found for found in nets if found.name == net]
+        designs = [write_design(arc, found, fixed_slews(arc), ours, root / arc_label(arc))
+                   for found in nets]
+        if designs:
+            jobs.append((arc, designs))
+    if not jobs:
+        raise StaError(f"no path design on the fixed list for cell {cell} and net {net}")
+
+    def run(job):
+        arc, designs = job
+        return run_readback(our_liberty, designs, our_arcs[arc_key(arc)], header, ours,
+                            root / arc_label(arc) / "sdf")
+
+    rows, done = [], 0
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        for found in pool.map(run, jobs):
+            for design, position, section, timing in found:
+                rows += gate_rows(design, position, section, timing, truth, header.time_scale)
+            done += 1
+            print(f"gate: {done} of {len(jobs)} arcs timed", flush=True)
+    if output:
+        write_rows(rows, output, FIELDS + GATE_FIELDS)
+    spef_error = None
+    if spef:
+        spef_error = spef_pi_error(our_liberty, [design for _, designs in jobs for design in designs],
+                                   ours, header, root / "spef_pi")
+    return rows, gate_figures(rows), spef_error
 
 
 def percent(row):
@@ -690,7 +913,7 @@ def write_summary(rows, names, path, command):
              f"Written by `{command}`. Each cell gives the worst signed path error in percent over "
              "the receiving pins, edges, nets and input slews of the fixed list, with the number "
              "of points whose calculator failed in parentheses. sdf is OpenSTA timing our SDF "
-             "(Ceff-lookup IOPATH, Elmore INTERCONNECT) with our Liberty.", ""]
+             "(IOPATH and INTERCONNECT from our driver model) with our Liberty.", ""]
     for library in ("kit", "ours"):
         shown = [name for name in columns if (library, "", name) in found]
         lines += [f"## {library} Liberty", "", "| arc | " + " | ".join(shown) + " |",

@@ -7,7 +7,7 @@ foreach liberty $liberty_files {
 source $points_file
 
 foreach point $points {
-    lassign $point name verilog top spef setup launch driver receivers through
+    lassign $point name verilog top spef setup launch driver receivers through extra
     read_verilog $verilog
     link_design $top
     read_spef $spef

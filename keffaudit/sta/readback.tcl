@@ -6,7 +6,7 @@ foreach liberty $liberty_files {
 source $points_file
 
 foreach point $points {
-    lassign $point name verilog top sdf setup launch driver receivers through
+    lassign $point name verilog top sdf setup launch driver receivers through extra
     read_verilog $verilog
     link_design $top
 
@@ -15,6 +15,10 @@ foreach point $points {
     source $setup
     set through_option [expr {$through eq "" ? {} : [list -through [get_pins $through]]}]
     read_sdf $sdf
+    # our model's slews at the driver and load pins, in place of lumped_cap's
+    if {$extra ne ""} {
+        source $extra
+    }
     puts "keffaudit point $name sdf"
 
     puts "keffaudit dcalc"

@@ -1,0 +1,1 @@
+"""Findings: error tables, summaries and plots."""
