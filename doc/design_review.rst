@@ -1,7 +1,7 @@
 Design review
 =============
 
-R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1 to V4 come from the review of the change to one net per deck, held receivers and the budget, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for, and T2 the constraint case that the constraint-methods repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
+R1 to R12 are the findings of the Design review of the architecture, S1 to S4 are four cases from a second review of the plan, worked by reasoning with nothing simulated, V1 to V4 come from the review of the change to one net per deck, held receivers and the budget, W1 to W4 from the review of the path gate on our own driver model, and X4 from the review of the corners, power and pole-residue sections. T1 is the settling case that the windows repair was built for, and T2 the constraint case that the constraint-methods repair was built for. Each row gives the failing case, its severity, the fix taken into the plan and the test or run that covers it, and a part that is not built yet names its row on the pending list.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - An ideal clock gives report_dcalc an input transition of zero. dfrtp_4 launching into a dfxtp_1 D pin through 20 fF arrives at 0.4849 ns, against 0.5780 ns with a clock transition of 0.2823 ns. The two are 16% apart, past the 10% path bound.
      - high
      - Clock and launching-port transitions are set, rise and fall, to the slew of the ngspice run, and a test reads them back from report_dcalc. The path gate was to name dmp_ceff_elmore, but it is carried by OpenSTA timing our SDF instead, because on the fixed list the DMP solver fails on three points with our Liberty, prints so only under its dcalc debug flag and then uses the total capacitance, up to 24.70% late (``python -m keffaudit paths``, run recorded in the README).
-     - Every path design of ``python -m keffaudit paths`` sets the clock or input transition, rise and fall, to the audit's input slew, and the run fails where report_dcalc's input_net_transition differs from it by more than 1e-7 ns. ``tests/test_paths.py`` reads it back for a flop, the latch's D and the clock gate at both slews of the fixed list. The gate itself comes with the driver model (``unbuilt:paths``).
+     - Every path design of ``python -m keffaudit paths`` sets the clock or input transition, rise and fall, to the audit's input slew, and the run fails where report_dcalc's input_net_transition differs from it by more than 1e-7 ns. ``tests/test_paths.py`` reads it back for a flop, the latch's D and the clock gate at both slews of the fixed list. The gate is the spec row ``paths``, OpenSTA timing the SDF of our driver model (rows W1 to W4).
    * - R3
      - One capacitance per pin does not match OpenSTA's per-edge reduction. 300 µm of met1 to two dlxtp_1 D pins gives C1 of 24.164 fF with ``capacitance``, 24.293 fF with rise_capacitance and 24.035 fF with fall_capacitance. A fan-out-4 dfrtp_4 net gives find_elmore 20.546 ps rise and 20.112 ps fall against 20.325 ps with one value. Both miss 1e-6 by orders of magnitude.
      - medium
@@ -127,3 +127,23 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - medium
      - The waits of the constraint schedule are judged as the delay tables' are: every kit grid point of the CI sample is searched again with each wait 10 ns longer, both runs to an eighth of the stop, and a value may move by no more than the bisection's stop. A second, separately written method sweeps one point of every check kind of the CI sample, and its flip must lie at or below the written value and within the stop and a step of it.
      - ``python -m keffaudit settling --constraints`` (README, Waits of the constraint schedule): 30 ns more moved no removal or pulse width by more than 0.20 of the stop, so the clear's wait stands, while 10 of 48 values of the latch and the dfxtp_1 hold drift with the time a latch stays transparent and stand in ``signoff/pending`` as ``unbuilt:constraints:slow_drift``. ``python -m keffaudit sweep`` and the slow tests of ``tests/test_sweep.py`` sweep the six tables of the CI sample at 0.5 ns with waits of 3 ns or more (README, Constraints), and their flips are recorded there.
+   * - W1
+     - On the dfrtp_4 pi (C2 0.95 fF, Rpi 1.62 kohm, C1 118.7 fF) the far pin's 50% point moves from 519 to 656 ps as the source resistance goes from 0.69 to 2.63 kohm, and the fall delay table's slope is 2.63 ns/pF between 5.2 and 16.6 fF but 1.00 ns/pF between 53 and 171 fF, so a source fitted at Ceff alone lands anywhere in that range.
+     - high
+     - The source is fitted at Ceff and at C1 + C2: the delay and slew at Ceff and the slew at C1 + C2 set t0, T and R (``doc/driver.rst``). The plan's check that the source into a lumped C1 + C2 reproduces the table there within 2% is met for the slew and missed for the delay, up to 18.2% low, because a ramp behind one resistance cannot follow our tables in both; it stands as ``unbuilt:driver:total_fit``, and the two fits that meet it put 155 and 160 of 532 arrivals past 10%.
+     - ``tests/test_driver.py`` checks the fit on a made-up table (delay and slew at Ceff, slew at the second load), drives the dfrtp_4 pi of fanout3_s20007 in a separate ngspice deck from the fitted source (within 0.5% of the closed form; swapped C1 and C2 land 34% away), and holds that net's arrivals, both edges and both slews, within 10% of the audit's ground truth. The gate reports ``total_fit_misses`` and ``worst_total_fit_pct``.
+   * - W2
+     - No ramp through R into C gives a 20 to 80% slew below ln 4 R C. At 16.2 fF the fall table slew is 65.1 ps, so any R above 3.0 kohm has no solution, and a solver that errors there fails on the same nets where OpenSTA falls back.
+     - high
+     - R and T are solved together, T bracketed from the end of the step-like part to slew over the thresholds' span, R from 0 to the bound slew(Ceff)/(ln 4 Ceff) where T is 0. Where the slews ask for more than the bound, R is set to it, T to 0 and the point is flagged. Every unknown is bracketed and solved by Brent's method within 100 steps, and a point without a solution raises an error naming the arc, net, edge, input slew and pi model.
+     - ``tests/test_driver.py``: a table whose slew over load grows gives R at the bound, T of 0 and the flag; a slew that does not grow raises with the point named; the two committed nets on which OpenSTA's solver fails (``tests/cases/nets/fanout3_s20007`` with dfrtp_4, ``fanout3_s20003`` with dlclkp_4) solve at both fixed slews and both edges, and one step fewer than the most any unknown needed raises, naming the arc, net, edge and pi. No point of the fixed list is flagged.
+   * - W3
+     - For a committed case the ngspice decks are built from the SPEF as read, so a wrong SPEF writer moves the ground truth and the SDF together, and a fault that divides rather than multiplies barely moves a short net.
+     - medium
+     - The fault ``spef_resistance`` writes every SPEF resistance 1000 times too large and is caught by the one-path row ``paths_one`` on the fixed list's dfrtp_4 into fanout3_s20007, whose ground truth comes from the audit's decks, built from the generator's graph. The row ``paths_one_shielding`` holds Rpi C1 of that net above 20% of each arrival. The row ``paths_spef_pi`` holds OpenSTA's ``find_pi_elmore`` and ``find_elmore`` on every written SPEF of the fixed list to the generator graph's own within 1e-6, each edge.
+     - ``signoff run signoff/keffaudit.toml``: the fault's patched copy gave a worst ratio of 2721 on that path, where the clean run gives 0.36, and the least Rpi C1 share is 0.296. ``tests/test_gate.py`` fails a garbled OpenSTA line of the SPEF check.
+   * - W4
+     - OpenSTA runs its own calculator on annotated arcs and keeps its slew, and fills a missing SDF entry with its own value without a warning. With the SPEF read, DMP fails again on the two nets; without it, the slews come from pin capacitance alone.
+     - medium
+     - The gate run reads no SPEF and uses lumped_cap, sets our driver and load-pin slews with ``set_assigned_transition``, and fails unless ``report_annotated_delay -report_unannotated`` (this OpenSTA's name for the plan's list of unannotated arcs) shows the driving arc and every wire of the path annotated. Each arrival must be the SDF's sum and each receiving pin's slew our assigned one, to 1e-6.
+     - ``tests/test_sdf.py``: an SDF without its INTERCONNECT fails the annotation check, and one design's read-back arrival and load slew equal the model's. Every point of ``python -m keffaudit gate`` and ``paths`` runs the same checks.

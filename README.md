@@ -2,7 +2,7 @@
 
 keffaudit tells delay-calculation developers how far a Liberty lookup lands from ngspice when sky130_fd_sc_hd sequential cells drive real RC nets. It characterises its own Liberty for those cells from ngspice runs on the kit's netlists, so that the error of a table can be told apart from the error of the delay calculation that uses it.
 
-Seven parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, the ngspice ground truth with the pi playback gate, and OpenSTA's side of the audit. CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, all of which pass the constraint bound and are committed. OpenSTA times the fixed list's paths with every calculator it offers and with our SDF. Leakage, power, the timed-path gate and the findings stand in `signoff/pending` until they are built.
+Eight parts are built: our plain-view Liberty of all six cells with every delay arc and pin capacitance, the setup, hold, recovery, removal and pulse-width checks of the six cells, the RC nets with their SPEF and Verilog, the reduction of each net to OpenSTA's pi model and Elmore delays, the effective capacitance of every delay arc on those pi models, the ngspice ground truth with the pi playback gate, OpenSTA's side of the audit, and our own driver model, whose SDF OpenSTA times within 10% of ngspice at every receiving pin of the fixed list (the timed-path gate). CI characterises and judges six constraint tables of dfxtp_1, dfrtp_4 and dlxtp_1, and `make full` builds the whole library of 49 tables, all of which pass the constraint bound and are committed. OpenSTA times the fixed list's paths with every calculator it offers and with our SDF. Leakage, power and the findings stand in `signoff/pending` until they are built.
 
 ## How a table is made
 
@@ -261,7 +261,7 @@ The installed OpenSTA (3.1.0) offers the delay calculators arnoldi, ccs_ceff, dm
 
 OpenSTA's DMP solver can fail on a pi with a small C2 behind a large Rpi, and it then uses the total capacitance without a warning. It prints the failure ("DMP failed - LU decomposition: no non-zero row element", with the pi and the drive resistance) only under `sta::set_debug dcalc_error 1`, so every OpenSTA run of the project sets that flag. The runner takes those lines out of the Warning and Error check, and each failure is recorded on its point with its message and pi. A failure that `report_dcalc` prints under an edge belongs to that edge. A failure of the graph's calculation that `report_dcalc` does not repeat (ccs_ceff and prima report the table at the total capacitance) belongs to both edges, because the message names no edge, so those two calculators count the converged edge of such a point as failed too.
 
-Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc, the lookup of our delay table at the delay's Ceff on the edge's pi model, and an INTERCONNECT to each load with its Elmore delay, both edges. OpenSTA reads it back with our Liberty, the lumped_cap calculator and no SPEF, so that no delay outside the SDF comes from a solver. `report_annotated_delay` must list the driving arc and every wire of the path as annotated, because OpenSTA fills a missing entry with its own value and says nothing. `report_dcalc` must show each IOPATH as the arc's annotated value and read back the input slew, and every arrival must equal IOPATH plus INTERCONNECT to 1e-6 of the path's time (OpenSTA keeps times in single precision). The driver model will replace these delays (`unbuilt:paths`).
+Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc and an INTERCONNECT to each load, both edges, from our driver model (next section) on the net that our SPEF reader reads back from the SPEF as written. OpenSTA reads it back with our Liberty, the lumped_cap calculator and no SPEF, so that no delay outside the SDF comes from a solver, and our model's slews at the driver pin and at every load pin are set with `set_assigned_transition`, so that none comes from lumped_cap's pin capacitance either. `report_annotated_delay` must list the driving arc and every wire of the path as annotated, because OpenSTA fills a missing entry with its own value and says nothing; the plan's `-list_not_annotated` is `-report_unannotated` in this OpenSTA. `report_dcalc` must show each IOPATH as the arc's annotated value and read back the input slew, every arrival must equal IOPATH plus INTERCONNECT, and every receiving pin's slew our assigned one, to 1e-6 of the path's time (OpenSTA keeps times in single precision).
 
 | output | contents |
 |---|---|
@@ -283,6 +283,45 @@ The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the 
 | kit | lumped_cap | +49.51% | +49.51% | 0 |
 
 With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. arnoldi, ccs_ceff and prima print the table at the total capacitance in `report_dcalc` while their paths use another driver delay, so the CSV holds both (`delay_dcalc` and `driver_delay_path`). The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/paths/fanout3_s20007.spef` keeps the failing dfrtp_4 case for `tests/test_paths.py`.
+
+## Driver model and the timed-path gate
+
+Our delay calculator (`keffaudit/driver.py`, derivation, worked example and sources in `doc/driver.rst`) replaces the driving cell by a Thevenin source, a ramp from t0 lasting T behind a resistance R. For each arc, edge and input slew it is fitted to our Liberty's tables at two loads: the delay and slew at the effective load Ceff and the slew at C1 + C2 set t0, T and R. Ceff is the capacitance that holds the pi's charge when the driver pin crosses the delay threshold, solved together with the source. The source's waveform on the pi is found in closed form, and the arrival and slew at each load come from that waveform through the net's whole RC tree, solved exactly by its modes. Every unknown is bracketed and solved by Brent's method within 100 steps; a point without a root raises an error that names the arc, net, edge, input slew and pi. Where the two slews ask for a resistance whose step slew into Ceff is above the table's, R is lowered to that bound, the ramp becomes a step and the point is flagged (design review W2).
+
+`python -m keffaudit gate` is the timed-path gate. It writes every path design of the fixed list, reads each SPEF back with our reader, runs the model, writes the SDF and the slews, and has OpenSTA time them as the previous section describes. It prints, as `name = value` lines with its worst point:
+
+| figure | meaning | spec row and bound |
+|---|---|---|
+| `worst_ratio` | worst \|OpenSTA − ngspice\| over 10% of the ngspice arrival, every receiving pin, edge, net, input slew and arc of the fixed list | `paths`, at most 1 |
+| `spef_pi_worst_relative_error` | OpenSTA's `find_pi_elmore` and `find_elmore` on every written SPEF against the generator graph's own, each edge | `paths_spef_pi`, at most 1e-6 |
+| `flagged_points`, `most_steps` | points whose R was lowered to the step-slew bound, and the most steps one unknown took | none |
+| `worst_total_fit_pct`, `total_fit_misses` | the source into a lumped C1 + C2 against the table there, and the points past 2% | none (`unbuilt:driver:total_fit`) |
+| `least_shielding_share` | least Rpi C1 over the ngspice arrival | `paths_one_shielding`, at least 0.2, on the one-path run |
+
+The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) holds the same figure on the fixed list's dfrtp_4 into fanout3_s20007 alone (spec row `paths_one`), where Rpi C1 is 30% of the arrival. The fault `spef_resistance` writes every SPEF resistance 1000 times too large, and that row catches it: the ground truth comes from the audit's decks, which are built from the generator's graph and not from the SPEF, so a wrong writer cannot move both. A patched copy of the package, run by hand on 2026-12-21, put that path at a worst ratio of 2721.
+
+| output | contents |
+|---|---|
+| `build/reports/gate.csv` | the path table's columns for our SDF, with the model's flag, steps, source, fit into C1 + C2, load slew and Rpi C1 share |
+| `build/reports/driver.csv` | per arc, net, input slew, edge and receiving pin: the driver delay, driver slew and arrival errors of the model, of the single-Ceff lookup (with the Elmore wire delay) and of the total-C lookup, and the arrival error of each OpenSTA calculator with our Liberty (`python -m keffaudit driver`) |
+| `build/reports/driver.md`, `driver.png` | the worst error of each column per arc, and histograms of the arrival errors |
+| `build/reports/driver_draw.*` | the same on a draw of other nets, seeds 30001 to 30008 at the kit's second and fifth input slews (`make driver-draw`, outside CI) |
+
+In the run of `python -m keffaudit gate` on the build of commit fbbff56, whose Liberty is the committed CI sample's, the worst arrival error is +8.34% (dlclkp_4 CLK to GCLK into fanout3_s20003, u1/D, fall, input slew 0.0531329 ns: 0.3755 ns against 0.3466 ns), no point is flagged, no unknown took more than 49 steps, and OpenSTA's reading of every SPEF agrees with the graph's pi to 8.9e-8. Worst signed errors per arc from `python -m keffaudit driver` of the same build, in percent (the fixed list, 532 receiving pins):
+
+| arc | model delay | model slew | model arrival | Ceff delay | Ceff slew | Ceff + Elmore arrival | dmp_ceff_elmore arrival |
+|---|---|---|---|---|---|---|---|
+| dfrtp_4 CLK to Q | −4.81 | +63.99 | +3.85 | −19.53 | −62.11 | −15.74 | +24.70 |
+| dfxtp_1 CLK to Q | +2.72 | +24.39 | +6.40 | −32.80 | −44.38 | −23.45 | −3.29 |
+| dlclkp_4 CLK to GCLK | −10.13 | +111.09 | +8.34 | −34.45 | −67.83 | −22.55 | +24.54 |
+| dlxtp_1 D to Q | +2.53 | +24.33 | +6.44 | −33.65 | −44.40 | −23.88 | −3.43 |
+| dlxtp_1 GATE to Q | +2.69 | +24.34 | +6.42 | −33.16 | −44.39 | −23.63 | −3.32 |
+| edfxtp_1 CLK to Q | +2.77 | +26.86 | +4.51 | −17.56 | −38.29 | −13.73 | −2.51 |
+| sdfxtp_2 CLK to Q | −10.87 | +57.40 | +6.90 | −21.02 | −74.93 | −17.23 | −4.18 |
+
+On the draw (`make driver-draw`, the same build, 532 receiving pins, run after the fit's equations were chosen on the fixed list) the model's worst arrival error is +5.78% (dlclkp_4 into fanout3_s30007), its worst driver delay −6.97% and its worst driver slew +81.23%, against −18.31%, −24.80% and −65.97% for the single-Ceff lookup; `build/reports/driver_draw.md` holds the table per arc.
+
+The model's arrivals at the loads, which the gate judges, hold; its driver-pin slew on shielded nets does not (up to +111%), because a linear R keeps charging C1 slowly where the transistor's output is stiffer, and its arrivals lie above ngspice's by 2.2% in median. The source into a lumped C1 + C2 reproduces the table's slew but misses its delay by up to 18.2% (204 of 224 points past the plan's 2%, `unbuilt:driver:total_fit`): no ramp behind one resistance follows our tables' delay and slew together across Ceff and C1 + C2, and the fits that meet the 2% put 155 or 160 of 532 arrivals past 10%.
 
 ## Mapping
 
@@ -321,7 +360,9 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 | `keffaudit/reduce/` | moments, pi model, Elmore delays, the sympy reference, pi subcircuits, the reduction bench |
 | `keffaudit/audit/` | ground-truth, linear-tree and playback decks, the fixed list and the playback gate |
 | `keffaudit/stages.py` | wall and CPU seconds of each build stage, in reference decks too |
-| `keffaudit/sta/` | OpenSTA scripts and runner, path designs with every calculator and our SDF read back (`paths.py`, `sdf.py`), setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
+| `keffaudit/driver.py` | our driver model: the source's fit, its closed-form waveform on the pi and the arrival at each load through the tree |
+| `keffaudit/findings/` | the driver findings table, its summary and histograms |
+| `keffaudit/sta/` | OpenSTA scripts and runner, path designs with every calculator and our SDF read back, the timed-path gate and its SPEF check (`paths.py`, `sdf.py`), setup and hold of a flop-to-flop design, Yosys mapping of a small design with our cells |
 | `signoff/` | configuration, locked limits, pending list |
 | `tests/` | unit tests, `cases/` (our own inputs), `fixtures/` (inputs from elsewhere), `faults/` (planted bugs) |
 | `doc/` | review table and reports |
