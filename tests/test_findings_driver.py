@@ -31,14 +31,14 @@ def test_error_is_signed_against_the_reference():
 def test_opensta_arrivals_keep_our_liberty_and_leave_out_the_sdf(tmp_path):
     path = tmp_path / "paths.csv"
     path.write_text(
-        "library,arc,net,input_slew,edge,receiver,calculator,status,arrival\n"
-        "ours,a,n1,0.05,rise,u1/D,dmp_ceff_elmore,converged,0.5\n"
-        "kit,a,n1,0.05,rise,u1/D,dmp_ceff_elmore,converged,0.7\n"
-        "ours,a,n1,0.05,rise,u1/D,sdf,converged,0.6\n")
+        "library,arc,net,input_slew,edge,receiver,calculator,status,arrival,driver_delay_path,slew_dcalc\n"
+        "ours,a,n1,0.05,rise,u1/D,dmp_ceff_elmore,converged,0.5,0.3,0.1\n"
+        "kit,a,n1,0.05,rise,u1/D,dmp_ceff_elmore,converged,0.7,0.4,0.2\n"
+        "ours,a,n1,0.05,rise,u1/D,sdf,converged,0.6,0.35,0.15\n")
     found = opensta_arrivals(path)
-    assert found == {("a", "n1", 0.05, "rise", "u1:D"): {"dmp_ceff_elmore": (0.5, "converged")}}
-    path.write_text("library,arc,net,input_slew,edge,receiver,calculator,status,arrival\n"
-                    "ours,a,n1,0.05,rise,u1/D,unit,converged,\n")
+    assert found == {("a", "n1", 0.05, "rise", "u1:D"): {"dmp_ceff_elmore": (0.5, 0.3, 0.1, "converged")}}
+    path.write_text("library,arc,net,input_slew,edge,receiver,calculator,status,arrival,driver_delay_path,slew_dcalc\n"
+                    "ours,a,n1,0.05,rise,u1/D,unit,converged,,0.3,0.1\n")
     with pytest.raises(FindingsError, match="column arrival holds ''"):
         opensta_arrivals(path)
     with pytest.raises(FindingsError, match="is missing"):

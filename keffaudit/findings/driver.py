@@ -48,7 +48,9 @@ def error(value, reference, where):
 
 
 def opensta_arrivals(paths_csv):
-    """(arc, net, input slew, edge, receiver) -> {calculator: (arrival, status)} of our Liberty."""
+    """(arc, net, input slew, edge, receiver) -> {calculator: (arrival, driver delay, driver
+    slew, status)} of our Liberty. The driver delay is the path's, which is what the
+    arrival adds to, and the slew is report_dcalc's."""
     found = {}
     for row in read_csv(paths_csv, "OpenSTA path table"):
         if row["library"] != PATHS_LIBRARY or row["calculator"] == "sdf":
@@ -56,7 +58,9 @@ def opensta_arrivals(paths_csv):
         where = f"{paths_csv}: {row['arc']} {row['net']} {row['receiver']} {row['calculator']}"
         key = (row["arc"], row["net"], round(number(row, "input_slew", where), 9), row["edge"],
                row["receiver"].replace("/", ":"))
-        found.setdefault(key, {})[row["calculator"]] = (number(row, "arrival", where), row["status"])
+        found.setdefault(key, {})[row["calculator"]] = (
+            number(row, "arrival", where), number(row, "driver_delay_path", where),
+            number(row, "slew_dcalc", where), row["status"])
     return found
 
 
@@ -133,7 +137,9 @@ def driver_rows(build, our_liberty, audit_csv, seeds, positions, paths_csv=None,
                                 raise FindingsError(f"{paths_csv}: no OpenSTA arrival of every "
                                                     f"calculator at {where} {pin}")
                             for name in names:
-                                value, status = found[name]
+                                value, driver_delay, slew_dcalc, status = found[name]
+                                row[f"opensta_{name}_driver_delay_error"] = error(driver_delay, delay, where)
+                                row[f"opensta_{name}_driver_slew_error"] = error(slew_dcalc, driver_slew, where)
                                 row[f"opensta_{name}_arrival_error"] = error(value, arrival, where)
                                 row[f"opensta_{name}_status"] = status
                         rows.append(row)
@@ -173,7 +179,9 @@ def summary(rows, names, command):
     """Per arc: the worst signed error in percent of each column."""
     columns = list(COLUMNS)
     if "dmp_ceff_elmore" in names:
-        columns.append(("opensta_dmp_ceff_elmore_arrival_error", "dmp_ceff_elmore arrival"))
+        columns += [(f"opensta_dmp_ceff_elmore_{name}_error", f"dmp_ceff_elmore {label}")
+                    for name, label in (("driver_delay", "delay"), ("driver_slew", "slew"),
+                                        ("arrival", "arrival"))]
     lines = ["# Driver model, single-Ceff lookup and OpenSTA against the ngspice ground truth", "",
              f"Written by `{command}`. Each cell is the worst signed error in percent over the "
              "nets, input slews, edges and receiving pins of the run; a driver figure is taken "
