@@ -298,7 +298,7 @@ Our delay calculator (`keffaudit/driver.py`, derivation, worked example and sour
 | `worst_total_fit_pct`, `total_fit_misses` | the source into a lumped C1 + C2 against the table there, and the points past 2% | none (`unbuilt:driver:total_fit`) |
 | `least_shielding_share` | least Rpi C1 over the ngspice arrival | `paths_one_shielding`, at least 0.2, on the one-path run |
 
-The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) holds the same figure on the fixed list's dfrtp_4 into fanout3_s20007 alone (spec row `paths_one`), where Rpi C1 is 30% of the arrival. The fault `spef_resistance` writes every SPEF resistance 1000 times too large, and that row catches it: the ground truth comes from the audit's decks, which are built from the generator's graph and not from the SPEF, so a wrong writer cannot move both. A patched copy of the package, run by hand on 2026-12-21, put that path at a worst ratio of 2721.
+The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) holds the same figure on the fixed list's dfrtp_4 into fanout3_s20007 alone (spec row `paths_one`), where Rpi C1 is 30% of the arrival. The fault `spef_resistance` writes every SPEF resistance 1000 times too large, and that row catches it: the ground truth comes from the audit's decks, which are built from the generator's graph and not from the SPEF, so a wrong writer cannot move both. In signoff's fault run of `make report` below, the patched copy put that path at a worst ratio of 2721.2.
 
 | output | contents |
 |---|---|
@@ -307,19 +307,21 @@ The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) h
 | `build/reports/driver.md`, `driver.png` | the worst error of each column per arc, and histograms of the arrival errors |
 | `build/reports/driver_draw.*` | the same on a draw of other nets, seeds 30001 to 30008 at the kit's second and fifth input slews (`make driver-draw`, outside CI) |
 
-In the run of `python -m keffaudit gate` on the build of commit fbbff56, whose Liberty is the committed CI sample's, the worst arrival error is +8.34% (dlclkp_4 CLK to GCLK into fanout3_s20003, u1/D, fall, input slew 0.0531329 ns: 0.3755 ns against 0.3466 ns), no point is flagged, no unknown took more than 49 steps, and OpenSTA's reading of every SPEF agrees with the graph's pi to 8.9e-8. Worst signed errors per arc from `python -m keffaudit driver` of the same build, in percent (the fixed list, 532 receiving pins):
+In the run of `make report` of 2026-12-21 on the code of commit 7ef86e7, whose Liberty is the committed CI sample's (signoff's benches `paths` and `paths_one`, which run `gate`, the `paths` and `driver` stages, and the spec rows `paths` 0.8337, `paths_spef_pi` 8.88e-8, `paths_one` 0.3571 and `paths_one_shielding` 0.2962, with the fault `spef_resistance` caught at 2721.2), the worst arrival error is +8.34% (dlclkp_4 CLK to GCLK into fanout3_s20003, u1/D, fall, input slew 0.0531329 ns: 0.3755 ns against 0.3466 ns), no point is flagged, no unknown took more than 49 steps, and OpenSTA's reading of every SPEF agrees with the graph's pi to 8.9e-8. Worst signed errors per arc from its `driver` stage, in percent (the fixed list, 532 receiving pins), committed as `doc/reports/driver.md`:
 
-| arc | model delay | model slew | model arrival | Ceff delay | Ceff slew | Ceff + Elmore arrival | dmp_ceff_elmore arrival |
-|---|---|---|---|---|---|---|---|
-| dfrtp_4 CLK to Q | −4.81 | +63.99 | +3.85 | −19.53 | −62.11 | −15.74 | +24.70 |
-| dfxtp_1 CLK to Q | +2.72 | +24.39 | +6.40 | −32.80 | −44.38 | −23.45 | −3.29 |
-| dlclkp_4 CLK to GCLK | −10.13 | +111.09 | +8.34 | −34.45 | −67.83 | −22.55 | +24.54 |
-| dlxtp_1 D to Q | +2.53 | +24.33 | +6.44 | −33.65 | −44.40 | −23.88 | −3.43 |
-| dlxtp_1 GATE to Q | +2.69 | +24.34 | +6.42 | −33.16 | −44.39 | −23.63 | −3.32 |
-| edfxtp_1 CLK to Q | +2.77 | +26.86 | +4.51 | −17.56 | −38.29 | −13.73 | −2.51 |
-| sdfxtp_2 CLK to Q | −10.87 | +57.40 | +6.90 | −21.02 | −74.93 | −17.23 | −4.18 |
+| arc | model delay | model slew | model arrival | Ceff delay | Ceff slew | Ceff + Elmore arrival | dmp_ceff_elmore delay | dmp_ceff_elmore slew | dmp_ceff_elmore arrival |
+|---|---|---|---|---|---|---|---|---|---|
+| dfrtp_4 CLK to Q | −4.81 | +63.99 | +3.85 | −19.53 | −62.11 | −15.74 | +25.94 | −63.65 | +24.70 |
+| dfxtp_1 CLK to Q | +2.72 | +24.39 | +6.40 | −32.80 | −44.38 | −23.45 | −4.20 | −51.38 | −3.29 |
+| dlclkp_4 CLK to GCLK | −10.13 | +111.09 | +8.34 | −34.45 | −67.83 | −22.55 | +28.29 | −68.77 | +24.54 |
+| dlxtp_1 D to Q | +2.53 | +24.33 | +6.44 | −33.65 | −44.40 | −23.88 | −4.38 | −51.40 | −3.43 |
+| dlxtp_1 GATE to Q | +2.69 | +24.34 | +6.42 | −33.16 | −44.39 | −23.63 | −4.28 | −51.39 | −3.32 |
+| edfxtp_1 CLK to Q | +2.77 | +26.86 | +4.51 | −17.56 | −38.29 | −13.73 | −2.35 | −44.02 | −2.51 |
+| sdfxtp_2 CLK to Q | −10.87 | +57.40 | +6.90 | −21.02 | −74.93 | −17.23 | −4.09 | −75.42 | −4.18 |
 
-On the draw (`make driver-draw`, the same build, 532 receiving pins, run after the fit's equations were chosen on the fixed list) the model's worst arrival error is +5.78% (dlclkp_4 into fanout3_s30007), its worst driver delay −6.97% and its worst driver slew +81.23%, against −18.31%, −24.80% and −65.97% for the single-Ceff lookup; `build/reports/driver_draw.md` holds the table per arc.
+dmp_ceff_elmore's driver delay is the path's, and its slew is `report_dcalc`'s table slew at its Ceff; its worst delays and arrivals are on the three points where its solver failed and used the total capacitance.
+
+On the draw (`make driver-draw` on the same build, with the model of commit fbbff56, which 7ef86e7 leaves unchanged; 532 receiving pins, run after the fit's equations were chosen on the fixed list) the model's worst arrival error is +5.78% (dlclkp_4 into fanout3_s30007), its worst driver delay −6.97% and its worst driver slew +81.23%, against −18.31%, −24.80% and −65.97% for the single-Ceff lookup; `build/reports/driver_draw.md` holds the table per arc.
 
 The model's arrivals at the loads, which the gate judges, hold; its driver-pin slew on shielded nets does not (up to +111%), because a linear R keeps charging C1 slowly where the transistor's output is stiffer, and its arrivals lie above ngspice's by 2.2% in median. The source into a lumped C1 + C2 reproduces the table's slew but misses its delay by up to 18.2% (204 of 224 points past the plan's 2%, `unbuilt:driver:total_fit`): no ramp behind one resistance follows our tables' delay and slew together across Ceff and C1 + C2, and the fits that meet the 2% put 155 or 160 of 532 arrivals past 10%.
 
@@ -337,6 +339,8 @@ The machine needs `$PDK_ROOT` with sky130A, ngspice 45, Yosys, OpenSTA (`sta`), 
 make          # characterise, write the models, sign off and write the report
 make test     # unit tests
 ```
+
+`make driver-draw` runs the audit's ground truth on a draw of other nets and tables our driver model, the single-Ceff lookup and the total-C lookup against it; it is outside `make` and CI.
 
 `make ci` runs the main job on a cold cache. It first times the reference deck (the benchmark's dfxtp_1 CLK-to-Q decks, 49 points), then prints each stage's wall seconds, CPU seconds and CPU in units of that reference, and ends with a table of all stages, so stage times compare across hosts. The characterisation also prints the ngspice CPU of its delay and slew tables (bound decks and reruns included), of its pin capacitance and of its constraint searches in the same units, and the points that each refinement level of the constraints searched. `python -m keffaudit.stages` does the timing and keeps the record in `build/reports/stages.jsonl`. CI runs `.ci/run`, which calls `make test` and `make ci` and then checks `signoff/pending`.
 
