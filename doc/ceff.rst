@@ -1,7 +1,7 @@
 Effective capacitance
 =====================
 
-A cell characterised into a lumped load sees less than the total capacitance of an RC net, because Rpi hides part of C1 while the output is still switching. We replace the pi load (C2 at the driver, Rpi, C1 behind it, in OpenSTA's ConcretePi order) with one capacitance Ceff that draws the same charge from the cell as the pi does up to a chosen point of the edge, and look the arc's NLDM tables up at Ceff. ``keffaudit/ceff.py`` does this for every delay arc of a Liberty cell that ends at an output, for each output edge, committed net and input slew.
+A cell characterised into a lumped load sees less than the total capacitance of an RC net, because Rpi hides part of C1 while the output is still switching. We replace the pi load (C2 at the driver, Rpi, C1 behind it, in OpenSTA's ConcretePi order) with one capacitance Ceff that draws the same charge from the cell as the pi does up to a chosen point of the edge, and look the arc's NLDM tables up at Ceff. ``keffaudit/ceff.py`` does this for every delay arc of a Liberty cell that ends at an output, for each output edge, committed net and input slew. This single-Ceff lookup is one of the audited methods; our own delay calculator, which writes our SDF, is the source of the design note Driver model.
 
 Driver model
 ------------

@@ -130,7 +130,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
    * - W1
      - On the dfrtp_4 pi (C2 0.95 fF, Rpi 1.62 kohm, C1 118.7 fF) the far pin's 50% point moves from 519 to 656 ps as the source resistance goes from 0.69 to 2.63 kohm, and the fall delay table's slope is 2.63 ns/pF between 5.2 and 16.6 fF but 1.00 ns/pF between 53 and 171 fF, so a source fitted at Ceff alone lands anywhere in that range.
      - high
-     - The source is fitted at Ceff and at C1 + C2: the delay and slew at Ceff and the slew at C1 + C2 set t0, T and R (``doc/driver.rst``). The plan's check that the source into a lumped C1 + C2 reproduces the table there within 2% is met for the slew and missed for the delay, up to 18.2% low, because a ramp behind one resistance cannot follow our tables in both; it stands as ``unbuilt:driver:total_fit``, and the two fits that meet it put 155 and 160 of 532 arrivals past 10%.
+     - The source is fitted at Ceff and at C1 + C2: the delay and slew at Ceff and the slew at C1 + C2 set t0, T and R (design note Driver model, section The fit). The plan's check that the source into a lumped C1 + C2 reproduces the table there within 2% is met for the slew and missed for the delay, up to 18.2% low, because a ramp behind one resistance cannot follow our tables in both; it stands as ``unbuilt:driver:total_fit``, and the two fits that meet it put 155 and 160 of 532 arrivals past 10%.
      - ``tests/test_driver.py`` checks the fit on a made-up table (delay and slew at Ceff, slew at the second load), drives the dfrtp_4 pi of fanout3_s20007 in a separate ngspice deck from the fitted source (within 0.5% of the closed form; swapped C1 and C2 land 34% away), and holds that net's arrivals, both edges and both slews, within 10% of the audit's ground truth. The gate reports ``total_fit_misses`` and ``worst_total_fit_pct``.
    * - W2
      - No ramp through R into C gives a 20 to 80% slew below ln 4 R C. At 16.2 fF the fall table slew is 65.1 ps, so any R above 3.0 kohm has no solution, and a solver that errors there fails on the same nets where OpenSTA falls back.
@@ -141,7 +141,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - For a committed case the ngspice decks are built from the SPEF as read, so a wrong SPEF writer moves the ground truth and the SDF together, and a fault that divides rather than multiplies barely moves a short net.
      - medium
      - The fault ``spef_resistance`` writes every SPEF resistance 1000 times too large and is caught by the one-path row ``paths_one`` on the fixed list's dfrtp_4 into fanout3_s20007, whose ground truth comes from the audit's decks, built from the generator's graph. The row ``paths_one_shielding`` holds Rpi C1 of that net above 20% of each arrival. The row ``paths_spef_pi`` holds OpenSTA's ``find_pi_elmore`` and ``find_elmore`` on every written SPEF of the fixed list to the generator graph's own within 1e-6, each edge.
-     - ``signoff run signoff/keffaudit.toml``: the fault's patched copy gave a worst ratio of 2721 on that path, where the clean run gives 0.36, and the least Rpi C1 share is 0.296. ``tests/test_gate.py`` fails a garbled OpenSTA line of the SPEF check.
+     - The fault entry ``spef_resistance`` of ``signoff run signoff/keffaudit.toml``: in the run of ``make report`` recorded in the README (section Driver model and the timed-path gate) its patched copy put that path at a worst ratio of 2721.2, where the clean run gives 0.3571 and a least Rpi C1 share of 0.2962, and ``paths_spef_pi`` was 8.88e-8. ``tests/test_gate.py`` fails a garbled OpenSTA line of the SPEF check.
    * - W4
      - OpenSTA runs its own calculator on annotated arcs and keeps its slew, and fills a missing SDF entry with its own value without a warning. With the SPEF read, DMP fails again on the two nets; without it, the slews come from pin capacitance alone.
      - medium

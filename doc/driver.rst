@@ -1,14 +1,14 @@
 Driver model
 ============
 
-Our delay calculator replaces the cell by a Thevenin source: a ramp from the start time t0 lasting T, behind a resistance R. We fit the source to the arc's NLDM delay and slew tables at two loads, the effective load Ceff and C1 + C2, find its waveform on the pi load (C2 at the driver pin, Rpi, C1 behind it, in OpenSTA's ConcretePi order) in closed form, and carry that waveform through the net's RC tree to every receiving pin. The driver-pin delay becomes the SDF's IOPATH, each load's arrival less that delay its INTERCONNECT, and the slews at the driver and load pins go to OpenSTA by ``set_assigned_transition``. ``keffaudit/driver.py`` holds the model, and ``python -m keffaudit gate`` holds OpenSTA timing its SDF to 10% of ngspice. The single-Ceff lookup of ``doc/ceff.rst`` stays an audited method beside it.
+Our delay calculator replaces the cell by a Thevenin source: a ramp from the start time t0 lasting T, behind a resistance R. We fit the source to the arc's NLDM delay and slew tables at two loads, the effective load Ceff and C1 + C2, find its waveform on the pi load (C2 at the driver pin, Rpi, C1 behind it, in OpenSTA's ConcretePi order) in closed form, and carry that waveform through the net's RC tree to every receiving pin. The driver-pin delay becomes the SDF's IOPATH, each load's arrival less that delay its INTERCONNECT, and the slews at the driver and load pins go to OpenSTA by ``set_assigned_transition``. ``keffaudit/driver.py`` holds the model, and ``python -m keffaudit gate`` holds OpenSTA timing its SDF to 10% of ngspice. The single-Ceff lookup of the design note Effective capacitance stays an audited method beside it.
 
 Every waveform below is written as the share x of the swing that the edge has covered, from 0 to 1, for a rise and a fall alike. A fall's thresholds are mirrored: its delay threshold share is 1 − output_threshold_pct_fall/100, and its slew runs from share 1 − slew_upper to 1 − slew_lower. The table's slew times the header's slew derate is the time between the two slew thresholds. Times are in the library's time unit, capacitances in its capacitance unit and resistances in their quotient, so R times C is a time.
 
 The source into a lumped load
 -----------------------------
 
-A ramp of duration T through a time constant tau = R C gives (Subramanian, First Order Systems, section 22, the same response that ``doc/ceff.rst`` uses)::
+A ramp of duration T through a time constant tau = R C gives (Subramanian, First Order Systems, section 22, the same response that the design note Effective capacitance uses)::
 
     x(t) = (t - tau (1 - exp(-t/tau))) / T                    for 0 <= t <= T
     x(t) = 1 - (tau/T) (exp(T/tau) - 1) exp(-t/tau)             for t > T

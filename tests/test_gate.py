@@ -97,3 +97,11 @@ def test_garbled_spef_pi_output_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(paths, "run_script", lambda *_: ["pi rise 1 2 3"])
     with pytest.raises(StaError, match="before any net"):
         spef_pi_error("lib", [Design()], {}, None, tmp_path / "work")
+
+
+def test_total_fit_just_past_two_percent_counts():
+    rows = [row(0.01, net="n1", fit=(0.0201, 0.0)), row(0.01, net="n2", fit=(0.0, -0.0199))]
+    for ordered in (rows, rows[::-1]):
+        found = gate_figures(ordered)
+        assert found.total_fit_misses == 1
+        assert found.worst_total_fit == pytest.approx(0.0201)

@@ -240,7 +240,7 @@ def test_input_transition_read_back_equals_the_ngspice_slew(arcs, generator, tmp
 
 def test_committed_dfrtp_4_net_records_a_failure_and_a_converged_net_none(arcs, tmp_path):
     """OpenSTA's DMP fails on the fall edge of fanout3_s20007 with our Liberty, and not on line1_s1."""
-    net = read_spef_file(PATHS / f"{FAILING}.spef")[FAILING]
+    net = read_spef_file(CASES / "nets" / f"{FAILING}.spef")[FAILING]
     _, found = run_one(arcs["dfrtp_4/CLK"], net, tmp_path, ["dmp_ceff_elmore"])
     for _, section in found:
         assert section.failures("fall"), f"{section.point}: no failure recorded"
@@ -255,7 +255,7 @@ def test_committed_dfrtp_4_net_records_a_failure_and_a_converged_net_none(arcs, 
 
 def test_calculator_results_do_not_depend_on_their_order(arcs, tmp_path):
     """Each calculator gives the same arrivals whichever ran before it."""
-    net = read_spef_file(PATHS / f"{FAILING}.spef")[FAILING]
+    net = read_spef_file(CASES / "nets" / f"{FAILING}.spef")[FAILING]
     names = ["dmp_ceff_elmore", "lumped_cap", "arnoldi"]
     _, forward = run_one(arcs["dfrtp_4/CLK"], net, tmp_path / "forward", names)
     _, backward = run_one(arcs["dfrtp_4/CLK"], net, tmp_path / "backward", names[::-1])

@@ -66,25 +66,17 @@ def opensta_arrivals(paths_csv):
 
 def driver_rows(build, our_liberty, audit_csv, seeds, positions, paths_csv=None, progress=print):
     """One row per arc, net, input slew, edge and receiving pin."""
-    from ..arcs import AUDITED_TYPES, delay_arcs
     from ..audit.run import audited_arcs, fixed_slews, fixed_specs
     from ..ceff import arc_row, scale_pi
     from ..driver import net_timing
-    from ..kit import open_kit
-    from ..liberty.read import cell_names_in, read_liberty
     from ..nets.cases import open_generator
-    from ..nets.generate import CELLS
     from ..reduce.moments import reduce_net
-    from ..sta.paths import arc_key
+    from ..sta.paths import arc_key, read_libraries
 
     build = Path(build)
-    cache = build / "cache" / "liberty"
-    _, kit_cells = read_liberty(open_kit().liberty, list(CELLS), cache)
-    if not Path(our_liberty).is_file():
-        raise FindingsError(f"our Liberty {our_liberty} is missing")
-    present = [name for name in CELLS if name in cell_names_in(our_liberty)]
-    header, ours = read_liberty(our_liberty, present, cache)
-    our_arcs = {arc_key(arc): arc for cell in ours.values() for arc in delay_arcs(cell, AUDITED_TYPES)}
+    libraries = read_libraries(build, our_liberty)
+    kit_cells, header, ours, our_arcs = (libraries.kit_cells, libraries.header, libraries.ours,
+                                         libraries.arcs)
     truth = {}
     for row in read_csv(audit_csv, "ground truth"):
         where = f"{audit_csv}: {row['arc']} {row['net']}"

@@ -641,26 +641,46 @@ def check_annotation(section, design):
             raise StaError(f"{section.point}: {arc[0]} -> {arc[1]} is not annotated from the SDF")
 
 
-def run_paths(build, our_liberty, audit_csv, workers=1, output=None):
-    """Every calculator on the fixed list with the kit's Liberty and ours, and our SDF read
-    back. Returns the rows, written to OUTPUT."""
+@dataclass
+class Libraries:
+    """The kit's Liberty and ours, with our delay arcs by arc_key."""
+
+    kit: object
+    kit_header: object
+    kit_cells: dict
+    header: object
+    ours: dict
+    arcs: dict
+
+
+def read_libraries(build, our_liberty):
     from ..arcs import AUDITED_TYPES, delay_arcs
-    from ..audit.run import audited_arcs, fixed_slews, fixed_specs
     from ..kit import open_kit
     from ..liberty.read import cell_names_in, read_liberty
-    from ..nets.cases import open_generator
     from ..nets.generate import CELLS
 
-    build = Path(build)
-    root = build / "paths"
-    cache = build / "cache" / "liberty"
+    cache = Path(build) / "cache" / "liberty"
     kit = open_kit()
     kit_header, kit_cells = read_liberty(kit.liberty, list(CELLS), cache)
     if not Path(our_liberty).is_file():
         raise StaError(f"our Liberty {our_liberty} is missing; run python -m keffaudit characterise first")
     present = [cell for cell in CELLS if cell in cell_names_in(our_liberty)]
-    our_header, ours = read_liberty(our_liberty, present, cache)
-    our_arcs = {arc_key(arc): arc for cell in ours.values() for arc in delay_arcs(cell, AUDITED_TYPES)}
+    header, ours = read_liberty(our_liberty, present, cache)
+    arcs = {arc_key(arc): arc for cell in ours.values() for arc in delay_arcs(cell, AUDITED_TYPES)}
+    return Libraries(kit, kit_header, kit_cells, header, ours, arcs)
+
+
+def run_paths(build, our_liberty, audit_csv, workers=1, output=None):
+    """Every calculator on the fixed list with the kit's Liberty and ours, and our SDF read
+    back. Returns the rows, written to OUTPUT."""
+    from ..audit.run import audited_arcs, fixed_slews, fixed_specs
+    from ..nets.cases import open_generator
+
+    build = Path(build)
+    root = build / "paths"
+    libraries = read_libraries(build, our_liberty)
+    kit, kit_header, kit_cells = libraries.kit, libraries.kit_header, libraries.kit_cells
+    our_header, ours, our_arcs = libraries.header, libraries.ours, libraries.arcs
     truth = GroundTruth(audit_csv)
     generator, _ = open_generator(build)
     names = calculators(root / "calculators")
@@ -826,22 +846,14 @@ def run_gate(build, our_liberty, audit_csv, workers=1, output=None, cell=None, n
     """Our SDF from the driver model on the fixed list (or on one arc's CELL and NET), read
     back into OpenSTA and compared with the audit's ngspice arrivals. Returns the rows, the
     gate and the SPEF figure."""
-    from ..arcs import AUDITED_TYPES, delay_arcs
     from ..audit.run import audited_arcs, fixed_slews, fixed_specs
-    from ..kit import open_kit
-    from ..liberty.read import cell_names_in, read_liberty
     from ..nets.cases import open_generator
-    from ..nets.generate import CELLS
 
     build = Path(build)
     root = build / ("paths" if net is None else "paths_one")
-    cache = build / "cache" / "liberty"
-    _, kit_cells = read_liberty(open_kit().liberty, list(CELLS), cache)
-    if not Path(our_liberty).is_file():
-        raise StaError(f"our Liberty {our_liberty} is missing; run python -m keffaudit characterise first")
-    present = [name for name in CELLS if name in cell_names_in(our_liberty)]
-    header, ours = read_liberty(our_liberty, present, cache)
-    our_arcs = {arc_key(arc): arc for found in ours.values() for arc in delay_arcs(found, AUDITED_TYPES)}
+    libraries = read_libraries(build, our_liberty)
+    kit_cells, header, ours, our_arcs = (libraries.kit_cells, libraries.header, libraries.ours,
+                                         libraries.arcs)
     truth = GroundTruth(audit_csv)
     generator, _ = open_generator(build)
     jobs = []

@@ -282,7 +282,7 @@ The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the 
 | kit | dmp_ceff_elmore | +53.15% | +53.15% | 1 |
 | kit | lumped_cap | +49.51% | +49.51% | 0 |
 
-With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. arnoldi, ccs_ceff and prima print the table at the total capacitance in `report_dcalc` while their paths use another driver delay, so the CSV holds both (`delay_dcalc` and `driver_delay_path`). The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/paths/fanout3_s20007.spef` keeps the failing dfrtp_4 case for `tests/test_paths.py`.
+With our Liberty dmp_ceff_elmore lands within 10% of ngspice at every receiving pin except the nine of its three failed points: the fall edge of dfrtp_4 into fanout3_s20007 at both slews (C2 0.95 fF, Rpi 1.62 kΩ, C1 118.7 fF, up to +24.70%) and of dlclkp_4 into fanout3_s20003 at 0.65 ns (up to +24.54%). With the kit's Liberty the same solver fails only on the dlclkp_4 point and converges on the dfrtp_4 net. dmp_ceff_two_pole gives every load a wire delay of zero on these nets, and unit gives every arc one time unit. arnoldi, ccs_ceff and prima print the table at the total capacitance in `report_dcalc` while their paths use another driver delay, so the CSV holds both (`delay_dcalc` and `driver_delay_path`). The kit's Liberty lands up to 53% late on every calculator, because its tables run about 25% above the plain netlists (signoff's reference median). The committed net `tests/cases/nets/fanout3_s20007.spef`, driven by dfrtp_4, keeps the failing case for `tests/test_paths.py` and `tests/test_driver.py`, and `tests/cases/nets/fanout3_s20003.spef` the dlclkp_4 one.
 
 ## Driver model and the timed-path gate
 
