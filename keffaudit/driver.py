@@ -201,6 +201,7 @@ def fit_source(delay_table, slew_table, input_slew, ceff, total, levels, where, 
     if not slew_second > slew_first:
         raise DriverError(f"{where}: the table slew does not grow from {slew_first:.6g} to "
                           f"{slew_second:.6g}, so no resistance fits")
+
     def duration(resistance):
         return duration_for(resistance, ceff, slew_first, levels, where, steps)
 
@@ -310,13 +311,10 @@ def shielded_ceff(delay_table, slew_table, input_slew, pi, levels, where, steps)
     total = c1 + c2
     if not (c2 >= 0.0 and rpi >= 0.0 and c1 >= 0.0 and total > 0.0):
         raise DriverError(f"{where}: pi model {pi} is not physical")
-    found = {}
 
     def solved(ceff):
         source = fit_source(delay_table, slew_table, input_slew, ceff, total, levels, where, steps)
-        response = PiResponse(source, c2, rpi, c1)
-        found[ceff] = (source, response)
-        return source, response
+        return source, PiResponse(source, c2, rpi, c1)
 
     def residual(ceff):
         _, response = solved(ceff)
@@ -353,16 +351,14 @@ class Tree:
             raise DriverError(f"net {merged.name}: no node past the driver")
         index = {name: position for position, name in enumerate(nodes)}
         size = len(nodes)
+        # the driver pin's own row and column drop out, as it is the source
         conductance = np.zeros((size, size))
-        feed = np.zeros(size)
         for child in nodes:
             parent, ohms = parents[child]
             value = 1.0 / (ohms * resistance_scale)
             i = index[child]
             conductance[i, i] += value
-            if parent == root:
-                feed[i] += value
-            else:
+            if parent != root:
                 j = index[parent]
                 conductance[j, j] += value
                 conductance[i, j] -= value
@@ -473,11 +469,11 @@ def edge_timing(arc, edge, input_slew, net, reduction, merged_tree, header, coun
         load_slews[pin] = slew_of(lambda level: rc.crossing(pin, level, response, where, steps))
     # the source into C1 + C2 against the table there
     total = pi[0] + pi[2]
-    lumped_delay, lumped_slew = lumped_response(source.duration, source.resistance * total, levels)
+    delay_total, slew_total = lumped_response(source.duration, source.resistance * total, levels)
     table_delay = lookup(delay_table, input_slew, total).value
     table_slew = lookup(slew_table, input_slew, total).value * levels.derate
-    total_fit = ((source.start + lumped_delay - table_delay) / table_delay,
-                 (lumped_slew - table_slew) / table_slew)
+    total_fit = ((source.start + delay_total - table_delay) / table_delay,
+                 (slew_total - table_slew) / table_slew)
     return Timing(ceff, source, pi, delay, slew, arrivals, load_slews, total_fit, steps.most)
 
 
