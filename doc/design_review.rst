@@ -141,7 +141,7 @@ R1 to R12 are the findings of the Design review of the architecture, S1 to S4 ar
      - For a committed case the ngspice decks are built from the SPEF as read, so a wrong SPEF writer moves the ground truth and the SDF together, and a fault that divides rather than multiplies barely moves a short net.
      - medium
      - The fault ``spef_resistance`` writes every SPEF resistance 1000 times too large and is caught by the one-path row ``paths_one`` on the fixed list's dfrtp_4 into fanout3_s20007, whose ground truth comes from the audit's decks, built from the generator's graph. The row ``paths_one_shielding`` holds Rpi C1 of that net above 20% of each arrival. The row ``paths_spef_pi`` holds OpenSTA's ``find_pi_elmore`` and ``find_elmore`` on every written SPEF of the fixed list to the generator graph's own within 1e-6, each edge.
-     - The fault entry ``spef_resistance`` of ``signoff run signoff/keffaudit.toml``: in the run of ``make report`` recorded in the README (section Driver model and the timed-path gate) its patched copy put that path at a worst ratio of 2721.2, where the clean run gives 0.3571 and a least Rpi C1 share of 0.2962, and ``paths_spef_pi`` was 8.88e-8. ``tests/test_gate.py`` fails a garbled OpenSTA line of the SPEF check.
+     - The fault entry ``spef_resistance`` of ``signoff run signoff/keffaudit.toml``: in the clean-clone CI of commit a635ff8 recorded in the README (section Driver model and the timed-path gate) its patched copy put that path at a worst ratio of 2721.2, where the clean run gives 0.3571 and a least Rpi C1 share of 0.2962, and ``paths_spef_pi`` was 8.88e-8. ``tests/test_gate.py`` fails a garbled OpenSTA line of the SPEF check.
    * - W4
      - OpenSTA runs its own calculator on annotated arcs and keeps its slew, and fills a missing SDF entry with its own value without a warning. With the SPEF read, DMP fails again on the two nets; without it, the slews come from pin capacitance alone.
      - medium

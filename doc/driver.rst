@@ -100,7 +100,7 @@ delay at Ceff, delay and slew at C1 + C2, t0 at Ceff    0             not record
 delay at Ceff, delay and slew at C1 + C2, t0 at C1 + C2 160           not recorded  224 (no root)  exact
 ======================================================= ============= ============= ============== ==================
 
-The fixed list therefore chose the equations, and it is not unseen for this choice. The draw of seeds 30001 to 30008 at the kit's second and fifth input slews (``make driver-draw``) was run after the choice and was not used for it: there the model's worst arrival error is +5.78% and no pin is past 10% (README, section Driver model).
+The fixed list therefore chose the equations, and it is not unseen for this choice. The draw of seeds 30001 to 30008 at the kit's second and fifth input slews (``make driver-draw``) was run after the choice and was not used for it: there the model's worst arrival error is +5.78% and no pin is past 10% (README, section Driver model and the timed-path gate).
 
 Limits
 ------

@@ -269,7 +269,7 @@ Our SDF (SDF 3.0, IEEE 1497) of each point holds the IOPATH of the driving arc a
 | `build/reports/paths.md` | worst signed path error per library, arc and calculator, with the failed points |
 | `build/reports/paths.png` | every path error per calculator for each library, failed points marked |
 
-The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the clean-clone CI of commit f8b0bad (532 receiving pins per calculator and library, 13.6 s wall on 2 cores), whose `paths.md` the CI of c4b2a22 gave again line for line and which is committed as `doc/reports/paths.md` with the worst error of every arc:
+The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the clean-clone CI of commit a635ff8 (532 receiving pins per calculator and library, 26.1 s wall on 2 cores with our SDF's driver model), whose `paths.md` is committed as `doc/reports/paths.md` with the worst error of every arc, the calculators' figures are those of the CIs of f8b0bad and c4b2a22, and our SDF is the driver model's:
 
 | library | calculator | worst path error | worst where the solver converged | failed points |
 |---|---|---|---|---|
@@ -278,7 +278,7 @@ The path error is (OpenSTA − ngspice) / ngspice at each receiving pin. In the 
 | ours | dmp_ceff_two_pole | −56.68% | −56.68% | 3 |
 | ours | arnoldi | +22.96% | +22.96% | 0 |
 | ours | lumped_cap | −25.91% | −25.91% | 0 |
-| ours | our SDF (Ceff lookup and Elmore) | −23.88% | −23.88% | 0 |
+| ours | our SDF (driver model) | +8.34% | +8.34% | 0 |
 | kit | dmp_ceff_elmore | +53.15% | +53.15% | 1 |
 | kit | lumped_cap | +49.51% | +49.51% | 0 |
 
@@ -298,7 +298,7 @@ Our delay calculator (`keffaudit/driver.py`, derivation, worked example and sour
 | `worst_total_fit_pct`, `total_fit_misses` | the source into a lumped C1 + C2 against the table there, and the points past 2% | none (`unbuilt:driver:total_fit`) |
 | `least_shielding_share` | least Rpi C1 over the ngspice arrival | `paths_one_shielding`, at least 0.2, on the one-path run |
 
-The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) holds the same figure on the fixed list's dfrtp_4 into fanout3_s20007 alone (spec row `paths_one`), where Rpi C1 is 30% of the arrival. The fault `spef_resistance` writes every SPEF resistance 1000 times too large, and that row catches it: the ground truth comes from the audit's decks, which are built from the generator's graph and not from the SPEF, so a wrong writer cannot move both. In signoff's fault run of `make report` below, the patched copy put that path at a worst ratio of 2721.2.
+The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) holds the same figure on the fixed list's dfrtp_4 into fanout3_s20007 alone (spec row `paths_one`), where Rpi C1 is 30% of the arrival. The fault `spef_resistance` writes every SPEF resistance 1000 times too large, and that row catches it: the ground truth comes from the audit's decks, which are built from the generator's graph and not from the SPEF, so a wrong writer cannot move both. In signoff's fault run of the CI below, the patched copy put that path at a worst ratio of 2721.2.
 
 | output | contents |
 |---|---|
@@ -307,7 +307,7 @@ The one-path run (`gate --cell sky130_fd_sc_hd__dfrtp_4 --net fanout3_s20007`) h
 | `build/reports/driver.md`, `driver.png` | the worst error of each column per arc, and histograms of the arrival errors |
 | `build/reports/driver_draw.*` | the same on a draw of other nets, seeds 30001 to 30008 at the kit's second and fifth input slews (`make driver-draw`, outside CI) |
 
-In the run of `make report` of 2026-12-21 on the code of commit 7ef86e7, whose Liberty is the committed CI sample's (signoff's benches `paths` and `paths_one`, which run `gate`, the `paths` and `driver` stages, and the spec rows `paths` 0.8337, `paths_spef_pi` 8.88e-8, `paths_one` 0.3571 and `paths_one_shielding` 0.2962, with the fault `spef_resistance` caught at 2721.2), the worst arrival error is +8.34% (dlclkp_4 CLK to GCLK into fanout3_s20003, u1/D, fall, input slew 0.0531329 ns: 0.3755 ns against 0.3466 ns), no point is flagged, no unknown took more than 49 steps, and OpenSTA's reading of every SPEF agrees with the graph's pi to 8.9e-8. Worst signed errors per arc from its `driver` stage, in percent (the fixed list, 532 receiving pins), committed as `doc/reports/driver.md`:
+In the clean-clone CI of commit a635ff8 (signoff's benches `paths` and `paths_one`, which run `gate`, the `paths` and `driver` stages, and the spec rows `paths` 0.8337, `paths_spef_pi` 8.88e-8, `paths_one` 0.3571 and `paths_one_shielding` 0.2962, with the fault `spef_resistance` caught at 2721.2; a `make report` of commit 7ef86e7 on this repository's build gave every one of these figures and both reports line for line), the worst arrival error is +8.34% (dlclkp_4 CLK to GCLK into fanout3_s20003, u1/D, fall, input slew 0.0531329 ns: 0.3755 ns against 0.3466 ns), no point is flagged, no unknown took more than 49 steps, and OpenSTA's reading of every SPEF agrees with the graph's pi to 8.9e-8. Worst signed errors per arc from its `driver` stage, in percent (the fixed list, 532 receiving pins), committed as `doc/reports/driver.md`:
 
 | arc | model delay | model slew | model arrival | Ceff delay | Ceff slew | Ceff + Elmore arrival | dmp_ceff_elmore delay | dmp_ceff_elmore slew | dmp_ceff_elmore arrival |
 |---|---|---|---|---|---|---|---|---|---|
@@ -321,7 +321,7 @@ In the run of `make report` of 2026-12-21 on the code of commit 7ef86e7, whose L
 
 dmp_ceff_elmore's driver delay is the path's, and its slew is `report_dcalc`'s table slew at its Ceff; its worst delays and arrivals are on the three points where its solver failed and used the total capacitance.
 
-On the draw (`make driver-draw` on the same build, with the model of commit fbbff56, which 7ef86e7 leaves unchanged; 532 receiving pins, run after the fit's equations were chosen on the fixed list) the model's worst arrival error is +5.78% (dlclkp_4 into fanout3_s30007), its worst driver delay −6.97% and its worst driver slew +81.23%, against −18.31%, −24.80% and −65.97% for the single-Ceff lookup; `build/reports/driver_draw.md` holds the table per arc.
+On the draw (`make driver-draw` of commit a635ff8 on this repository's build, whose Liberty is the committed CI sample's; 532 receiving pins, run after the fit's equations were chosen on the fixed list) the model's worst arrival error is +5.78% (dlclkp_4 into fanout3_s30007), its worst driver delay −6.97% and its worst driver slew +81.23%, against −18.31%, −24.80% and −65.97% for the single-Ceff lookup; `doc/reports/driver_draw.md` holds the table per arc.
 
 The model's arrivals at the loads, which the gate judges, hold; its driver-pin slew on shielded nets does not (up to +111%), because a linear R keeps charging C1 slowly where the transistor's output is stiffer, and its arrivals lie above ngspice's by 2.2% in median. The source into a lumped C1 + C2 reproduces the table's slew but misses its delay by up to 18.2% (204 of 224 points past the plan's 2%, `unbuilt:driver:total_fit`): no ramp behind one resistance follows our tables' delay and slew together across Ceff and C1 + C2, and the fits that meet the 2% put 155 or 160 of 532 arrivals past 10%.
 
@@ -377,22 +377,22 @@ The project needs the `signoff` command, configured in `signoff/keffaudit.toml` 
 
 ## CI time
 
-The last run of `.ci/run` on a clean clone (commit c4b2a22), limited to 2 cores with taskset and with an empty HOME, took 2696 s wall, 4 s under the 45-minute (2700 s) limit, and ended SIGNOFF PASS, with 997 tests passed. The run of commit f8b0bad, the same code before two changes to how the paths runner is organised, took 2037 s. The reference deck took 24.7 CPU s in the first and 19.6 CPU s in the second, so the host ran about 1.26 times slower for the last run, and its constraints took 56% more CPU. For both runs, other work shared the host's remaining cores. Earlier runs took 1993 s for commit 619b232 (reference deck 16.1 CPU s), 1804 s for commit f4c6eec (25.5 CPU s), 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
+The last run of `.ci/run` on a clean clone (commit a635ff8), limited to 2 cores with taskset and with an empty HOME, took 2938 s wall and ended SIGNOFF PASS with exit 0 and 1048 tests passed, but 238 s past the 45-minute (2700 s) limit. Its reference deck took 23.6 CPU s, so the host ran at the speed of the slower host of the runs before. The run of commit c4b2a22 took 2696 s on the same kind of host (reference deck 24.7 CPU s) and that of f8b0bad 2037 s (19.6 CPU s). Earlier runs took 1993 s for commit 619b232 (reference deck 16.1 CPU s), 1804 s for commit f4c6eec (25.5 CPU s), 2257 s for commit 1ed63a5, 1654 s for commit 30f1016, 1344 s for commit 80762da and 2326 s before the windows repair (commit 354c142). The stages, from the table that `make ci` prints, stand beside the architecture's budget rows, which are wall seconds on 2 cores:
 
-| stage | c4b2a22, wall s on 2 cores | CPU s | reference decks | f8b0bad, wall s | budget, wall s on 2 cores |
+| stage | a635ff8, wall s on 2 cores | CPU s | reference decks | c4b2a22, wall s | budget, wall s on 2 cores |
 |---|---|---|---|---|---|
-| install and unit tests (997 tests in 237 s and 183 s) | about 301 | | | about 252 | 290 |
-| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 15 | 25 | 1.16 | 12 | 28 |
-| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 757 CPU s of ngspice) and pin capacitance (24 CPU s) | 411 | | 36.5 | 299 | 450 |
-| constraints of the CI sample (six tables, 1905 CPU s of ngspice, 1223 in f8b0bad) | 1103 | | 89.1 | 701 | 300 |
-| characterise as a whole (the three rows above) | 1522 | 2931 | 137.2 | 1005 | |
-| audit, 224 points in 168 decks | 586 | 1155 | 54.0 | 502 | 500 |
-| signoff with its benches and four fault runs | 252 | 430 | 20.1 | 241 | 250 |
-| Yosys mapping, Ceff, OpenSTA paths (21 `sta` runs) and report | 20 | 26 | 1.2 | 26 | 80 |
+| install and unit tests (1048 tests in 280 s; 997 in 237 s before) | about 357 | | | about 301 | 290 |
+| reference: dfxtp_1 CLK to Q, 49 points in 7 decks | 15 | 24 | 1.15 | 15 | 28 |
+| delay and slew tables (10 arc states in 10 bound decks and 20 table decks, 765 CPU s of ngspice) and pin capacitance (31 CPU s) | 421 | | 38.7 | 411 | 450 |
+| constraints of the CI sample (six tables, 1890 CPU s of ngspice, 1905 in c4b2a22) | 1106 | | 91.8 | 1103 | 300 |
+| characterise as a whole (the three rows above) | 1534 | 2923 | 142.0 | 1522 | |
+| audit, 224 points in 168 decks | 621 | 1228 | 59.7 | 586 | 500 |
+| signoff with its benches and five fault runs | 355 | 624 | 30.3 | 252 | 250 |
+| Yosys mapping, Ceff, OpenSTA paths (21 `sta` runs), driver findings and report | 57 | 70 | 3.4 | 20 | 80 |
 | leakage and internal power, pole-residue playback, extracted view, corners | not built | | | | 100, 20, 350 and 300 |
-| total | 2696 | | | 2037 | 2668 |
+| total | 2938 | | | 2696 | 2668 |
 
-The constraints stand far over their row. Searches at a 5 ps step with narrower brackets and six levels cost 2.4 to 3.7 times the CPU of the four-level searches at 10 ps (1223 and 1905 against 515 CPU s of ngspice in the runs of f8b0bad, c4b2a22 and f4c6eec). On the slower host they alone brought CI within 4 s of the limit, and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The audit took 586 s and 502 s against its 500 s row, so its row stays listed as `unbuilt:ci:audit_budget`. Signoff took 252 s against its 250 s row in the last run and 241 s in the one before, so it stays listed as `unbuilt:ci:signoff_budget`. The OpenSTA paths took 10.1 s and 13.6 s of the 80 s row of OpenSTA, Yosys, Ceff, findings and report. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
+The run is past the limit, and `unbuilt:ci:total` lists it. The constraints stand far over their row. Searches at a 5 ps step with narrower brackets and six levels cost 2.4 to 3.7 times the CPU of the four-level searches at 10 ps (1223 to 1905 against 515 CPU s of ngspice in the runs of f8b0bad, c4b2a22 and f4c6eec), and the row stays in `signoff/pending` as `unbuilt:ci:constraints_budget`. The audit took 621 s against its 500 s row (`unbuilt:ci:audit_budget`). Signoff took 355 s against its 250 s row (`unbuilt:ci:signoff_budget`): the driver model added the bench `paths`, which times the whole fixed list, the bench `paths_one` and the fault `spef_resistance`, whose copy of the project and its build is the fifth. The driver model also added 26 s of OpenSTA paths and 15 s of driver findings, inside their 80 s row, and its unit tests took 12 s of a local run of their three files (`tests/test_driver.py`, `tests/test_gate.py`, `tests/test_findings_driver.py`); the rest of the tests' rise from 237 to 280 s came with the host. The load on the host moved between and within these runs, so neither CPU seconds nor reference decks compare closely across them. The reference deck took 44.4 to 64.4 CPU s in the CI runs before the windows repair, so reference decks do not compare across that change either.
 
 The tables stage was compared with the code before the windows repair (commit 354c142) on the same host in one session, each on a cold cache, the two runs side by side on their own two cores with taskset and two workers, as in CI, while `make sample` used the other four cores.
 
