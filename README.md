@@ -72,6 +72,8 @@ Each setup_rising, setup_falling, hold_rising, hold_falling, recovery_rising, re
 | hold_rising, hold_falling, removal_rising | the stored or reset value survives | the maximum (minimum) over the whole window stays below the lower (above the upper) slew threshold |
 | min_pulse_width | the output reaches the new value | as for setup, with the delay taken from the edge that moves the output |
 
+Every probe loads Q (GCLK) with the smallest load of the cell's delay tables (0.0005 pF), because the capture criterion's delay grows with the load.
+
 Where the correct output does not move (a clock-gate disable, a hold that keeps Q, a setup of an enable that keeps the stored value), the whole-window rule of the hold row applies, so a runt pulse that never crosses 50% still fails. The side states come from the Liberty function: every level of the other inputs and every stored value for which the constrained edge changes what the clock stores. dfxtp_1 D therefore runs from Q=0 and from Q=1 (the Q=1 state sets the hold of a rising D), and sdfxtp_2 SCE stores both levels. Under an asserted clear the stored value is forced, but what was stored before the clear matters: dfrtp_4 removal over a stored 1 is 50 to 105 ps longer than over a stored 0 (181.89 against 131.56 ps at related and constrained slew 0.01 ns, 419.92 against 355.47 ps at 0.5 ns and 694.34 against 588.87 ps at 1.5 ns, each state searched alone to an eighth of the stop in a script run on 2026-12-21), so both are run. Every state is set by a clock cycle through the data path, then the measured levels are applied.
 
 Each point is searched at its worst side state. The state that won most of the kept points around it goes first, and every other state is probed once at the value found. A state that passes there cannot be the worst, so it costs only its pass end and that probe, and one that fails is searched above it and becomes the worst. In a cold run of all eleven tables of dfxtp_1 D, dfrtp_4 RESET_B and dlxtp_1 D (before the steps away from a missed guess were added), the losing states took 2.0 to 3.5 probes a point, where a point searched in full from its bracket takes about 13 (two ends and eleven or twelve halvings).
